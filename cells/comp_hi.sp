@@ -1,0 +1,44 @@
+* ============================================================================
+* comp_hi.sp  StrongARM comparator with NMOS input and SR latch
+* ============================================================================
+* out goes high when inp > inn at the strobe (clk high) and holds until the
+* next strobe. Inputs sit near vth_hi (1.4/1.8 avdd), so the NMOS pair has
+* over 1 V of gate drive even at ss, 0 C, 1.71 V.
+
+.subckt comp_hi inp inn clk out avdd avss
+
+* tail and input pair
+XMT   tail clk  avss avss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong tail, fast regeneration
+XMI1  x1   inp  tail avss sky130_fd_pr__nfet_01v8 w=2   l=0.3  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small gate charge limits kickback into the taps; sigma(Vos) near 5 mV against a 0.5 V window
+XMI2  x2   inn  tail avss sky130_fd_pr__nfet_01v8 w=2   l=0.3  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* regenerative pair
+XMN1  outn outp x1   avss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2  outp outn x2   avss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1  outn outp avdd avdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2  outp outn avdd avdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* precharge while clk is low
+XMR1  outn clk  avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMR2  outp clk  avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMR3  x1   clk  avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMR4  x2   clk  avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* output buffers
+* Equal loads on both halves, so the latch's state cannot bias the decision.
+XMSP set  outn avdd avdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN set  outn avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
+XMRP clr  outp avdd avdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN clr  outp avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
+
+* NOR latch, set when inp won, cleared when inn won
+XMA1  out  clr  pa   avdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2  pa   outb avdd avdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA3  out  clr  avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMA4  out  outb avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMB1  outb set  pb   avdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2  pb   out  avdd avdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB3  outb set  avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMB4  outb out  avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+.ends comp_hi

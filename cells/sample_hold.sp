@@ -1,0 +1,28 @@
+* ============================================================================
+* sample_hold.sp  Bottom-plate sample-and-hold for the ADC input
+* ============================================================================
+* bot_on opens first and sets the sample instant, then the top-plate gate
+* opens, then bot_on closes again and stays closed through the hold. With the
+* bottom plate at avss the held node is the full 2 pF plus the ADC load.
+
+.subckt sample_hold in held trk_on trk_onb bot_on avdd avss
+
+* Hold capacitor
+* 31.5 um square gives 2.00 pF at nominal, and keeps the tracking load on
+* the integrator's out under 2.5 pF at the high capacitor corner
+xch  held bot sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* Bottom-plate switch
+* Source at avss, so its charge is signal independent. W 0.84 gives about
+* 1 kOhm against the 2 pF, and injects under 1 fC.
+xbot bot  bot_on avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* Top-plate transmission gate
+xtn  in   trk_on  held avss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp  in   trk_onb held avdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Half-size dummies on held
+xdn  held trk_onb held avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xdp  held trk_on  held avdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends sample_hold
