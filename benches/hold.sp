@@ -56,25 +56,25 @@ xsh3  in3 held3 ton3 tonb3 bot3 avdd avss sample_hold
 xsh4  in4 held4 ton4 tonb4 bot4 avdd avss sample_hold
 
 * switch gate and comparator clock loads
-cro1  ro1 0 35f
-crob1 rob1 0 65f
-cwo1  wo1 0 35f
-cwob1 wob1 0 65f
+cro1  ro1 0 25f
+crob1 rob1 0 80f
+cwo1  wo1 0 30f
+cwob1 wob1 0 80f
 cstb1 stb1 0 40f
-cro2  ro2 0 35f
-crob2 rob2 0 65f
-cwo2  wo2 0 35f
-cwob2 wob2 0 65f
+cro2  ro2 0 25f
+crob2 rob2 0 80f
+cwo2  wo2 0 30f
+cwob2 wob2 0 80f
 cstb2 stb2 0 40f
-cro3  ro3 0 35f
-crob3 rob3 0 65f
-cwo3  wo3 0 35f
-cwob3 wob3 0 65f
+cro3  ro3 0 25f
+crob3 rob3 0 80f
+cwo3  wo3 0 30f
+cwob3 wob3 0 80f
 cstb3 stb3 0 40f
-cro4  ro4 0 35f
-crob4 rob4 0 65f
-cwo4  wo4 0 35f
-cwob4 wob4 0 65f
+cro4  ro4 0 25f
+crob4 rob4 0 80f
+cwo4  wo4 0 30f
+cwob4 wob4 0 80f
 cstb4 stb4 0 40f
 
 * ADC buffered input

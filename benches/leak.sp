@@ -3,7 +3,8 @@ leak: integrator leakage with the input open, 20.48 ms range
 * leak.sp  Equivalent input leakage on the 20.48 ms range
 * ============================================================================
 * Nothing is attached to we but its own wiring, since an electrode's 1 GOhm
-* would carry offset / 1 GOhm, which is not leakage of the macro. The reset
+* would carry offset / 1 GOhm, which is not leakage of the macro. out carries
+* the sample-and-hold, which tracks through the whole frame. The reset
 * opens at trel and out is read 2 us and 20482 us later, the sample points
 * of a zero frame and of a range 5 frame.
 
@@ -26,7 +27,7 @@ xbias iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss bias
 * ---------------------------------------------------------------------------
 vrst  rst   0 pwl(0 {dvdd} {trel} {dvdd} {trel + edge} 0)
 vwide wide  0 0
-vtrk  trk   0 0
+vtrk  trk   0 {dvdd}
 vstrb strb  0 0
 vpd   pd    0 0
 
@@ -38,6 +39,10 @@ xdrv  rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb bot_on
 * ---------------------------------------------------------------------------
 xint  we out vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb avdd avss
 +     integrator
+
+* next stage: sample-and-hold tracking through the frame, ADC input
+xsh   out held trk_on trk_onb bot_on avdd avss sample_hold
+cadc  held 0 200f
 
 * ---------------------------------------------------------------------------
 * Feedback capacitance of the corner
@@ -57,6 +62,8 @@ xcf   cf_we cf_out cf_x35 avss fbcap
 xcal  we_cal out_cal vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
 +     avdd avss integrator
 ical  avss we_cal 1p
+xshc  out_cal held_cal trk_on trk_onb bot_on avdd avss sample_hold
+cadcc held_cal 0 200f
 
 .include $ROOT/cells/integrator.sp
 

@@ -3,9 +3,11 @@ ota_dc: OTA and bias block bench
 * ota_dc.sp  OTA Gm, output current, swing, supply and wake-up
 * ============================================================================
 
+* Gear integration: trapezoidal steps ring by 1 % on the supply current and
+* would mask the wake-up settling.
+.option method=gear
+
 .param vcm = {vdd/2}
-.param vlo = {0.4/1.8*vdd - 0.05}
-.param vhi = {1.4/1.8*vdd + 0.05}
 
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -56,13 +58,11 @@ tran 10n 12u
 meas tran idd_ota_pd avg i(vdd_ota) from=1.0u to=1.9u
 meas tran idd_bias_pd avg i(vdd_bias) from=1.0u to=1.9u
 meas tran idd_ota_on avg i(vdd_ota) from=11u to=12u
-let pd_na = -(idd_ota_pd + idd_bias_pd) * 1e9
+let pd_na = abs(idd_ota_pd + idd_bias_pd) * 1e9
 echo "pd_na = $&pd_na"
-let settle_lo = 0.99 * idd_ota_on
-let settle_hi = 1.01 * idd_ota_on
-meas tran t_lo when i(vdd_ota)=settle_lo cross=last
-meas tran t_hi when i(vdd_ota)=settle_hi cross=last
-let wake_us = ((t_lo gt t_hi) * t_lo + (t_lo le t_hi) * t_hi - 2u) * 1e6
+let deviation = abs(i(vdd_ota) / idd_ota_on - 1)
+meas tran t_settle when deviation=0.01 cross=last
+let wake_us = (t_settle - 2u) * 1e6
 echo "wake_us = $&wake_us"
 
 * operating point and supply current
@@ -86,7 +86,7 @@ dc vdiff -5m 5m 0.1m
 let iout = i(vout)
 meas dc vos when iout=0
 set vos = $&vos
-let offset_mv = vos * 1e3
+let offset_mv = abs(vos) * 1e3
 echo "offset_mv = $&offset_mv"
 let gm_vec = deriv(iout)
 meas dc gm_at find gm_vec when iout=0
@@ -111,12 +111,12 @@ echo "isnk_max_ua = $&isnk_max_ua"
 
 * and at the window edge each direction drives toward, 100 mV overdrive
 alter vout dc = $v_hi
-dc vdiff -0.1 -0.1 1
-let isrc_hi_ua = i(vout) * 1e6
-alter vout dc = $v_lo
-dc vdiff 0.1 0.1 1
-let isnk_lo_ua = -i(vout) * 1e6
+dc vdiff -0.1 0.1 0.2
+let isrc_hi_ua = i(vout)[0] * 1e6
 echo "isrc_hi_ua = $&isrc_hi_ua"
+alter vout dc = $v_lo
+dc vdiff -0.1 0.1 0.2
+let isnk_lo_ua = -i(vout)[1] * 1e6
 echo "isnk_lo_ua = $&isnk_lo_ua"
 
 * open-loop gain against output voltage, Gm from a 1 mV input step
@@ -135,6 +135,10 @@ meas dc gain_hi_db find gain_db at=$v_hi
 echo "gain_mid_db = $&gain_mid_db"
 echo "gain_lo_db = $&gain_lo_db"
 echo "gain_hi_db = $&gain_hi_db"
+meas dc swing_lo when gain_db=60 rise=1
+meas dc swing_hi when gain_db=60 fall=last
+echo "out_lo_v = $&swing_lo"
+echo "out_hi_v = $&swing_hi"
 .endc
 
 .end

@@ -31,12 +31,19 @@ vb_c  b_c  0 {vcm_v - 1m}
 xc    a_c b_c c_c avdd avss avdd avss tswitch
 vc_c  c_c  0 {vcm_v}
 
-* range switch, closed and open
+* range switch closed
 va_r  a_r  0 {vcm_v + 1m}
 vb_r  b_r  0 {vcm_v - 1m}
 vw_r  w_r  0 {vcm_v}
 vc_r  c_r  0 {vcm_v}
 xr    a_r b_r w_r c_r avdd avss avdd avss tswitch_range
+
+* range switch open: only the short from a to we conducts
+va_s  a_s  0 {vcm_v + 1m}
+vb_s  b_s  0 {vcm_v}
+vw_s  w_s  0 {vcm_v - 1m}
+vc_s  c_s  0 {vcm_v}
+xs    a_s b_s w_s c_s avss avdd avdd avss tswitch_range
 
 .control
 op
@@ -51,6 +58,7 @@ let r_s1c  = (v(a_c) - v(xc.m)) / (-i(va_c))
 let r_s2c  = (v(xc.m) - v(b_c)) / i(vb_c)
 let r_r1   = (v(a_r) - v(xr.m)) / (-i(va_r))
 let r_r2   = (v(xr.m) - v(b_r)) / i(vb_r)
+let r_r4   = (v(a_s) - v(w_s)) / i(vw_s)
 let ron_s1 = r_s1 / 1000
 let ron_s2 = r_s2 / 1000
 let ron_s3 = r_s3 / 1000
@@ -58,6 +66,7 @@ let ron_s1_closed = r_s1c / 1000
 let ron_s2_closed = r_s2c / 1000
 let ron_range_s1 = r_r1 / 1000
 let ron_range_s2 = r_r2 / 1000
+let ron_range_short = r_r4 / 1000
 echo "ron_s1_kohm = $&ron_s1"
 echo "ron_s2_kohm = $&ron_s2"
 echo "ron_s3_kohm = $&ron_s3"
@@ -65,5 +74,6 @@ echo "ron_s1_closed_kohm = $&ron_s1_closed"
 echo "ron_s2_closed_kohm = $&ron_s2_closed"
 echo "ron_range_s1_kohm = $&ron_range_s1"
 echo "ron_range_s2_kohm = $&ron_range_s2"
+echo "ron_range_short_kohm = $&ron_range_short"
 .endc
 .end

@@ -1,19 +1,19 @@
 * ============================================================================
 * ota.sp  Recycling folded-cascode OTA, low-Vt NMOS input
 * ============================================================================
-* Each input is split into two quarter devices. The b halves feed PMOS diodes
-* that drive 3:1 top sources on the opposite fold, so the fold current is
-* recycled and Gm = 4 gm(quarter). At balance the supply is 28 uA (top 4 x 7),
-* the tail 14 uA and each fold leg 7 uA. Output current reaches 3 x 7 = 21 uA
-* once the pair is steered, and up to 3 x 14 uA when fully steered.
-* vbp is not used here. Sizes are from build/gmid, gm/ID quoted at tt.
+* Each input is split into two quarter devices. The b quarters feed PMOS
+* diodes that drive 3:1 top sources on the opposite fold, so the fold current
+* is recycled and Gm = 4 gm(quarter) for a supply of 4 x 7 uA at balance. The
+* output current reaches 3 x 7 uA once the pair is steered, which a plain
+* folded cascode with the same supply cannot give. vbp is not used here.
+* Sizes are from build/gmid, gm/ID quoted at tt.
 
 .subckt ota inp inn out vbn vbnc vbp vbpc avdd avss
 
 * ----------------------------------------------------------------------------
 * Input quarters and tail
 * ----------------------------------------------------------------------------
-* 3.5 uA each at 0.125 uA/um: gm/ID 23 (tt), 21 (ff_hot), Gm >= 0.29 mS
+* 3.5 uA each at 0.125 uA/um: gm/ID 23 (tt), 21 (ff_hot), Gm >= 0.28 mS
 * Only the inn gates touch we, so we carries no junction.
 xm1a  fold_r  inn  tail  avss  sky130_fd_pr__nfet_01v8_lvt  w=28 l=1 nf=4
 +     ad=4.06  as=6.09  pd=29.16 ps=43.74
@@ -23,9 +23,9 @@ xm2a  fold_l  inp  tail  avss  sky130_fd_pr__nfet_01v8_lvt  w=28 l=1 nf=4
 +     ad=4.06  as=6.09  pd=29.16 ps=43.74
 xm2b  dio_r   inp  tail  avss  sky130_fd_pr__nfet_01v8_lvt  w=28 l=1 nf=4
 +     ad=4.06  as=6.09  pd=29.16 ps=43.74
-* 14 units of the bias diode (2/2 at 1 uA, gm/ID 17, Vdsat about 0.1 V)
-xm0   tail    vbn  avss  avss  sky130_fd_pr__nfet_01v8      w=28 l=2 nf=14
-+     ad=4.06  as=4.64  pd=32.06 ps=36.64
+* 16 units of the bias diode (2/2 at 1 uA, gm/ID 17, Vdsat about 0.1 V)
+xm0   tail    vbn  avss  avss  sky130_fd_pr__nfet_01v8      w=32 l=2 nf=16
++     ad=4.64  as=5.22  pd=36.64 ps=41.22
 
 * ----------------------------------------------------------------------------
 * Recycling top mirrors, 3:1

@@ -7,15 +7,17 @@
 .subckt tswitch a b vcm on onb avdd avss
 
 * S1 a to m, low-Vt PMOS, body at m
-* W 8 sets R_on near 5 kOhm at ss 0 C with 0.855 V of drive
-xs1  a  onb m  m    sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W 12 gives 1.4 kOhm at ss, 0 C and 1.71 V; its charge is removed by CDS
+xs1  a  onb m  m    sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * S2 m to b, CMOS pair
-xs2n m  on  b  avss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xs2p m  onb b  avdd sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 0.7 kOhm at ss, 0 C, so S1 sets the series resistance
+xs2n m  on  b  avss sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs2p m  onb b  avdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * S3 m to vcm while open, CMOS pair
-xs3n m  onb vcm avss sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xs3p m  on  vcm avdd sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Carries only S2's off current, so 2.8 kOhm at ss, 0 C is ample
+xs3n m  onb vcm avss sky130_fd_pr__nfet_01v8_lvt w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xs3p m  on  vcm avdd sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 .ends tswitch

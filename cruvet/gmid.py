@@ -90,8 +90,14 @@ def simulate(corner, workdir):
     process, temp = CORNERS[corner]
     data_file = workdir / f"{corner}.dat"
     deck_file = workdir / f"{corner}.sp"
+    data_file.unlink(missing_ok=True)
     deck_file.write_text(deck(process, temp, data_file))
-    result = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=workdir,
+
+    # Same compatibility mode as the sign-off benches: it changes how the
+    # kit's multi-finger devices are evaluated.
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(workdir))
+    result = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=workdir, env=env,
                             capture_output=True, text=True)
     (workdir / f"{corner}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not data_file.exists():
@@ -132,6 +138,8 @@ def summary(rows, targets=(8, 12, 16, 20)):
         groups.setdefault(row[:3], []).append(row)
     for (device, corner, length), group in groups.items():
         table = np.array([r[3:] for r in group], dtype=float)
+        # below 1 nA/um the junction leakage floor distorts gm/ID
+        table = table[table[:, 5] > 1e-9]
         for target in targets:
             # first crossing from strong inversion downward
             order = np.argsort(table[:, 0])[::-1]

@@ -1,0 +1,31 @@
+supply: whole macro converting 250 nA on range 1
+* ============================================================================
+* supply.sp  Active supply current on range 1
+* ============================================================================
+
+.model controller d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/cruvet_ctrl.vvp"]
++                         delay = 1n
+.include $ROOT/cells/integrator.sp
+.include $ROOT/cells/cruvet.sp
+.include $ROOT/benches/macro.inc
+
+* Supplies and controller inputs
+Vavdd avdd 0 {vdd}
+Vclk  clk_a   0 PULSE(0 {dvdd} 0.5u 2n 2n 498n 1u)
+Vrstn rst_n_a 0 PWL(0 0 2.2u 0 2.202u {dvdd})
+Vcds  cds_a   0 {dvdd}
+Ven   en_a    0 {dvdd}
+
+Iel counter el_source 250n
+
+.tran 50n 300u
+
+.control
+run
+let idd = -i(vavdd)
+linearize vheld hold zero r0 r1 r2 rst idd
+set wr_singlescale
+set wr_vecnames
+wrdata supply.dat vheld hold zero r0 r1 r2 rst idd
+.endc
+.end

@@ -1,0 +1,37 @@
+* ============================================================================
+* cruvet.sp  Analog part of the cruvet macro
+* ============================================================================
+* The range controller is SystemVerilog and runs beside this netlist through
+* d_cosim. Its levels enter on rst, wide, trk, strb and pd, and every one of
+* them reaches a switch only through the drivers.
+
+.subckt cruvet we vheld vcm iref rst wide trk strb pd hi lo avdd avss
+
+* Bias and references
+xbias  iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss                bias
+xref   pd_a pdb_a vcm vth_hi vth_lo avdd avss                     refgen
+
+* Integrator and hold
+xint   we out vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
++      avdd avss                                                  integrator
+xsh    out vheld trk_on trk_onb bot_on avdd avss                  sample_hold
+
+* Window comparators
+xhi    out vth_hi strb_a hi avdd avss                             comp_hi
+xlo    vth_lo out strb_a lo avdd avss                             comp_lo
+
+* Switch phases
+xdrv   rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb
++      bot_on strb_a pd_a pdb_a avdd avss                         drivers
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+* vcm: about 600 um of met2 from the ladder to the OTA and both switches
+Cw_vcm   vcm    avss 60f
+* strb_a: about 300 um of met1 to both comparators
+Cw_strb  strb_a avss 30f
+* vheld: about 200 um of met2 to the pin
+Cw_vheld vheld  avss 20f
+
+.ends cruvet

@@ -1,0 +1,122 @@
+# ============================================================================
+# post.py  Bench post scripts that print signoff figures
+# ============================================================================
+
+import os
+import sys
+
+from . import measure
+
+# Feedback-copy ramps in the step, wake and supply decks (V/s)
+RAMP = 0.6 / 1200e-6
+RAMP_WINDOW = (100e-6, 1100e-6)
+
+# Expected range of each span of constant current on the step
+STEP_RANGES = (1, 2, 1)
+
+
+def corner_voltage():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise measure.RecordError("SIGNOFF_VDD is not set to a number") from None
+
+
+def feedback(record, window=RAMP_WINDOW):
+    return (measure.capacitance(record, "ic40", RAMP, *window),
+            measure.capacitance(record, "ic5", RAMP, *window))
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def step(folder):
+    record = measure.load_record(os.path.join(folder, "step.dat"),
+                                 ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "iel", "ic5", "ic40"))
+    frames = measure.held_frames(record, corner_voltage())
+    spans = measure.segments(record, "iel")
+    c40, c5 = feedback(record)
+    misses, worst, count = measure.step_figures(frames, spans, STEP_RANGES, (c40, c5))
+    print(f"c5_pf = {c5 * 1e12:.4f}")
+    print(f"c40_pf = {c40 * 1e12:.4f}")
+    print(f"readings = {count}")
+    print(f"range_misses = {misses}")
+    if worst is None:
+        raise measure.RecordError("no reading on an expected range, so no error figure")
+    print(f"error_pct = {worst:.4f}")
+
+
+def supply(folder):
+    record = measure.load_record(os.path.join(folder, "supply.dat"), ("idd", "hold", "rst", "r0", "r1", "r2", "zero", "vheld"))
+    frames = measure.held_frames(record, corner_voltage())
+    on_range = [frame for frame in frames if frame.range == 1]
+    if len(on_range) < 4:
+        raise measure.RecordError(f"only {len(on_range)} frames completed on range 1")
+    start, stop = on_range[0].start, on_range[-1].start
+    print(f"frames = {len(on_range)}")
+    print(f"idd_ua = {measure.average(record, 'idd', start, stop) * 1e6:.4f}")
+
+
+def power_down(folder):
+    record = measure.load_record(os.path.join(folder, "pd.dat"), ("idd", "pd"))
+    high = corner_voltage() / 2
+    rises = measure.crossings(record["time"], record["pd"], high, rising=True)
+    if not len(rises):
+        raise measure.RecordError("the power-down never rose")
+    start = rises[0] + 20e-6
+    stop = record["time"][-1]
+    if stop - start < 20e-6:
+        raise measure.RecordError("less than 20 us of power-down in the record")
+    print(f"ipd_na = {measure.average(record, 'idd', start, stop) * 1e9:.4f}")
+
+
+def wake(folder):
+    record = measure.load_record(os.path.join(folder, "wake.dat"),
+                                 ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "iel"))
+    level = corner_voltage()
+    frames = measure.held_frames(record, level)
+    time = record["time"]
+    sleeps = measure.crossings(time, record["pd"], level / 2, rising=True)
+    releases = measure.crossings(time, record["pd"], level / 2, rising=False)
+    if len(sleeps) != 2:
+        raise measure.RecordError(f"{len(sleeps)} sleeps in the record, 2 expected")
+    delays = {}
+    for asleep in sleeps:
+        later = releases[releases > asleep]
+        if not len(later):
+            raise measure.RecordError(f"no release after the sleep at {asleep * 1e6:.1f} us")
+        before = [frame for frame in frames if frame.start < asleep and not frame.zero and frame.range == 1]
+        if not before:
+            raise measure.RecordError(f"no range 1 signal frame before the sleep at {asleep * 1e6:.1f} us")
+        sign = "pos" if measure.sample(time, record["iel"], asleep) > 0 else "neg"
+        if sign in delays:
+            raise measure.RecordError("both sleeps have the same current sign")
+        baseline = measure.sample(time, record["vcm"], before[-1].start)
+        delay = measure.wake_time(frames, later[0], before[-1].held, baseline)
+        if delay is None:
+            raise measure.RecordError(f"no held value within 1% after the {sign} wake-up")
+        delays[sign] = delay
+        print(f"wake_{sign}_us = {delay * 1e6:.4f}")
+    print(f"wake_us = {max(delays.values()) * 1e6:.4f}")
+
+
+BENCHES = {"step": step, "supply": supply, "pd": power_down, "wake": wake}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m cruvet.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        BENCHES[argv[0]](folder)
+    except measure.RecordError as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,313 @@
+# ============================================================================
+# test_measure.py  Known-answer tests of the bench measurements
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from cruvet import measure, post
+
+T = measure.CLOCK_PERIOD
+VDD = 1.8
+VCM = 0.9
+C5, C40 = 5.2e-12, 41e-12
+STEP = 50e-9
+
+
+# ----------------------------------------------------------------------------
+# Synthetic records
+# ----------------------------------------------------------------------------
+
+def schedule(plan, offset=0.004, pauses=None):
+    """Frames as the controller runs them: (range, zero, current) each."""
+    frames = []
+    release = 20 * T
+    for index, (range_, zero, current) in enumerate(plan):
+        release += (pauses or {}).get(index, 0) * T
+        cycles = measure.ZERO_CYCLES if zero else measure.CYCLES[range_]
+        capacitance = C40 if range_ == 0 else C5
+        held = VCM + offset - current * cycles * T / capacitance
+        frames.append((release, release + cycles * T, range_, zero, held))
+        release += (cycles + 17) * T
+    return frames, release + 20 * T
+
+
+def synthesize(plan, currents=None, ramp_current=True, offset=0.004, pauses=None):
+    frames, stop = schedule(plan, offset, pauses)
+    time = np.arange(0, stop, STEP)
+    record = {name: np.zeros_like(time) for name in
+              ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst")}
+    record["rst"][:] = VDD
+    record["vheld"][:] = VCM
+    for release, sampled, range_, zero, held in frames:
+        reset = (time >= release) & (time < sampled + T)
+        record["rst"][reset] = 0
+        hold = (time >= sampled + T) & (time < sampled + 12 * T)
+        record["hold"][hold] = VDD
+        record["valid"][hold] = VDD
+        record["zero"][hold] = VDD * zero
+        for bit, name in enumerate(("r0", "r1", "r2")):
+            record[name][hold] = VDD * ((range_ >> bit) & 1)
+        record["vheld"][(time >= sampled) & (time < sampled + 12 * T)] = held
+    record["iel"] = np.full_like(time, plan[0][2]) if currents is None else currents(time)
+    if ramp_current:
+        record["ic5"] = np.full_like(time, C5 * post.RAMP)
+        record["ic40"] = np.full_like(time, C40 * post.RAMP)
+    record["time"] = time
+    return record
+
+
+def write(path, record, names):
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + list(names)) + "\n")
+        for row in zip(record["time"], *(record[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def reading_plan(range_, current, count):
+    return [(range_, zero, current) for _ in range(count) for zero in (False, True)]
+
+
+# ----------------------------------------------------------------------------
+# Readings
+# ----------------------------------------------------------------------------
+
+def test_reading_of_known_current():
+    record = synthesize(reading_plan(1, 250e-9, 3))
+    pairs = measure.readings(measure.held_frames(record, VDD))
+    assert len(pairs) == 3
+    for pair in pairs:
+        assert measure.reading_current(pair, (C40, C5)) == pytest.approx(250e-9, rel=1e-3)
+
+
+def test_reading_sign_follows_current():
+    record = synthesize(reading_plan(2, -45.54e-9, 2))
+    pair = measure.readings(measure.held_frames(record, VDD))[0]
+    assert measure.reading_current(pair, (C40, C5)) == pytest.approx(-45.54e-9, rel=1e-3)
+
+
+def test_range_zero_uses_the_wide_capacitor():
+    record = synthesize(reading_plan(0, 2e-6, 1))
+    pair = measure.readings(measure.held_frames(record, VDD))[0]
+    assert pair.range == 0
+    assert measure.reading_current(pair, (C40, C5)) == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_held_value_is_taken_before_the_hold_falls():
+    record = synthesize(reading_plan(1, 250e-9, 1))
+    frame = measure.held_frames(record, VDD)[0]
+    assert frame.held == pytest.approx(VCM + 0.004 - 250e-9 * 5 * T / C5, abs=1e-6)
+    assert frame.end - frame.start == pytest.approx(11 * T, abs=2 * STEP)
+    assert frame.start - frame.release == pytest.approx(6 * T, abs=2 * STEP)
+
+
+def test_swapped_frames_make_no_reading():
+    plan = [(1, True, 250e-9), (1, False, 250e-9)]
+    record = synthesize(plan)
+    assert measure.readings(measure.held_frames(record, VDD)) == []
+
+
+# ----------------------------------------------------------------------------
+# Step figures
+# ----------------------------------------------------------------------------
+
+def step_record(error_first=0.0, error_second=0.0):
+    plan = (reading_plan(0, 250e-9, 1) + reading_plan(1, 250e-9, 3)
+            + reading_plan(1, 45.54e-9, 1) + reading_plan(2, 45.54e-9, 3)
+            + reading_plan(1, 250e-9, 3))
+    frames, _ = schedule(plan)
+    edge_one = frames[8][0] - 3 * T
+    edge_two = frames[16][0] - 3 * T
+    record = synthesize(plan, lambda t: np.where((t >= edge_one) & (t < edge_two), 45.54e-9, 250e-9))
+    spans = measure.segments(record, "iel")
+    found = measure.held_frames(record, VDD)
+    # scale one held signal value in each of two spans to plant known errors
+    for frame, error, current in ((found[2], error_first, 250e-9), (found[10], error_second, 45.54e-9)):
+        capacitance = C5
+        swing = current * (frame.cycles - 2) * T / capacitance
+        frame.held -= swing * error
+    return found, spans
+
+
+def test_step_with_no_miss():
+    frames, spans = step_record()
+    misses, worst, count = measure.step_figures(frames, spans, (1, 2, 1), (C40, C5))
+    assert misses == 0
+    assert worst == pytest.approx(0, abs=0.05)
+    assert count == 9
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.05), (0.05, 0.02)])
+def test_step_error_is_the_worst_in_either_order(first, second):
+    frames, spans = step_record(first, second)
+    _, worst, _ = measure.step_figures(frames, spans, (1, 2, 1), (C40, C5))
+    assert worst == pytest.approx(5.0, abs=0.05)
+
+
+def test_step_counts_a_reading_on_a_longer_range():
+    frames, spans = step_record()
+    frames[6].range = frames[7].range = 2
+    misses, _, _ = measure.step_figures(frames, spans, (1, 2, 1), (C40, C5))
+    assert misses == 1
+
+
+def test_step_counts_a_span_that_never_settles():
+    frames, spans = step_record()
+    misses, worst, _ = measure.step_figures(frames, spans, (1, 3, 1), (C40, C5))
+    assert misses == 1
+    assert worst == pytest.approx(0, abs=0.05)
+
+
+def test_step_rejects_a_span_count_that_differs():
+    frames, spans = step_record()
+    with pytest.raises(measure.RecordError):
+        measure.step_figures(frames, spans, (1, 2), (C40, C5))
+
+
+def test_capacitance_from_ramp_current():
+    record = synthesize(reading_plan(1, 250e-9, 1))
+    assert measure.capacitance(record, "ic5", post.RAMP, 0, 40e-6) == pytest.approx(C5, rel=1e-6)
+    record["ic5"] = -record["ic5"]
+    with pytest.raises(measure.RecordError):
+        measure.capacitance(record, "ic5", post.RAMP, 0, 40e-6)
+
+
+# ----------------------------------------------------------------------------
+# Wake-up, supply and power-down
+# ----------------------------------------------------------------------------
+
+def test_wake_time_takes_the_first_value_within_one_percent():
+    record = synthesize(reading_plan(1, 250e-9, 4))
+    frames = measure.held_frames(record, VDD)
+    reference = frames[0].held
+    frames[2].held = reference + 0.05 * (reference - VCM)
+    released = frames[1].start + T
+    assert measure.wake_time(frames, released, reference, VCM) == pytest.approx(frames[4].start - released)
+    frames[2].held = reference + 0.005 * (reference - VCM)
+    assert measure.wake_time(frames, released, reference, VCM) == pytest.approx(frames[2].start - released)
+
+
+def test_wake_time_is_none_when_never_within():
+    record = synthesize(reading_plan(1, 250e-9, 2))
+    frames = measure.held_frames(record, VDD)
+    assert measure.wake_time(frames, 0.0, frames[0].held + 0.1, VCM) is None
+
+
+def test_average_of_a_known_current():
+    time = np.arange(0, 100e-6, STEP)
+    record = {"time": time, "idd": np.where(time < 50e-6, 30e-6, 10e-6)}
+    assert measure.average(record, "idd", 0, 100e-6) == pytest.approx(20e-6, rel=2e-3)
+    assert measure.average(record, "idd", 60e-6, 90e-6) == pytest.approx(10e-6, rel=1e-9)
+
+
+def test_crossings_tell_rising_from_falling():
+    time = np.arange(0, 10e-6, STEP)
+    value = np.where((time > 2e-6) & (time < 7e-6), VDD, 0.0)
+    assert measure.crossings(time, value, VDD / 2, rising=True) == pytest.approx([2.025e-6], abs=STEP)
+    assert measure.crossings(time, value, VDD / 2, rising=False) == pytest.approx([7.025e-6], abs=STEP)
+
+
+# ----------------------------------------------------------------------------
+# Record files
+# ----------------------------------------------------------------------------
+
+NAMES = ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "iel", "ic5", "ic40")
+
+
+def test_step_post_prints_figures(tmp_path, monkeypatch, capsys):
+    frames, spans = step_record()
+    plan = (reading_plan(0, 250e-9, 1) + reading_plan(1, 250e-9, 3)
+            + reading_plan(1, 45.54e-9, 1) + reading_plan(2, 45.54e-9, 3)
+            + reading_plan(1, 250e-9, 3))
+    scheduled, _ = schedule(plan)
+    edge_one, edge_two = scheduled[8][0] - 3 * T, scheduled[16][0] - 3 * T
+    record = synthesize(plan, lambda t: np.where((t >= edge_one) & (t < edge_two), 45.54e-9, 250e-9))
+    window = (20e-6, record["time"][-1] - 20e-6)
+    monkeypatch.setattr(post, "RAMP_WINDOW", window)
+    write(tmp_path / "step.dat", record, NAMES)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["step"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["range_misses"]) == 0
+    assert float(printed["error_pct"]) < 0.1
+    assert float(printed["c5_pf"]) == pytest.approx(5.2, rel=1e-4)
+
+
+def test_missing_record_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["step"]) == 1
+    assert "step.dat" in capsys.readouterr().err
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "step.dat"
+    path.write_text("time vheld hold\n0 0.9 0\n1e-6 0.9\n")
+    with pytest.raises(measure.RecordError, match="cut short|match"):
+        measure.load_record(path)
+    path.write_text("time vheld hold\n0 0.9 0\n1e-6 abc 0\n")
+    with pytest.raises(measure.RecordError, match="numeric"):
+        measure.load_record(path)
+
+
+def test_record_without_a_needed_vector_fails(tmp_path):
+    record = synthesize(reading_plan(1, 250e-9, 1))
+    write(tmp_path / "step.dat", record, ("vheld", "hold"))
+    with pytest.raises(measure.RecordError, match="rst"):
+        measure.load_record(tmp_path / "step.dat", ("vheld", "hold", "rst"))
+
+
+def test_unknown_bench_is_refused():
+    assert post.main(["nokit"]) == 2
+
+
+def sleep_record(first_sign, wrong_first=False):
+    """Two sleeps, each after range 1 readings and followed by more."""
+    current = 250e-9
+    plan = (reading_plan(1, first_sign * current, 2) + reading_plan(1, first_sign * current, 2)
+            + reading_plan(1, -first_sign * current, 2) + reading_plan(1, -first_sign * current, 2))
+    pauses = {4: 300, 12: 300}
+    frames, _ = schedule(plan, pauses=pauses)
+    record = synthesize(plan, lambda t: np.where(t < frames[8][0], first_sign * current, -first_sign * current),
+                        pauses=pauses)
+    time = record["time"]
+    record["vcm"] = np.full_like(time, VCM)
+    record["pd"] = np.zeros_like(time)
+    # a sleep between reading 2 and 3, and between reading 6 and 7
+    sleeps = []
+    for index in (4, 12):
+        asleep = frames[index - 1][1] + 13 * T
+        released = frames[index][0] - 12 * T
+        record["pd"][(time >= asleep) & (time < released)] = VDD
+        sleeps.append(released)
+    if wrong_first:
+        record["vheld"][(time >= frames[4][1]) & (time < frames[4][1] + 12 * T)] += 0.02
+    return record, frames, sleeps
+
+
+@pytest.mark.parametrize("first_sign", [1, -1])
+def test_wake_post_reads_both_signs(tmp_path, monkeypatch, capsys, first_sign):
+    record, frames, sleeps = sleep_record(first_sign, wrong_first=True)
+    write(tmp_path / "wake.dat", record, ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "iel"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["wake"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    first = "pos" if first_sign > 0 else "neg"
+    second = "neg" if first_sign > 0 else "pos"
+    # the first wake-up's first signal value is 20 mV off, so its next one counts
+    assert float(printed[f"wake_{first}_us"]) == pytest.approx((frames[6][1] + T - sleeps[0]) * 1e6, abs=0.1)
+    assert float(printed[f"wake_{second}_us"]) == pytest.approx((frames[12][1] + T - sleeps[1]) * 1e6, abs=0.1)
+    assert float(printed["wake_us"]) == pytest.approx(max(float(printed["wake_pos_us"]), float(printed["wake_neg_us"])))
+
+
+def test_power_down_post_averages_after_the_sleep(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 150e-6, STEP)
+    record = {"time": time, "pd": np.where(time > 5e-6, VDD, 0.0),
+              "idd": np.where(time > 5e-6, 120e-9, 30e-6)}
+    write(tmp_path / "pd.dat", record, ("pd", "idd"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["pd"]) == 0
+    assert capsys.readouterr().out.strip() == "ipd_na = 120.0000"
