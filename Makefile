@@ -12,6 +12,7 @@ DEPS    := build/.deps
 all: rtl
 
 include rtl/Makefile.inc
+-include benches/review.mk
 
 # ----------------------------------------------------------------------------
 # Python package

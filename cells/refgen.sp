@@ -31,7 +31,9 @@ XR17  n16     n17     avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR18  n17     bot     avss sky130_fd_pr__res_high_po w=0.35 l=107
 
 * tap decoupling
-XCM  vcm    avss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF: kick of the switches' middle nodes under 0.1 mV
+* The kick decays through the 450 kOhm ladder tap, so a large vcm capacitor
+* keeps the residues at the zero sample (k = 2) and the signal sample close.
+XCM  vcm    avss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  $ 16 pF: the reset switch kicks vcm by 20 fC at each release
 XCH  vth_hi avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF against the comparators' kickback
 XCL  vth_lo avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF against the comparators' kickback
 

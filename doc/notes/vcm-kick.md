@@ -1,0 +1,18 @@
+# Reset switch kicking vcm at each release
+
+The R2 run (benches/review_r2.sp, 250 nA on range 1) read +0.90 % at tt and
++0.60 % at ff_hot, nearly all of the 1 % budget line for the zero frame.
+vcm rose by 5 mV within 4 ns of the reset release and decayed through the
+ladder tap (about 450 kOhm) against its 4 pF in about 1.8 us. out follows
+vcm, so the zero sample at k = 2 carried about 1.8 mV of the kick and the
+signal sample at k = 5 about 0.5 mV.
+
+The kick is the switching charge of the reset T-switch, about 20 fC, that
+reaches vcm through S3 when the switch opens. vcm is not only a quiet
+reference with a gate on it, as first assumed.
+
+The vcm capacitor is now 16 pF, which turns the same charge into about
+1.3 mV and slows its
+decay, so the two samples carry nearly the same residue (net 0.34 mV in
+the run). The same run then
+read +0.19 % at tt (schematic).
