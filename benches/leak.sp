@@ -9,7 +9,6 @@ leak: integrator leakage with the input open, 20.48 ms range
 * of a zero frame and of a range 5 frame.
 
 .param trel   = 20u
-.param tframe = 20.48m
 .param edge   = 1n
 
 * ---------------------------------------------------------------------------

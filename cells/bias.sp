@@ -53,6 +53,14 @@ xr_n3    rn2    rn3    avss   sky130_fd_pr__res_high_po  w=0.35 l=42
 xr_n4    rn3    avss   avss   sky130_fd_pr__res_high_po  w=0.35 l=42
 
 * ----------------------------------------------------------------------------
+* Cascode gate decoupling
+* ----------------------------------------------------------------------------
+* The NMOS cascodes' gate-drain capacitance closes a loop from out through
+* vbnc, which rang at 44 MHz after the release at ss, 0 C with we open.
+* 2 pF holds vbnc against it; with the diode's 1/gm it settles in 0.1 us.
+xc_bnc   vbnc   avss   sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
+
+* ----------------------------------------------------------------------------
 * Power-down parking
 * ----------------------------------------------------------------------------
 xk_bn    vbn    pd_a   avss   avss  sky130_fd_pr__nfet_01v8  w=1 l=0.5

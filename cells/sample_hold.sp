@@ -13,8 +13,8 @@
 xch  held bot sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * Bottom-plate switch
-* Source at avss, so its charge is signal independent. W 0.84 gives about
-* 1 kOhm against the 2 pF, and injects under 1 fC.
+* Source at avss, so the charge it leaves on the bottom plate does not
+* depend on the signal
 xbot bot  bot_on avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Top-plate transmission gate

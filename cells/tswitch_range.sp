@@ -7,7 +7,7 @@
 .subckt tswitch_range a b we vcm on onb avdd avss
 
 * S1 a to m, low-Vt PMOS, body at m
-* W 12 gives 1.4 kOhm at ss, 0 C and 1.71 V; its charge is removed by CDS
+* W 12 gives 1.4 kOhm at ss, 0 C and 1.71 V
 xs1  a  onb m  m    sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * S2 m to b, CMOS pair

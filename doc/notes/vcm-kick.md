@@ -12,7 +12,5 @@ reaches vcm through S3 when the switch opens. vcm is not only a quiet
 reference with a gate on it, as first assumed.
 
 The vcm capacitor is now 16 pF, which turns the same charge into about
-1.3 mV and slows its
-decay, so the two samples carry nearly the same residue (net 0.34 mV in
-the run). The same run then
-read +0.19 % at tt (schematic).
+1.3 mV and slows its decay, so the two samples carry nearly the same residue
+(0.34 mV net in the run). The same run then read +0.19 % at tt (schematic).
