@@ -1,5 +1,5 @@
 # ============================================================================
-# review.mk  Design-review runs R1, R2, R4 and R6
+# review.mk  Design-review runs R1, R2, R4, R6 and C2
 # ============================================================================
 # make -f benches/review.mk review, or -j 2 for two simulations at once.
 
@@ -13,15 +13,16 @@ include rtl/Makefile.inc
 endif
 
 REVIEW_RUNS := review_r1.tt review_r1.ff_hot review_r2.tt review_r2.ff_hot \
-               review_r4.tt review_r6.tt
+               review_r4.tt review_r6.tt review_c2.tt
 
 # figure that each bench must print for its run to count
 review_r1_FIGURE := difference_mv
 review_r2_FIGURE := error_pct
 review_r4_FIGURE := aborted_range1
 review_r6_FIGURE := wake_range
+review_c2_FIGURE := vheld_valid_mv
 
-.PHONY: review review-post-r4 review-post-r6 $(REVIEW_RUNS)
+.PHONY: review review-post-r4 review-post-r6 review-post-c2 $(REVIEW_RUNS)
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -30,19 +31,22 @@ review_r6_FIGURE := wake_range
 review: $(REVIEW_RUNS)
 	@echo "---- review figures ----"
 	@for run in $(REVIEW_RUNS); do \
-	  grep -E '^review_r[0-9]+ [a-z_]+:' $(REVIEW_OUT)/$$run.log || exit 1; \
+	  grep -E '^review_[rc][0-9]+ [a-z_]+:' $(REVIEW_OUT)/$$run.log || exit 1; \
 	done
 
-review_r4.tt review_r6.tt: $(RTL_BUILD)/cruvet_ctrl.vvp
+review_r4.tt review_r6.tt review_c2.tt: $(RTL_BUILD)/cruvet_ctrl.vvp
 
 # A run fails when signoff fails or the bench's figure is missing from its
 # summary line, so a deck that stopped early is never read as a result.
+# Lines of a post script that are not figures (a missed wake-up, an error)
+# appear only in its post.log, so they are printed after the summary.
 $(REVIEW_RUNS):
 	@mkdir -p $(REVIEW_OUT)
 	@bench=$(basename $@); corner=$(subst .,,$(suffix $@)); \
 	$(SIGNOFF) sim $(REVIEW_CFG) $$bench --corner $$corner --samples 0 -j 1 \
 	  --out $(REVIEW_OUT)/$$bench.$$corner > $(REVIEW_OUT)/$@.log 2>&1; status=$$?; \
 	cat $(REVIEW_OUT)/$@.log; \
+	grep -sv ' = ' $(REVIEW_OUT)/$$bench.$$corner/spec/$$bench/$$corner/post.log; \
 	test $$status -eq 0 && \
 	grep -Eq "^$$bench $$corner:.*[ ,]$($(basename $@)_FIGURE)=" $(REVIEW_OUT)/$@.log
 
@@ -202,8 +206,97 @@ def r6():
     print(f"wake_aborts = {len(aborted)}")
 
 
+def valid_windows(record, high):
+    """Spans in which valid is high, trimmed clear of its edges."""
+    time = record["time"]
+    rises = measure.crossings(time, record["valid"], high / 2, rising=True)
+    falls = measure.crossings(time, record["valid"], high / 2, rising=False)
+    spans = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            spans.append((rise + 0.1 * PERIOD, later[0] - 0.1 * PERIOD))
+    return spans
+
+
+def excursion(record, start, stop):
+    """Largest move of vheld from its value at start, in V."""
+    time = record["time"]
+    window = (time > start) & (time < stop)
+    level = measure.sample(time, record["vheld"], start)
+    if not np.any(window):
+        return 0.0
+    return float(np.max(np.abs(record["vheld"][window] - level)))
+
+
+def c2():
+    high = corner_voltage()
+    record = load("review_c2", ("valid", "pd", "vcm", "we", "en_level", "iel"))
+    time = record["time"]
+    half = high / 2
+    falls = measure.crossings(time, record["en_level"], half, rising=False)
+    sleeps = measure.crossings(time, record["pd"], half, rising=True)
+    wakes = measure.crossings(time, record["pd"], half, rising=False)
+    if not len(falls) == len(sleeps) == len(wakes) == 2:
+        raise measure.RecordError("en and the power-down do not show two sleeps")
+    bounds = list(falls[1:]) + [time[-1]]
+    for fall, asleep, released, bound in zip(falls, sleeps, wakes, bounds):
+        if not fall < asleep < released < bound:
+            raise measure.RecordError(f"the sleep from {fall * 1e6:.1f} us is out of order")
+
+    frames = census(record, high, breaks=tuple(falls))
+    held = measure.held_frames(record, high)
+    windows = valid_windows(record, high)
+    signs = []
+    for fall, asleep, released, bound in zip(falls, sleeps, wakes, bounds):
+        current = measure.sample(time, record["iel"], fall)
+        sign = "pos" if current > 0 else "neg"
+        if sign in signs:
+            raise measure.RecordError("both sleeps have the same current sign")
+        signs.append(sign)
+
+        # reference frame, on the current of this sleep
+        before = [frame for frame in held if frame.start < fall and not frame.zero and frame.range == 1]
+        if not before:
+            raise measure.RecordError(f"no range 1 signal frame before the {sign} sleep")
+        reference = before[-1]
+        if measure.sample(time, record["iel"], reference.release) * current <= 0:
+            raise measure.RecordError(f"the last range 1 signal frame before the {sign} sleep has the other sign")
+        baseline = measure.sample(time, record["vcm"], reference.start)
+        print(f"asleep_{sign}_us = {(released - asleep) * 1e6:.3f}")
+
+        # vheld while valid is kept through the powered wait
+        kept = [span for span in windows if span[0] < fall < span[1] + 0.1 * PERIOD]
+        print(f"valid_kept_{sign} = {len(kept)}")
+        if kept:
+            print(f"vheld_kept_{sign}_mv = {excursion(record, *kept[0]) * 1000:.4f}")
+
+        # state at the release
+        just_before = released - 0.1 * PERIOD
+        we = measure.sample(time, record["we"], just_before)
+        vcm = measure.sample(time, record["vcm"], just_before)
+        print(f"we_vcm_{sign}_mv = {(we - vcm) * 1000:.2f}")
+        print(f"vcm_shift_{sign}_mv = {(vcm - baseline) * 1000:.2f}")
+
+        # first range 1 signal value within 1 %
+        after = [frame for frame in held if frame.range == 1 and frame.start < bound]
+        delay = measure.wake_time(after, released, reference.held, baseline)
+        aborted = [frame for frame in frames if released < frame.release and not frame.completed
+                   and frame.closure < (released + delay if delay is not None else bound)]
+        print(f"wake_aborts_{sign} = {len(aborted)}")
+        if delay is None:
+            print(f"No range 1 signal value came within 1 % of the held swing in the "
+                  f"{(bound - released) * 1e6:.0f} us after the {sign} wake-up.")
+        else:
+            print(f"wake_{sign}_us = {delay * 1e6:.4f}")
+
+    worst = max(excursion(record, *span) for span in windows) if windows else None
+    if worst is None:
+        raise measure.RecordError("valid never rose and fell in the record")
+    print(f"vheld_valid_mv = {worst * 1000:.4f}")
+
 try:
-    {"r4": r4, "r6": r6}[sys.argv[1]]()
+    {"r4": r4, "r6": r6, "c2": c2}[sys.argv[1]]()
 except measure.RecordError as error:
     print(f"review_{sys.argv[1]}: {error}", file=sys.stderr)
     sys.exit(1)
@@ -215,3 +308,6 @@ review-post-r4:
 
 review-post-r6:
 	@$(PYTHON) -c "$$REVIEW_POST" r6
+
+review-post-c2:
+	@$(PYTHON) -c "$$REVIEW_POST" c2

@@ -7,8 +7,8 @@
 .subckt refgen pd_a pdb_a vcm vth_hi vth_lo avdd avss
 
 * ladder gates
-XSP  top pd_a  avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1 kOhm, 0.05 % of the ladder
-XSN  bot pdb_a avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 1 kOhm, 0.05 % of the ladder
+XSP  top pd_a  avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel: off-leakage in sleep would move the floating taps
+XSN  bot pdb_a avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ about 10 kOhm, 0.5 % of the ladder
 
 * 18 units of 1/18 avdd, 100 kOhm each: 1 uA at 1.8 V
 XR1   top     n1      avss sky130_fd_pr__res_high_po w=0.35 l=107
@@ -31,9 +31,11 @@ XR17  n16     n17     avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR18  n17     bot     avss sky130_fd_pr__res_high_po w=0.35 l=107
 
 * tap decoupling
-* The kick decays through the 450 kOhm ladder tap, so a large vcm capacitor
-* keeps the residues at the zero sample (k = 2) and the signal sample close.
-XCM  vcm    avss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  $ 16 pF: the reset switch kicks vcm by 20 fC at each release
+* vcm takes about 20 fC from the reset switch at each release and decays
+* through the 450 kOhm tap. A larger capacitor keeps the residues at the zero
+* sample (k = 2) and the signal sample closer, but slows the return from the
+* sleep drift at wake-up.
+XCM  vcm    avss sky130_fd_pr__cap_mim_m3_1 w=63 l=63  $ 8 pF: 2.5 mV of kick, and 3.6 us through the tap for the wake-up
 XCH  vth_hi avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF against the comparators' kickback
 XCL  vth_lo avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF against the comparators' kickback
 

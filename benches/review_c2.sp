@@ -1,0 +1,65 @@
+review_c2: whole macro woken after 10 ms asleep at +250 nA and -250 nA
+* ============================================================================
+* review_c2.sp  Wake-up after a long sleep at both current signs
+* ============================================================================
+
+.model controller d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/cruvet_ctrl.vvp"]
++                         delay = 1n
+.include $ROOT/cells/integrator.sp
+.include $ROOT/cells/cruvet.sp
+.include $ROOT/benches/macro.inc
+
+* ---------------------------------------------------------------------------
+* Sleep timing
+* ---------------------------------------------------------------------------
+* en falls 0.3 us before a rising clock edge, so pd rises 100 edges later
+* and falls again exactly asleep after that. At tt each fall comes 4.7 us
+* into the hold of a range 1 signal frame (the one released at 119.53 us,
+* then the third one after the current reverses), so valid stays high
+* through both powered waits.
+.param asleep = 10m
+.param fall1  = 130.2u
+.param wake1  = {fall1 + 100u + asleep}
+.param flip   = {wake1 + 150u}
+.param fall2  = {wake1 + 292u}
+.param wake2  = {fall2 + 100u + asleep}
+.param finish = {wake2 + 400u}
+
+* The clock stops about 10 us after pd rises and starts again 20 us before
+* en rises, on the same edge grid. Every controller output is static while
+* pd is high, so the analog part sees the same inputs, and the clock edges
+* would otherwise double the time points of each sleep.
+.param count1 = {floor((fall1 + 110u) / 1u)}
+.param start2 = {wake1 - 19.7u}
+.param count2 = {floor((fall2 + 110u - start2) / 1u)}
+.param start3 = {wake2 - 19.7u}
+
+* ---------------------------------------------------------------------------
+* Supplies, controller inputs and electrode
+* ---------------------------------------------------------------------------
+Vavdd avdd    0 {vdd}
+Vclk1 clk_a   clk_b PULSE(0 {dvdd} 0.5u     2n 2n 498n 1u {count1})
+Vclk2 clk_b   clk_c PULSE(0 {dvdd} {start2} 2n 2n 498n 1u {count2})
+Vclk3 clk_c   0     PULSE(0 {dvdd} {start3} 2n 2n 498n 1u)
+Vrstn rst_n_a 0 PWL(0 0 2.2u 0 2.202u {dvdd})
+Vcds  cds_a   0 {dvdd}
+Ven   en_a    0 PWL(0 {dvdd} {fall1} {dvdd} {fall1 + 2n} 0 {wake1} 0 {wake1 + 2n} {dvdd}
++                   {fall2} {dvdd} {fall2 + 2n} 0 {wake2} 0 {wake2 + 2n} {dvdd})
+
+Iel   counter el_source PWL(0 250n {flip} 250n {flip + 1u} -250n)
+
+.tran 50n {finish}
+.save v(vheld) v(hold) v(valid) v(zero) v(r0) v(r1) v(r2) v(rst) v(trk) v(wide)
++     v(pd) v(vcm) v(we) v(xmac.out) v(en_a) i(vel)
+
+.control
+run
+let en_level = v(en_a)
+let out = v(xmac.out)
+let iel = i(vel)
+linearize vheld hold valid zero r0 r1 r2 rst trk wide pd vcm we out en_level iel
+set wr_singlescale
+set wr_vecnames
+wrdata review_c2.dat vheld hold valid zero r0 r1 r2 rst trk wide pd vcm we out en_level iel
+.endc
+.end
