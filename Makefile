@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS    := build/.deps
 
 .PHONY: all deps gmid step test pytest signoff clean
@@ -29,13 +29,14 @@ gmid: $(DEPS)
 
 # ----------------------------------------------------------------------------
 # Main job: the step bench at the typical corner, with its plot
+# doc/step_tt.png is generated here and committed for the README.
 # ----------------------------------------------------------------------------
 STEP_RUN := build/signoff/cruvet.sim.step/spec/step/tt
 
 step: $(DEPS) rtl
 	$(SIGNOFF) sim signoff/cruvet.toml step --corner tt --samples 0
-	$(PYTHON) -m cruvet.plot $(STEP_RUN)/step.dat build/step_tt.png
-	@echo "plot: build/step_tt.png"
+	$(PYTHON) -m cruvet.plot $(STEP_RUN)/step.dat doc/step_tt.png
+	@echo "plot: doc/step_tt.png"
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code, controller, then sign-off of every configuration

@@ -37,17 +37,17 @@ the following table.
      - blocker
      - Two-cycle zero frame, reading over N - 2 cycles, recycling OTA with
        Gm 0.288 mS and 20 uA of output current at ff_hot.
-     - benches/review_r2.sp at tt: V_zero - V_signal 150.28 mV against
-       150.00 mV, +0.19 %, after the vcm fix of doc/notes/vcm-kick.md
-       (+0.90 % at tt and +0.60 % at ff_hot before it). Step bench at tt: 0.75 % worst of 16
-       readings.
+     - benches/review_r2.sp: +0.49 % at tt and +0.28 % at ff_hot
+       against I (N - 2) T / C_f, with the 8 pF vcm capacitor of
+       doc/notes/vcm-kick.md (+0.90 % and +0.60 % with 4 pF). Step bench: worst 1.40 % at ss_cold, 0.61 % at tt.
    * - R3
      - The bottom plate stayed open through the hold, so 10 pA drooped
        4.4 mV in 100 us.
      - major
      - The bottom plate closes to avss again right after the top plate
        opens and stays closed through the hold.
-     - benches/hold.sp, figure held_pf: RESULT_R3
+     - benches/hold.sp, figure held_pf: 2.21 pF at tt, 2.46 pF at ss_cold,
+       1.98 pF at ff_hot. Hold error 0.29 to 0.34 mV over the corners.
    * - R4
      - A last strobe half a cycle past the sample flagged in-window samples,
        so range 1 ended at 455 nA.
@@ -63,7 +63,7 @@ the following table.
      - major
      - 14 uA or more of OTA output current both ways, valid kept only when en
        fell in the hold window, wake bench at both signs.
-     - benches/wake.sp at tt: 18 us at +250 nA and at -250 nA. A sleep
+     - benches/wake.sp: 18 us at +250 nA and at -250 nA at every corner. A sleep
        longer than about 0.3 ms is still open (C2).
    * - R6
      - A wake-up that resumed on an upward try gave its first value after
@@ -80,7 +80,8 @@ the following table.
      - major
      - S1 is a pfet_01v8_lvt in its own n-well, every leg sized for ss, 0 C,
        1.71 V.
-     - benches/tswitch_ron.sp at ss_cold: RESULT_R7
+     - benches/tswitch_ron.sp at ss_cold: S1 1.41 kOhm, S2 0.73 kOhm,
+       S3 2.77 kOhm, the range switch's short 17.6 kOhm (limit 25 kOhm).
    * - R8
      - Two independently reset frames freeze about 184 uV of kT/C at tt,
        above the 150 uV stretch row.

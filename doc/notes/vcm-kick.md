@@ -27,5 +27,5 @@ reading came within 1 %.
 The ladder switches now have L = 1 um, and the vcm capacitor is 8 pF
 (3.6 us). The wake bench then gave 18 us at ff_hot at both signs, with vcm
 moved by 56 mV in sleep and the first held value 0.3 mV from the one before
-the sleep (schematic). The zero-frame residue of the kick is larger than
-with 16 pF, and the step bench is rerun at every corner in CI.
+the sleep (schematic). The R2 run reads +0.49 % at tt and +0.28 % at ff_hot
+with 8 pF, between the 4 pF and 16 pF figures.
