@@ -1,5 +1,5 @@
 # ============================================================================
-# review.mk  Design-review runs R1, R2, R4, R6 and C2
+# review.mk  Design-review runs R1, R2, R4, R6, R7 and C2
 # ============================================================================
 # make -f benches/review.mk review, or -j 2 for two simulations at once.
 
@@ -13,13 +13,14 @@ include rtl/Makefile.inc
 endif
 
 REVIEW_RUNS := review_r1.tt review_r1.ff_hot review_r2.tt review_r2.ff_hot \
-               review_r4.tt review_r6.tt review_c2.tt
+               review_r4.tt review_r6.tt review_r7.ss_cold review_c2.tt review_c2.ff_hot
 
 # figure that each bench must print for its run to count
 review_r1_FIGURE := difference_mv
 review_r2_FIGURE := error_pct
 review_r4_FIGURE := aborted_range1
 review_r6_FIGURE := wake_range
+review_r7_FIGURE := ron_s1_kohm
 review_c2_FIGURE := vheld_valid_mv
 
 .PHONY: review review-post-r4 review-post-r6 review-post-c2 $(REVIEW_RUNS)
@@ -34,7 +35,7 @@ review: $(REVIEW_RUNS)
 	  grep -E '^review_[rc][0-9]+ [a-z_]+:' $(REVIEW_OUT)/$$run.log || exit 1; \
 	done
 
-review_r4.tt review_r6.tt review_c2.tt: $(RTL_BUILD)/cruvet_ctrl.vvp
+review_r4.tt review_r6.tt review_c2.tt review_c2.ff_hot: $(RTL_BUILD)/cruvet_ctrl.vvp
 
 # A run fails when signoff fails or the bench's figure is missing from its
 # summary line, so a deck that stopped early is never read as a result.
@@ -225,7 +226,7 @@ def excursion(record, start, stop):
     window = (time > start) & (time < stop)
     level = measure.sample(time, record["vheld"], start)
     if not np.any(window):
-        return 0.0
+        raise measure.RecordError(f"no points of vheld between {start * 1e6:.2f} and {stop * 1e6:.2f} us")
     return float(np.max(np.abs(record["vheld"][window] - level)))
 
 
@@ -278,8 +279,12 @@ def c2():
         print(f"we_vcm_{sign}_mv = {(we - vcm) * 1000:.2f}")
         print(f"vcm_shift_{sign}_mv = {(vcm - baseline) * 1000:.2f}")
 
-        # first range 1 signal value within 1 %
+        # first range 1 signal values after the release
         after = [frame for frame in held if frame.range == 1 and frame.start < bound]
+        first = [frame for frame in after if frame.start > released and not frame.zero]
+        if first:
+            error = (first[0].held - reference.held) / (reference.held - baseline)
+            print(f"first_{sign}_pct = {error * 100:.2f}")
         delay = measure.wake_time(after, released, reference.held, baseline)
         aborted = [frame for frame in frames if released < frame.release and not frame.completed
                    and frame.closure < (released + delay if delay is not None else bound)]
@@ -290,9 +295,9 @@ def c2():
         else:
             print(f"wake_{sign}_us = {delay * 1e6:.4f}")
 
-    worst = max(excursion(record, *span) for span in windows) if windows else None
-    if worst is None:
+    if not windows:
         raise measure.RecordError("valid never rose and fell in the record")
+    worst = max(excursion(record, *span) for span in windows)
     print(f"vheld_valid_mv = {worst * 1000:.4f}")
 
 try:

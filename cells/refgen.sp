@@ -7,7 +7,7 @@
 .subckt refgen pd_a pdb_a vcm vth_hi vth_lo avdd avss
 
 * ladder gates
-XSP  top pd_a  avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel: off-leakage in sleep would move the floating taps
+XSP  top pd_a  avdd avdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58  $ long channel against sleep leakage; W matches the NMOS's drop, so vcm stays at avdd/2
 XSN  bot pdb_a avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ about 10 kOhm, 0.5 % of the ladder
 
 * 18 units of 1/18 avdd, 100 kOhm each: 1 uA at 1.8 V

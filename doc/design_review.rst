@@ -125,8 +125,11 @@ the design. They are listed in the following table.
      - The integrator stays in reset, powered, for 100 cycles after en
        falls, then pd rises and valid falls, so vheld is never flagged valid
        in sleep. The clamp of out and vcm in sleep is not built.
-     - Controller testbench: passed for the 100-cycle hold. Wake after
-       10 ms asleep: not run yet, listed in signoff/pending.
+     - Controller testbench: passed for the 100-cycle hold.
+       benches/review_c2.sp, 10 ms asleep at tt and ff_hot: vheld moved at
+       most 0.09 mV while valid was high, but the wake-up took 59 us at
+       +250 nA and 181 us at -250 nA against 20 us. Still open, listed in
+       signoff/pending, see doc/notes/long-sleep-wake.md.
    * - C3
      - Tracking for the next frame began seven cycles after the sample, so
        vheld followed out inside the 12-cycle hold.
