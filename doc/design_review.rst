@@ -2,9 +2,9 @@
 cruvet design review: cases and fixes
 =====================================
 
-The plan was reviewed twice before design. The first review found R1 to R8,
-the second C1 to C3. Each case below is kept with its fix and the run that
-covers it. Figures are schematic figures from ``signoff sim`` at the corner
+Two reviews of the plan found failing cases before design: R1 to R8 in the
+first and C1 to C3 in the second. Each case below is kept with its fix and
+the run that covers it. Figures are schematic figures from ``signoff sim`` at the corner
 named, unless the row says otherwise.
 
 1 Findings of the first review
