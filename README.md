@@ -72,8 +72,9 @@ high, because upward tries happen only between completed readings.
 ## 3 Results
 
 The results are given in the following table, copied from
-build/signoff/cruvet/spec/table.md of `signoff run signoff/cruvet.toml` as
-`make test` runs it, on the sources of this revision. Every transistor figure
+build/signoff/cruvet/spec/table.md of the CI run (`bash .ci/run` on a clean
+clone, which runs `signoff run signoff/cruvet.toml` through `make test`) on
+the circuits of this revision. Every transistor figure
 is from the schematic with estimated wire loads: no layout is drawn yet, so
 the rows that the specification states for the extracted core (leak, leak_mc
 and hold) are met on the schematic only. The run ends SIGNOFF OPEN, because
@@ -84,16 +85,16 @@ noise alone (182 uV at tt) exceeds 150 uV, as doc/design_review.rst explains.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Range choice on the step, typical (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| Current reading on the step, typical (transistors) | at most 3 | 0.607 | % | tt | 0.607 | 0.607 | met on the schematic |
+| Current reading on the step, typical (transistors) | at most 3 | 0.6161 | % | tt | 0.6161 | 0.6161 | met on the schematic |
 | Range choice on the step, every corner (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| Current reading on the step, every corner (transistors) | at most 3 | 1.4034 | % | ss_cold | 0.3906 | 1.4034 | met on the schematic |
-| Current reading on the step with mismatch, untrimmed offsets (transistors) | at most 3 | 0.7035 | % | tt sample 2 | 0.5419 | 0.7035 | met on the schematic |
+| Current reading on the step, every corner (transistors) | at most 3 | 1.4922 | % | ss_cold | 0.393 | 1.4922 | met on the schematic |
+| Current reading on the step with mismatch, untrimmed offsets (transistors) | at most 3 | 0.7155 | % | tt sample 2 | 0.5492 | 0.7155 | met on the schematic |
 | Equivalent input leakage, input open, 20.48 ms range (extracted core) | at most 5 | 0.057102 | pA | ff_hot | 0.057102 | 0.057102 | met on the schematic |
 | Equivalent input leakage with mismatch, 20.48 ms range (extracted core) | at most 5 | 0.076661 | pA | ff_hot sample 4 | 0.040941 | 0.076661 | met on the schematic |
 | Hold pedestal plus droop over 100 us (extracted core) | at most 2 | 0.3382 | mV | ff_hot | 0.292 | 0.3382 | met on the schematic |
 | Power-down release to first held value within 1%, 250 nA, 5 us range (transistors) | at most 20 | 18 | us | tt | 18 | 18 | met on the schematic |
-| Active supply current, 5 us range (transistors) | at most 40 | 30.424 | uA | tt | 30.424 | 30.424 | met on the schematic |
-| Analog power-down current (transistors) | at most 250 | 75.419 | nA | ff_hot | 75.419 | 75.419 | met on the schematic |
+| Active supply current, 5 us range (transistors) | at most 40 | 30.456 | uA | tt | 30.456 | 30.456 | met on the schematic |
+| Analog power-down current (transistors) | at most 250 | 75.346 | nA | ff_hot | 75.346 | 75.346 | met on the schematic |
 | Integrator loop phase margin, worst of reset and both feedback capacitors, with the electrode (transistors) | at least 60 | 88.164 | deg | tt | 88.164 | 88.33 | met on the schematic |
 | Held voltage of the model against the transistors at 100 nA | at most 3 |  | mV |  |  |  | not measured |
 | Current resolved on the 20.48 ms range (model) | at most 20 |  | pA |  |  |  | not measured (stretch) |
@@ -110,10 +111,11 @@ value.
 
 ![Step bench at tt](doc/step_tt.png)
 
-The longest single run is the step bench at ss_cold, about 340 s on one
-thread in that run, under the 10 minutes that keeps a whole sign-off near
-30 minutes on 8 cores. The whole `signoff run` took 7.3 minutes of wall time
-and 42 minutes of CPU on 8 cores.
+The longest single runs are the step bench's, about 260 s each on one thread
+in the CI run (the deck's start to its log's end, with eight runs sharing the
+8 cores), under the 10 CPU minutes that keep a whole sign-off near
+30 minutes. The whole CI run, set-up included, took 6 minutes of wall time
+on 8 cores.
 
 ## 4 Use
 
