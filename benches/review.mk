@@ -232,7 +232,7 @@ def excursion(record, start, stop):
 
 def c2():
     high = corner_voltage()
-    record = load("review_c2", ("valid", "pd", "vcm", "we", "en_level", "iel"))
+    record = load("sleep", ("valid", "pd", "vcm", "we", "en_level", "iel"))
     time = record["time"]
     half = high / 2
     falls = measure.crossings(time, record["en_level"], half, rising=False)

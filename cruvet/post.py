@@ -71,8 +71,8 @@ def power_down(folder):
     print(f"ipd_na = {measure.average(record, 'idd', start, stop) * 1e9:.4f}")
 
 
-def wake(folder):
-    record = measure.load_record(os.path.join(folder, "wake.dat"),
+def wake(folder, name="wake.dat"):
+    record = measure.load_record(os.path.join(folder, name),
                                  ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "iel"))
     level = corner_voltage()
     frames = measure.held_frames(record, level)
@@ -101,7 +101,11 @@ def wake(folder):
     print(f"wake_us = {max(delays.values()) * 1e6:.4f}")
 
 
-BENCHES = {"step": step, "supply": supply, "pd": power_down, "wake": wake}
+def long_sleep(folder):
+    wake(folder, "sleep.dat")
+
+
+BENCHES = {"step": step, "supply": supply, "pd": power_down, "wake": wake, "sleep": long_sleep}
 
 
 def main(argv=None):

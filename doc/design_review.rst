@@ -115,8 +115,9 @@ the design. They are listed in the following table.
      - New output settled, raised once a longer range has failed since the
        wake-up or a range 5 reading has completed. The chip keeps en high
        until settled is high.
-     - Controller testbench (settled at the first aborted try, cleared at
-       wake-up and reset, held through the step): passed.
+     - Controller testbench, row controller_cases of signoff/cruvet.toml
+       (settled at the first aborted try, cleared at wake-up and reset,
+       held through the step): 0 failures.
    * - C2
      - After a sleep longer than about 0.3 ms out passes a rail, the
        wake-up must return about 147 pC, and the sampling switch can
@@ -126,7 +127,8 @@ the design. They are listed in the following table.
        falls, then pd rises and valid falls, so vheld is never flagged valid
        in sleep. The clamp of out and vcm in sleep is not built.
      - Controller testbench: passed for the 100-cycle hold.
-       benches/review_c2.sp, 10 ms asleep at tt and ff_hot: vheld moved at
+       Row sleep_wake (benches/sleep.sp, tt) and its review run at tt and
+       ff_hot, 10 ms asleep: vheld moved at
        most 0.09 mV while valid was high, but the wake-up took 59 us at
        +250 nA and 181 us at -250 nA against 20 us. Still open, listed in
        signoff/pending, see doc/notes/long-sleep-wake.md.
@@ -137,6 +139,6 @@ the design. They are listed in the following table.
      - vheld stays isolated and hold stays high until N + 12, then five
        reset cycles with tracking precede the release, so frames are
        N + 17 cycles.
-     - Controller testbench (hold window N + 1 to N + 12, tracking from
-       N + 12, release at N + 17): passed. Step bench at tt uses these
+     - Row controller_cases (hold window N + 1 to N + 12, tracking from
+       N + 12, release at N + 17): 0 failures. Step bench at tt uses these
        frames.

@@ -11,7 +11,7 @@ RTL_SOURCES := rtl/cruvet_ctrl.sv
 RTL_COSIM   := rtl/cruvet_ctrl_cosim.sv
 RTL_BENCH   := tests/rtl/tb_cruvet_ctrl.sv
 
-.PHONY: rtl rtl-test rtl-smoke
+.PHONY: rtl rtl-test rtl-cases rtl-smoke
 
 # ----------------------------------------------------------------------------
 # d_cosim image
@@ -33,6 +33,14 @@ rtl-test: $(RTL_BUILD)/tb_cruvet_ctrl.vvp
 	$(VVP) -n $< -none > $(RTL_BUILD)/tb_cruvet_ctrl.log 2>&1; status=$$?; \
 	cat $(RTL_BUILD)/tb_cruvet_ctrl.log; \
 	test $$status -eq 0 && grep -Eq '^[1-9][0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_cruvet_ctrl.log
+
+# The same testbench as a sign-off figure: the count of failed checks, or a
+# failed command when the summary line is missing.
+rtl-cases: $(RTL_BUILD)/tb_cruvet_ctrl.vvp
+	@$(VVP) -n $< -none > $(RTL_BUILD)/tb_cruvet_ctrl.cases.log 2>&1; \
+	failed=$$(sed -n 's/^[0-9][0-9]* passed, \([0-9][0-9]*\) failed$$/\1/p' $(RTL_BUILD)/tb_cruvet_ctrl.cases.log); \
+	test -n "$$failed" || { echo "no summary line in the testbench log"; exit 1; }; \
+	echo "failures = $$failed"
 
 $(RTL_BUILD)/tb_cruvet_ctrl.vvp: $(RTL_SOURCES) $(RTL_COSIM) $(RTL_BENCH)
 	@mkdir -p $(RTL_BUILD)

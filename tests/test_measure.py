@@ -311,3 +311,14 @@ def test_power_down_post_averages_after_the_sleep(tmp_path, monkeypatch, capsys)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert post.main(["pd"]) == 0
     assert capsys.readouterr().out.strip() == "ipd_na = 120.0000"
+
+
+def test_sleep_post_reads_its_own_record(tmp_path, monkeypatch, capsys):
+    record, frames, sleeps = sleep_record(1)
+    write(tmp_path / "sleep.dat", record, ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "iel"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["sleep"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["wake_pos_us"]) == pytest.approx((frames[4][1] + T - sleeps[0]) * 1e6, abs=0.1)
+    assert post.main(["wake"]) == 1

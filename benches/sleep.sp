@@ -1,6 +1,6 @@
-review_c2: whole macro woken after 10 ms asleep at +250 nA and -250 nA
+sleep: whole macro woken after 10 ms asleep at +250 nA and -250 nA
 * ============================================================================
-* review_c2.sp  Wake-up after a long sleep at both current signs
+* sleep.sp  Wake-up after 10 ms asleep at both current signs
 * ============================================================================
 
 .model controller d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/cruvet_ctrl.vvp"]
@@ -60,6 +60,6 @@ let iel = i(vel)
 linearize vheld hold valid zero r0 r1 r2 rst trk wide pd vcm we out en_level iel
 set wr_singlescale
 set wr_vecnames
-wrdata review_c2.dat vheld hold valid zero r0 r1 r2 rst trk wide pd vcm we out en_level iel
+wrdata sleep.dat vheld hold valid zero r0 r1 r2 rst trk wide pd vcm we out en_level iel
 .endc
 .end

@@ -1,7 +1,9 @@
 # Wake-up after a long sleep
 
-benches/review_c2.sp sleeps the whole macro for 10 ms at +250 nA and at
--250 nA (``make review``). At tt and at ff_hot the first range 1 value within
+benches/sleep.sp sleeps the whole macro for 10 ms at +250 nA and at
+-250 nA. It is the bench of the row sleep_wake (tt) and of the review run
+review_c2 (``make review``, tt and ff_hot), whose post script prints more
+detail. At tt and at ff_hot the first range 1 value within
 1 % came 59 us after the power-down release at +250 nA and 181 us after it at
 -250 nA, against the 20 us of the wake row, which the 200 us sleep of
 benches/wake.sp meets. The held value was never disturbed while valid was
@@ -19,4 +21,4 @@ ESD diodes would stop on a chip.
 
 No fix is built yet. Clamping out and vcm to one rail in sleep, with a fast
 return of vcm at wake-up, and a clamp of we below avss, are the candidates.
-The case stays in signoff/pending as long_sleep_clamp.
+The row sleep_wake stays in signoff/pending until the clamp is built.
