@@ -40,7 +40,7 @@ vrstb     rst_onb  0     0
 vwide     wide_on  0     0
 vwideb    wide_onb 0     {vdd}
 
-xint      we out vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
+xint      we out vcm vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
 +         avdd avss integrator
 
 * Electrode to a counter node held at vcm. The counter node is stiff here:

@@ -46,7 +46,7 @@ vrstb     rst_onb  0     {vdd}
 vwide     wide_on  0     0
 vwideb    wide_onb 0     {vdd}
 
-xint      we out vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
+xint      we out vcm vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
 +         avdd avss integrator
 
 * AC test current into we, for C_f

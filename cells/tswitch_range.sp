@@ -2,9 +2,9 @@
 * tswitch_range.sp  T-switch for the 35 pF range capacitor
 * ============================================================================
 * Same legs as tswitch. While open, the short from a to we keeps both plates
-* of the idle 35 pF at we, so it holds no charge and never charges from vcm.
+* of the idle 35 pF at we, so it holds no charge and never charges from vs.
 
-.subckt tswitch_range a b we vcm on onb avdd avss
+.subckt tswitch_range a b we vs on onb avdd avss
 
 * S1 a to m, low-Vt PMOS, body at m
 * W 12 gives 1.4 kOhm at ss, 0 C and 1.71 V
@@ -15,10 +15,10 @@ xs1  a  onb m  m    sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48 as=3.48 pd
 xs2n m  on  b  avss sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs2p m  onb b  avdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* S3 m to vcm while open, CMOS pair
+* S3 m to vs while open, CMOS pair
 * Carries only S2's off current, so 2.8 kOhm at ss, 0 C is ample
-xs3n m  onb vcm avss sky130_fd_pr__nfet_01v8_lvt w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xs3p m  on  vcm avdd sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xs3n m  onb vs  avss sky130_fd_pr__nfet_01v8_lvt w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xs3p m  on  vs  avdd sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * Short a to we while open
 * PMOS with its well at avdd, because both junctions sit on we and p+ in
