@@ -17,6 +17,7 @@ leak: integrator leakage with the input open, 20.48 ms range
 vdd   avdd  0 {vdd}
 vss   avss  0 0
 vcm   vcm   0 {vdd/2}
+vvs   vs    0 {vdd/2}
 iref  avdd  iref 1u
 
 xbias iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss bias
@@ -36,7 +37,7 @@ xdrv  rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb bot_on
 * ---------------------------------------------------------------------------
 * Integrator, we open
 * ---------------------------------------------------------------------------
-xint  we out vcm vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb avdd avss
+xint  we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb avdd avss
 +     integrator
 
 * next stage: sample-and-hold tracking through the frame, ADC input
@@ -58,7 +59,7 @@ xcf   cf_we cf_out cf_x35 avss fbcap
 * ---------------------------------------------------------------------------
 * A second integrator with a known 1 pA into its we shows that the drift
 * measurement resolves the limit.
-xcal  we_cal out_cal vcm vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
+xcal  we_cal out_cal vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
 +     avdd avss integrator
 ical  avss we_cal 1p
 xshc  out_cal held_cal trk_on trk_onb bot_on avdd avss sample_hold

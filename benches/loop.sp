@@ -34,13 +34,14 @@ xbias     iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss bias
 * ----------------------------------------------------------------------------
 vcm_src   vcm_s   0      dc {vcm_dc} ac 1
 rcm       vcm_s   vcm    1k
+vvs       vs      0      {vcm_dc}
 
 vrst      rst_on   0     {vdd}
 vrstb     rst_onb  0     0
 vwide     wide_on  0     0
 vwideb    wide_onb 0     {vdd}
 
-xint      we out vcm vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
+xint      we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
 +         avdd avss integrator
 
 * Electrode to a counter node held at vcm. The counter node is stiff here:

@@ -30,8 +30,9 @@ xmref0 ref_diode ref_diode ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=4 l=2
 xmref1 iref      ref_diode ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=4 l=2
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Electrode: source with 1 GOhm and 100 pF to a counter node that follows vcm
-Ebuffer counter_drive 0 vcm 0 1
+* Electrode: source with 1 GOhm and 100 pF to a counter node that a
+* potentiostat holds at vcm's nominal level, far slower than a frame
+Vcounter counter_drive 0 {vdd / 2}
 Rcounter counter_drive counter 1k
 Rel  we counter 1G
 Cel  we counter 100p

@@ -40,13 +40,14 @@ xbias     iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss bias
 * vcm is stiff: the reference's own noise belongs to refgen and its decoupling
 vcm_src   vcm_s   0      dc {vcm_dc} ac 0
 rcm       vcm_s   vcm    1
+vvs       vs      0      {vcm_dc}
 
 vrst      rst_on   0     0
 vrstb     rst_onb  0     {vdd}
 vwide     wide_on  0     0
 vwideb    wide_onb 0     {vdd}
 
-xint      we out vcm vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
+xint      we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
 +         avdd avss integrator
 
 * AC test current into we, for C_f

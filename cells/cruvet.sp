@@ -9,10 +9,12 @@
 
 * Bias and references
 xbias  iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss                bias
-xref   pd_a pdb_a vcm vth_hi vth_lo avdd avss                     refgen
+xref   pd_a pdb_a vtap vcm vs vth_hi vth_lo avdd avss             refgen
+xbufm  vtap vcm vbn pdb_a avdd avss                               vcm_buffer
+xbufs  vtap vs  vbn pdb_a avdd avss                               vcm_buffer
 
 * Integrator and hold
-xint   we out vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
+xint   we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
 +      avdd avss                                                  integrator
 xsh    out vheld trk_on trk_onb bot_on avdd avss                  sample_hold
 
@@ -27,8 +29,10 @@ xdrv   rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
-* vcm: about 600 um of met2 from the ladder to the OTA and both switches
-Cw_vcm   vcm    avss 60f
+* vcm: about 300 um of met2 from its follower to the OTA and the pin
+Cw_vcm   vcm    avss 30f
+* vs: about 300 um of met2 from its follower to both switches
+Cw_vs    vs     avss 30f
 * strb_a: about 300 um of met1 to both comparators
 Cw_strb  strb_a avss 30f
 * vheld: about 200 um of met2 to the pin

@@ -1,10 +1,11 @@
 * ============================================================================
 * refgen.sp  Ratiometric poly ladder for vcm and the window
 * ============================================================================
-* Power-down opens the ladder at both ends, so each tap keeps the charge of
-* its decoupling capacitor through sleep and is close to its value at wake-up.
+* Power-down opens the ladder at both ends. The mid tap vtap only feeds the
+* two vcm_buffer copies, which drive vcm and vs, so no switch returns charge
+* to the ladder. vcm and vs keep their decoupling here.
 
-.subckt refgen pd_a pdb_a vcm vth_hi vth_lo avdd avss
+.subckt refgen pd_a pdb_a vtap vcm vs vth_hi vth_lo avdd avss
 
 * ladder gates
 XSP  top pd_a  avdd avdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58  $ long channel against sleep leakage; W matches the NMOS's drop, so vcm stays at avdd/2
@@ -19,8 +20,8 @@ XR5   vth_hi  n5      avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR6   n5      n6      avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR7   n6      n7      avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR8   n7      n8      avss sky130_fd_pr__res_high_po w=0.35 l=107
-XR9   n8      vcm     avss sky130_fd_pr__res_high_po w=0.35 l=107
-XR10  vcm     n10     avss sky130_fd_pr__res_high_po w=0.35 l=107
+XR9   n8      vtap    avss sky130_fd_pr__res_high_po w=0.35 l=107
+XR10  vtap    n10     avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR11  n10     n11     avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR12  n11     n12     avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR13  n12     n13     avss sky130_fd_pr__res_high_po w=0.35 l=107
@@ -31,12 +32,15 @@ XR17  n16     n17     avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR18  n17     bot     avss sky130_fd_pr__res_high_po w=0.35 l=107
 
 * tap decoupling
-* vcm takes about 20 fC from the reset switch at each release and decays
-* through the 450 kOhm tap. A larger capacitor keeps the residues at the zero
-* sample (k = 2) and the signal sample closer, but slows the return from the
-* sleep drift at wake-up.
-XCM  vcm    avss sky130_fd_pr__cap_mim_m3_1 w=63 l=63  $ 8 pF: 2.5 mV of kick, and 3.6 us through the tap for the wake-up
+* vtap sees only two follower gates, so it can stay small: 2 pF on the
+* 450 kOhm tap is 0.9 us, and vtap is back from any sleep level within the
+* 12-cycle reset
+XCT  vtap   avss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCH  vth_hi avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF against the comparators' kickback
 XCL  vth_lo avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF against the comparators' kickback
+
+* follower loads
+XCM  vcm    avss sky130_fd_pr__cap_mim_m3_1 w=63 l=63  $ 8 pF: holds vcm against the OTA's gate coupling while its follower recovers
+XCS  vs     avss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF: each release returns about 20 fC from the two S3 legs
 
 .ends refgen
