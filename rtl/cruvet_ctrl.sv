@@ -190,13 +190,16 @@ module cruvet_ctrl #(
         if (flagged) begin
           zero_frame_next = 1'b0;
           upward_next     = 1'b0;
-          settled_next    = 1'b1;
           if (range_sel == 3'd0) begin
             over_next = 1'b1;
           end else begin
             range_sel_next = range_sel - 1'b1;
-            if (upward)
+            // Only a failed try raises settled. An abort on a range reached
+            // without a try leaves it as it was, whatever the current did.
+            if (upward) begin
               backoff_next = BACKOFF_BITS'(BACKOFF);
+              settled_next = 1'b1;
+            end
           end
         end else if (!zero_frame && cds) begin
           zero_frame_next = 1'b1;
@@ -205,8 +208,13 @@ module cruvet_ctrl #(
           range_done_next = range_sel;
           if (range_sel == 3'd0)
             over_next = 1'b0;
+
+          // a try that completes clears settled
+          if (upward)
+            settled_next = 1'b0;
           if (range_sel == 3'(TOP_RANGE))
             settled_next = 1'b1;
+
           // the reading that empties the back-off is followed by the try
           if (range_sel != 3'(TOP_RANGE) && backoff <= BACKOFF_BITS'(1)) begin
             range_sel_next = range_sel + 1'b1;

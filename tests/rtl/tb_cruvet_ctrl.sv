@@ -683,6 +683,76 @@ module tb_cruvet_ctrl;
     check(frame_done[mark + 12] && frame_range[mark + 12] == 5 && !frame_zero[mark + 12],
           "range 5 makes no upward try");
 
+    // settled after a start-up abort on range 0
+    to_negedge();
+    rst_n = 1'b0;
+    current = -20e-6;
+    #3000;
+    rst_n = 1'b1;
+    mark = frames;
+    @(posedge over);
+    #2;
+    check(frames - 1 == mark && !frame_done[mark] && frame_reset[mark] == 2 && settled === 0,
+          "start-up abort on range 0 raises over and leaves settled low");
+
+    current = -5e-9;
+    sleep_edge = cycle;
+    seen = 1'b0;
+    while (!seen && cycle < sleep_edge + 30000) begin
+      @(posedge clk);
+      #2;
+      if (settled === 1'b1)
+        seen = 1'b1;
+    end
+    ok = (frames - 1 - mark == 9);
+    for (int i = 1; i < 9 && ok; i++)
+      if (!(frame_done[mark + i] && frame_range[mark + i] == (i - 1) / 2 && frame_zero[mark + i] == (i % 2 == 0)))
+        ok = 1'b0;
+    check(seen && ok, "climb from range 0 to range 3 after the abort with settled low");
+    check(seen && rst === 1 && hold === 0 && !frame_done[frames - 1] && frame_reset[frames - 1] == 501,
+          "settled rises when the try on range 4 fails");
+
+    // settled after the current falls
+    wait_release();
+    current = -0.5e-9;
+    mark = frames;
+    sleep_edge = cycle;
+    seen = 1'b0;
+    while (!seen && cycle < sleep_edge + 40000) begin
+      @(posedge clk);
+      #2;
+      if (settled === 1'b0)
+        seen = 1'b1;
+    end
+    check(seen && hold === 1 && range === 4 && zero === 1 && count_done_on(mark, 4, 0) == 1,
+          "settled falls when the reading of a successful try on range 4 completes");
+
+    sleep_edge = cycle;
+    seen = 1'b0;
+    while (!seen && cycle < sleep_edge + 30000) begin
+      @(posedge clk);
+      #2;
+      if (settled === 1'b1)
+        seen = 1'b1;
+    end
+    check(seen && rst === 1 && hold === 0 && !frame_done[frames - 1] && frame_reset[frames - 1] == 5001,
+          "settled rises again when the try on range 5 fails");
+
+    // abort away from a try
+    wait_release();
+    current = -5e-9;
+    mark = frames - 1;
+    ok = 1'b1;
+    while (count_done_on(mark, 3, 1) < 2) begin
+      @(posedge clk);
+      #2;
+      if (settled !== 1'b1)
+        ok = 1'b0;
+    end
+    check(!frame_done[mark] && frame_reset[mark] == 501 && frame_done[mark + 1] && frame_range[mark + 1] == 3,
+          "a rising current aborts range 4 and returns to range 3");
+    check(ok, "settled stays high through an abort that is not a try");
+
     // summary checks
     check(rule_fails == 0, $sformatf("frame rules held over %0d frames", frames));
     check(unknown_checks > 1000 && unknown_fails == 0,

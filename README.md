@@ -64,7 +64,7 @@ avdd = 1.8 V and scale with avdd.
 | valid, zero | out | Held value is a completed frame, and is a zero frame |
 | hold | out | vheld may be sampled by the ADC (N + 1 to N + 12) |
 | over | out | Input beyond the 4 uA full scale of range 0 |
-| settled | out | A longer range has failed, or range 5 has completed, since the wake-up |
+| settled | out | The last upward try failed, or a range 5 reading completed, and no upward try has succeeded since (low after a wake-up or rst_n) |
 
 A chip that sleeps between readings must keep en high until settled is
 high, because upward tries happen only between completed readings.
