@@ -75,6 +75,8 @@ class Frame:
     held: float         # vheld just before hold falls
     zero: bool
     range: int
+    valid: bool | None = None
+    settled: bool | None = None
 
     @property
     def cycles(self):
@@ -100,10 +102,12 @@ def held_frames(record, logic_high):
         code = bits[0] + 2 * bits[1] + 4 * bits[2]
         if code >= len(CYCLES):
             raise RecordError(f"range code {code} at {probe * 1e6:.2f} us")
+        flags = {name: bool(sample(time, record[name], probe) > half) if name in record else None
+                 for name in ("valid", "settled")}
         frames.append(Frame(start=start, end=end, release=earlier[-1],
                             held=sample(time, record["vheld"], end - 0.2 * CLOCK_PERIOD),
                             zero=sample(time, record["zero"], probe) > half,
-                            range=int(code)))
+                            range=int(code), **flags))
     return frames
 
 
@@ -124,6 +128,20 @@ class Reading:
     def end(self):
         return self.zero.start
 
+    @property
+    def finish(self):
+        return self.zero.end
+
+    def flagged(self, name):
+        flags = [getattr(self.signal, name), getattr(self.zero, name)]
+        if None in flags:
+            raise RecordError(f"no {name} level in the record for the reading at {self.start * 1e6:.2f} us")
+        return all(flags)
+
+    @property
+    def swing(self):
+        return self.zero.held - self.signal.held
+
 
 def readings(frames):
     """Signal frames followed at once by their zero frame on the same range."""
@@ -134,11 +152,32 @@ def readings(frames):
     return pairs
 
 
+def feedback_of(reading, feedback):
+    return feedback[0] if reading.range == 0 else feedback[1]
+
+
+def integration_time(reading):
+    return (reading.signal.cycles - ZERO_CYCLES) * CLOCK_PERIOD
+
+
 def reading_current(reading, feedback):
     """I = C_f (V_zero - V_signal) / ((N - 2) T), positive into we."""
-    capacitance = feedback[0] if reading.range == 0 else feedback[1]
-    cycles = reading.signal.cycles - ZERO_CYCLES
-    return capacitance * (reading.zero.held - reading.signal.held) / (cycles * CLOCK_PERIOD)
+    return feedback_of(reading, feedback) * reading.swing / integration_time(reading)
+
+
+def reading_errors(reading, current, feedback):
+    """Relative error in % and error of V_zero - V_signal in V against current."""
+    relative = abs(reading_current(reading, feedback) - current) / abs(current) * 100
+    absolute = abs(reading.swing - current * integration_time(reading) / feedback_of(reading, feedback))
+    return relative, absolute
+
+
+def span_of(reading, spans):
+    """The span of constant current that holds both frames whole, or None."""
+    for start, end, current in spans:
+        if start <= reading.start and reading.finish <= end:
+            return start, end, current
+    return None
 
 
 # ----------------------------------------------------------------------------
@@ -185,33 +224,41 @@ def segments(record, name, tolerance=0.005, least=20e-6):
 # Bench figures
 # ----------------------------------------------------------------------------
 
-def step_figures(frames, spans, expected, feedback):
-    """Range misses and worst reading error of the step.
+@dataclass
+class StepFigures:
+    readings: int
+    misses: int
+    error_pct: float
+    error_abs: float
 
-    Each span of constant current has its expected range. A completed reading
-    on a longer range is a miss. After the first reading on the expected
-    range, a reading on any other range is a miss. A span with no reading on
-    its expected range counts one miss and has no error figure.
+
+def step_figures(frames, spans, expected, feedback):
+    """Range misses and worst errors of the readings that the chip would take.
+
+    A reading counts when both of its frames are flagged valid and settled and
+    both lie inside one span of constant current. Each counted reading off its
+    span's expected range is a miss, and so is a span with no counted reading
+    on its expected range.
     """
     if len(spans) != len(expected):
         raise RecordError(f"{len(spans)} spans of constant current, {len(expected)} expected")
-    pairs = readings(frames)
+    counted = [(pair, span_of(pair, spans)) for pair in readings(frames)
+               if pair.flagged("valid") and pair.flagged("settled")]
+    counted = [(pair, span) for pair, span in counted if span is not None]
+    if not counted:
+        raise RecordError("no reading flagged valid and settled inside a span of constant current")
+
     misses = 0
-    errors = []
-    for (start, end, current), want in zip(spans, expected):
-        inside = [pair for pair in pairs if pair.start >= start and pair.end <= end]
-        settled = False
-        for pair in inside:
-            if pair.range > want or (settled and pair.range != want):
-                misses += 1
-            if pair.range == want:
-                settled = True
-                measured = reading_current(pair, feedback)
-                errors.append(abs(measured - current) / abs(current) * 100)
-        if not settled:
+    for span, want in zip(spans, expected):
+        on_span = [pair.range for pair, owner in counted if owner == span]
+        misses += sum(1 for range_ in on_span if range_ != want)
+        if want not in on_span:
             misses += 1
-    worst = max(errors) if errors else None
-    return misses, worst, len(errors)
+
+    errors = [reading_errors(pair, span[2], feedback) for pair, span in counted]
+    return StepFigures(readings=len(counted), misses=misses,
+                       error_pct=max(relative for relative, _ in errors),
+                       error_abs=max(absolute for _, absolute in errors))
 
 
 def wake_time(frames, released, reference, baseline, tolerance=0.01):

@@ -31,20 +31,24 @@ def feedback(record, window=RAMP_WINDOW):
 # Benches
 # ----------------------------------------------------------------------------
 
-def step(folder):
-    record = measure.load_record(os.path.join(folder, "step.dat"),
-                                 ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "iel", "ic5", "ic40"))
+def step(folder, name="step.dat"):
+    record = measure.load_record(os.path.join(folder, name),
+                                 ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "settled",
+                                  "iel", "ic5", "ic40"))
     frames = measure.held_frames(record, corner_voltage())
     spans = measure.segments(record, "iel")
     c40, c5 = feedback(record)
-    misses, worst, count = measure.step_figures(frames, spans, STEP_RANGES, (c40, c5))
+    figures = measure.step_figures(frames, spans, STEP_RANGES, (c40, c5))
     print(f"c5_pf = {c5 * 1e12:.4f}")
     print(f"c40_pf = {c40 * 1e12:.4f}")
-    print(f"readings = {count}")
-    print(f"range_misses = {misses}")
-    if worst is None:
-        raise measure.RecordError("no reading on an expected range, so no error figure")
-    print(f"error_pct = {worst:.4f}")
+    print(f"readings = {figures.readings}")
+    print(f"range_misses = {figures.misses}")
+    print(f"error_pct = {figures.error_pct:.4f}")
+    print(f"error_abs_mv = {figures.error_abs * 1e3:.4f}")
+
+
+def step_negative(folder):
+    step(folder, "step_neg.dat")
 
 
 def supply(folder):
@@ -105,7 +109,8 @@ def long_sleep(folder):
     wake(folder, "sleep.dat")
 
 
-BENCHES = {"step": step, "supply": supply, "pd": power_down, "wake": wake, "sleep": long_sleep}
+BENCHES = {"step": step, "step_neg": step_negative, "supply": supply, "pd": power_down,
+           "wake": wake, "sleep": long_sleep}
 
 
 def main(argv=None):

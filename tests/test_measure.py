@@ -32,22 +32,27 @@ def schedule(plan, offset=0.004, pauses=None):
     return frames, release + 20 * T
 
 
-def synthesize(plan, currents=None, ramp_current=True, offset=0.004, pauses=None):
+def synthesize(plan, currents=None, ramp_current=True, offset=0.004, pauses=None,
+               unsettled=(), invalid=(), shifts=None):
+    """A record of the plan. settled takes each frame's level at its hold rise
+    and keeps it until the next, as the controller moves it."""
     frames, stop = schedule(plan, offset, pauses)
     time = np.arange(0, stop, STEP)
     record = {name: np.zeros_like(time) for name in
-              ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst")}
+              ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "settled")}
     record["rst"][:] = VDD
     record["vheld"][:] = VCM
-    for release, sampled, range_, zero, held in frames:
+    for index, (release, sampled, range_, zero, held) in enumerate(frames):
         reset = (time >= release) & (time < sampled + T)
         record["rst"][reset] = 0
         hold = (time >= sampled + T) & (time < sampled + 12 * T)
         record["hold"][hold] = VDD
-        record["valid"][hold] = VDD
+        record["valid"][hold] = 0 if index in invalid else VDD
         record["zero"][hold] = VDD * zero
+        record["settled"][time >= sampled + T] = 0 if index in unsettled else VDD
         for bit, name in enumerate(("r0", "r1", "r2")):
             record[name][hold] = VDD * ((range_ >> bit) & 1)
+        held += (shifts or {}).get(index, 0.0)
         record["vheld"][(time >= sampled) & (time < sampled + 12 * T)] = held
     record["iel"] = np.full_like(time, plan[0][2]) if currents is None else currents(time)
     if ramp_current:
@@ -111,57 +116,147 @@ def test_swapped_frames_make_no_reading():
 # Step figures
 # ----------------------------------------------------------------------------
 
-def step_record(error_first=0.0, error_second=0.0):
-    plan = (reading_plan(0, 250e-9, 1) + reading_plan(1, 250e-9, 3)
-            + reading_plan(1, 45.54e-9, 1) + reading_plan(2, 45.54e-9, 3)
-            + reading_plan(1, 250e-9, 3))
+# The controller's sequence on the step: a climb through ranges 0 and 1 with
+# settled low, range 1 after the failed try, a reading on range 1 across the
+# fall of the current, the successful try on range 2 whose zero frame clears
+# settled, range 2 after the failed try on range 3, and range 1 again.
+STEP_PLAN = (reading_plan(0, 250e-9, 1) + reading_plan(1, 250e-9, 4)
+             + reading_plan(1, 45.54e-9, 1) + reading_plan(2, 45.54e-9, 3)
+             + reading_plan(1, 250e-9, 3))
+STEP_UNSETTLED = (0, 1, 2, 3, 13)
+FALL_FRAME, RISE_FRAME = 10, 18
+
+
+def step_edges(sign=1, fall_after=2, unsettled=STEP_UNSETTLED, invalid=(), shifts=None):
+    """Step record whose current falls fall_after cycles after the release of
+    frame 10, and rises 3 cycles before the release of frame 18."""
+    plan = [(range_, zero, sign * current) for range_, zero, current in STEP_PLAN]
     frames, _ = schedule(plan)
-    edge_one = frames[8][0] - 3 * T
-    edge_two = frames[16][0] - 3 * T
-    record = synthesize(plan, lambda t: np.where((t >= edge_one) & (t < edge_two), 45.54e-9, 250e-9))
-    spans = measure.segments(record, "iel")
-    found = measure.held_frames(record, VDD)
-    # scale one held signal value in each of two spans to plant known errors
-    for frame, error, current in ((found[2], error_first, 250e-9), (found[10], error_second, 45.54e-9)):
-        capacitance = C5
-        swing = current * (frame.cycles - 2) * T / capacitance
-        frame.held -= swing * error
-    return found, spans
+    fall = frames[FALL_FRAME][0] + fall_after * T
+    rise = frames[RISE_FRAME][0] - 3 * T
+    record = synthesize(plan, lambda t: sign * np.where((t >= fall) & (t < rise), 45.54e-9, 250e-9),
+                        unsettled=unsettled, invalid=invalid, shifts=shifts)
+    return record, frames
+
+
+def step_result(record, expected=(1, 2, 1)):
+    return measure.step_figures(measure.held_frames(record, VDD), measure.segments(record, "iel"),
+                                expected, (C40, C5))
+
+
+def swing(current, range_):
+    capacitance = C40 if range_ == 0 else C5
+    return current * (measure.CYCLES[range_] - 2) * T / capacitance
 
 
 def test_step_with_no_miss():
-    frames, spans = step_record()
-    misses, worst, count = measure.step_figures(frames, spans, (1, 2, 1), (C40, C5))
-    assert misses == 0
-    assert worst == pytest.approx(0, abs=0.05)
-    assert count == 9
+    result = step_result(step_edges()[0])
+    assert result.readings == 8
+    assert result.misses == 0
+    assert result.error_pct == pytest.approx(0, abs=1e-6)
+    assert result.error_abs == pytest.approx(0, abs=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [(0.02, 0.05), (0.05, 0.02)])
 def test_step_error_is_the_worst_in_either_order(first, second):
-    frames, spans = step_record(first, second)
-    _, worst, _ = measure.step_figures(frames, spans, (1, 2, 1), (C40, C5))
-    assert worst == pytest.approx(5.0, abs=0.05)
+    # a shift of the signal value by -e times the swing reads I (1 + e)
+    shifts = {4: -first * swing(250e-9, 1), 14: -second * swing(45.54e-9, 2)}
+    result = step_result(step_edges(shifts=shifts)[0])
+    assert result.error_pct == pytest.approx(5.0, rel=1e-3)
+    assert result.error_abs == pytest.approx(max(first * swing(250e-9, 1), second * swing(45.54e-9, 2)), rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_step_absolute_error_is_its_own_worst(first, second):
+    # 1 mV on range 1 is a larger share of its swing than 2 mV on range 2
+    shifts = {6: -first, 16: -second}
+    result = step_result(step_edges(shifts=shifts)[0])
+    relative = max(first / swing(250e-9, 1), second / swing(45.54e-9, 2)) * 100
+    assert result.error_pct == pytest.approx(relative, rel=1e-3)
+    assert result.error_abs == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_step_error_at_negative_current():
+    shifts = {8: 0.03 * swing(250e-9, 1)}
+    result = step_result(step_edges(sign=-1, shifts=shifts)[0])
+    assert result.readings == 8
+    assert result.misses == 0
+    assert result.error_pct == pytest.approx(3.0, rel=1e-3)
+    assert result.error_abs == pytest.approx(0.03 * swing(250e-9, 1), rel=1e-3)
+
+
+@pytest.mark.parametrize("fall_after, counted", [
+    (2, 8),     # inside the signal frame's integration
+    (19, 8),    # in the tracking gap between the two frames
+    (30, 8),    # inside the zero frame's hold
+    (37, 9),    # after the zero frame's hold ended
+])
+def test_step_leaves_out_a_reading_across_an_edge(fall_after, counted):
+    # frame 10 is a range 1 signal frame: hold from 6 to 17, zero frame
+    # released at 22 and held from 25 to 36 cycles after its release
+    result = step_result(step_edges(fall_after=fall_after)[0])
+    assert result.readings == counted
+    assert result.misses == 0
+
+
+def test_step_counts_a_settled_reading_off_its_range():
+    record, _ = step_edges(fall_after=-3)
+    result = step_result(record)
+    assert result.readings == 9
+    assert result.misses == 1
+    # range 1 still reads 45.54 nA, so the error stays small
+    assert result.error_pct == pytest.approx(0, abs=1e-6)
 
 
 def test_step_counts_a_reading_on_a_longer_range():
-    frames, spans = step_record()
+    record, _ = step_edges()
+    frames = measure.held_frames(record, VDD)
     frames[6].range = frames[7].range = 2
-    misses, _, _ = measure.step_figures(frames, spans, (1, 2, 1), (C40, C5))
-    assert misses == 1
+    result = measure.step_figures(frames, measure.segments(record, "iel"), (1, 2, 1), (C40, C5))
+    assert result.misses == 1
 
 
 def test_step_counts_a_span_that_never_settles():
-    frames, spans = step_record()
-    misses, worst, _ = measure.step_figures(frames, spans, (1, 3, 1), (C40, C5))
-    assert misses == 1
-    assert worst == pytest.approx(0, abs=0.05)
+    result = step_result(step_edges()[0], expected=(1, 3, 1))
+    # both range 2 readings of the middle span and the missing range 3
+    assert result.misses == 3
+    assert result.error_pct == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("index", [8, 9])
+def test_step_leaves_out_a_reading_with_settled_low(index):
+    result = step_result(step_edges(unsettled=STEP_UNSETTLED + (index,))[0])
+    assert result.readings == 7
+
+
+def test_step_settled_is_read_in_the_hold_window():
+    # settled falls at the hold rise of frame 13 and rises again at frame 14's
+    record, _ = step_edges()
+    assert [frame.settled for frame in measure.held_frames(record, VDD)[12:15]] == [True, False, True]
+
+
+@pytest.mark.parametrize("index", [8, 9])
+def test_step_leaves_out_a_reading_not_flagged_valid(index):
+    result = step_result(step_edges(invalid=(index,))[0])
+    assert result.readings == 7
+
+
+def test_step_with_no_counted_reading_fails():
+    record, _ = step_edges(unsettled=range(len(STEP_PLAN)))
+    with pytest.raises(measure.RecordError, match="no reading"):
+        step_result(record)
+
+
+def test_step_without_settled_levels_fails():
+    record, _ = step_edges()
+    del record["settled"]
+    with pytest.raises(measure.RecordError, match="settled"):
+        step_result(record)
 
 
 def test_step_rejects_a_span_count_that_differs():
-    frames, spans = step_record()
     with pytest.raises(measure.RecordError):
-        measure.step_figures(frames, spans, (1, 2), (C40, C5))
+        step_result(step_edges()[0], expected=(1, 2))
 
 
 def test_capacitance_from_ramp_current():
@@ -211,27 +306,65 @@ def test_crossings_tell_rising_from_falling():
 # Record files
 # ----------------------------------------------------------------------------
 
-NAMES = ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "iel", "ic5", "ic40")
+NAMES = ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "settled", "iel", "ic5", "ic40")
+
+
+def run_post(tmp_path, monkeypatch, capsys, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    status = post.main([bench])
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    return status, printed, captured.err
 
 
 def test_step_post_prints_figures(tmp_path, monkeypatch, capsys):
-    frames, spans = step_record()
-    plan = (reading_plan(0, 250e-9, 1) + reading_plan(1, 250e-9, 3)
-            + reading_plan(1, 45.54e-9, 1) + reading_plan(2, 45.54e-9, 3)
-            + reading_plan(1, 250e-9, 3))
-    scheduled, _ = schedule(plan)
-    edge_one, edge_two = scheduled[8][0] - 3 * T, scheduled[16][0] - 3 * T
-    record = synthesize(plan, lambda t: np.where((t >= edge_one) & (t < edge_two), 45.54e-9, 250e-9))
-    window = (20e-6, record["time"][-1] - 20e-6)
-    monkeypatch.setattr(post, "RAMP_WINDOW", window)
+    record, _ = step_edges(shifts={16: -1e-3})
+    monkeypatch.setattr(post, "RAMP_WINDOW", (20e-6, record["time"][-1] - 20e-6))
     write(tmp_path / "step.dat", record, NAMES)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert post.main(["step"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert int(printed["range_misses"]) == 0
-    assert float(printed["error_pct"]) < 0.1
+    status, printed, _ = run_post(tmp_path, monkeypatch, capsys, "step")
+    assert status == 0
+    assert list(printed) == ["c5_pf", "c40_pf", "readings", "range_misses", "error_pct", "error_abs_mv"]
     assert float(printed["c5_pf"]) == pytest.approx(5.2, rel=1e-4)
+    assert float(printed["c40_pf"]) == pytest.approx(41, rel=1e-4)
+    assert int(printed["readings"]) == 8
+    assert int(printed["range_misses"]) == 0
+    assert float(printed["error_pct"]) == pytest.approx(1e-3 / swing(45.54e-9, 2) * 100, rel=1e-3)
+    assert float(printed["error_abs_mv"]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_step_neg_post_reads_its_own_record(tmp_path, monkeypatch, capsys):
+    record, _ = step_edges(sign=-1, shifts={4: 0.02 * swing(250e-9, 1)})
+    monkeypatch.setattr(post, "RAMP_WINDOW", (20e-6, record["time"][-1] - 20e-6))
+    write(tmp_path / "step_neg.dat", record, NAMES)
+    status, printed, _ = run_post(tmp_path, monkeypatch, capsys, "step_neg")
+    assert status == 0
+    assert int(printed["readings"]) == 8
+    assert int(printed["range_misses"]) == 0
+    assert float(printed["error_pct"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(printed["error_abs_mv"]) == pytest.approx(0.02 * swing(250e-9, 1) * 1e3, rel=1e-3)
+    status, _, error = run_post(tmp_path, monkeypatch, capsys, "step")
+    assert status == 1
+    assert "step.dat" in error
+
+
+def test_step_post_without_settled_fails(tmp_path, monkeypatch, capsys):
+    record, _ = step_edges()
+    write(tmp_path / "step.dat", record, [name for name in NAMES if name != "settled"])
+    status, printed, error = run_post(tmp_path, monkeypatch, capsys, "step")
+    assert status == 1
+    assert printed == {}
+    assert "settled" in error
+
+
+def test_step_post_with_no_settled_reading_prints_nothing(tmp_path, monkeypatch, capsys):
+    record, _ = step_edges(unsettled=range(len(STEP_PLAN)))
+    monkeypatch.setattr(post, "RAMP_WINDOW", (20e-6, record["time"][-1] - 20e-6))
+    write(tmp_path / "step.dat", record, NAMES)
+    status, printed, error = run_post(tmp_path, monkeypatch, capsys, "step")
+    assert status == 1
+    assert printed == {}
+    assert "no reading" in error
 
 
 def test_missing_record_fails(tmp_path, monkeypatch, capsys):
