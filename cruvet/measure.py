@@ -261,6 +261,21 @@ def step_figures(frames, spans, expected, feedback):
                        error_abs=max(absolute for _, absolute in errors))
 
 
+def first_readings(frames, releases, resets):
+    """The first reading flagged valid after each reset release, before the
+    next reset. resets holds the times at which the reset is asserted."""
+    pairs = [pair for pair in readings(frames) if pair.flagged("valid")]
+    found = []
+    for released in releases:
+        later = resets[resets > released]
+        bound = later[0] if len(later) else np.inf
+        after = [pair for pair in pairs if pair.start > released and pair.end < bound]
+        if not after:
+            raise RecordError(f"no valid reading after the reset release at {released * 1e6:.2f} us")
+        found.append(after[0])
+    return found
+
+
 def wake_time(frames, released, reference, baseline, tolerance=0.01):
     """Time from the power-down release to the first held signal value within
     tolerance of the swing (reference - baseline) held before the sleep."""

@@ -75,11 +75,8 @@ def power_down(folder):
     print(f"ipd_na = {measure.average(record, 'idd', start, stop) * 1e9:.4f}")
 
 
-def wake(folder, name="wake.dat"):
-    record = measure.load_record(os.path.join(folder, name),
-                                 ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "iel"))
-    level = corner_voltage()
-    frames = measure.held_frames(record, level)
+def wake_delays(record, level, frames):
+    """Power-down release to the first held value within 1 %, by current sign."""
     time = record["time"]
     sleeps = measure.crossings(time, record["pd"], level / 2, rising=True)
     releases = measure.crossings(time, record["pd"], level / 2, rising=False)
@@ -101,12 +98,61 @@ def wake(folder, name="wake.dat"):
         if delay is None:
             raise measure.RecordError(f"no held value within 1% after the {sign} wake-up")
         delays[sign] = delay
-        print(f"wake_{sign}_us = {delay * 1e6:.4f}")
+    return delays
+
+
+def print_delays(delays):
+    for sign in ("pos", "neg"):
+        print(f"wake_{sign}_us = {delays[sign] * 1e6:.4f}")
     print(f"wake_us = {max(delays.values()) * 1e6:.4f}")
 
 
+def first_errors(record, level, frames):
+    """Error of the first valid reading after each rst_n release, worst by current sign."""
+    time = record["time"]
+    releases = measure.crossings(time, record["rst_n_level"], level / 2, rising=True)
+    resets = measure.crossings(time, record["rst_n_level"], level / 2, rising=False)
+    if not len(releases):
+        raise measure.RecordError("rst_n is never released in the record")
+    spans = measure.segments(record, "iel")
+    capacitors = feedback(record)
+    errors = {}
+    for released, pair in zip(releases, measure.first_readings(frames, releases, resets)):
+        span = measure.span_of(pair, spans)
+        if span is None:
+            raise measure.RecordError(f"the first reading after the release at {released * 1e6:.2f} us "
+                                      "straddles a change of the current")
+        current = span[2]
+        relative, _ = measure.reading_errors(pair, current, capacitors)
+        sign = "pos" if current > 0 else "neg"
+        errors[sign] = max(errors.get(sign, 0.0), relative)
+    for sign in ("pos", "neg"):
+        if sign not in errors:
+            raise measure.RecordError(f"no rst_n release at {sign} current")
+    return errors
+
+
+def wake(folder):
+    # The first readings need the corner's C_f, so wake.dat must carry the
+    # feedback-copy ramps ic5 and ic40 as step.dat does.
+    record = measure.load_record(os.path.join(folder, "wake.dat"),
+                                 ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "pd", "vcm",
+                                  "iel", "rst_n_level", "ic5", "ic40"))
+    level = corner_voltage()
+    frames = measure.held_frames(record, level)
+    delays = wake_delays(record, level, frames)
+    errors = first_errors(record, level, frames)
+    print_delays(delays)
+    for sign in ("pos", "neg"):
+        print(f"first_{sign}_error_pct = {errors[sign]:.4f}")
+    print(f"first_error_pct = {max(errors.values()):.4f}")
+
+
 def long_sleep(folder):
-    wake(folder, "sleep.dat")
+    record = measure.load_record(os.path.join(folder, "sleep.dat"),
+                                 ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "iel"))
+    level = corner_voltage()
+    print_delays(wake_delays(record, level, measure.held_frames(record, level)))
 
 
 BENCHES = {"step": step, "step_neg": step_negative, "supply": supply, "pd": power_down,

@@ -395,7 +395,7 @@ def test_unknown_bench_is_refused():
     assert post.main(["nokit"]) == 2
 
 
-def sleep_record(first_sign, wrong_first=False):
+def sleep_record(first_sign):
     """Two sleeps, each after range 1 readings and followed by more."""
     current = 250e-9
     plan = (reading_plan(1, first_sign * current, 2) + reading_plan(1, first_sign * current, 2)
@@ -414,25 +414,97 @@ def sleep_record(first_sign, wrong_first=False):
         released = frames[index][0] - 12 * T
         record["pd"][(time >= asleep) & (time < released)] = VDD
         sleeps.append(released)
-    if wrong_first:
-        record["vheld"][(time >= frames[4][1]) & (time < frames[4][1] + 12 * T)] += 0.02
+    return record, frames, sleeps
+
+
+WAKE_NAMES = ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "we", "iel",
+              "rst_n_level", "settled", "ic5", "ic40")
+
+
+def wake_record(first_sign, errors=(0.0, 0.0), flip_frame=10, late_release=False, invalid=()):
+    """Start-up at one sign, a sleep, the current reversed, rst_n pulsed, a
+    second sleep. errors are planted in the first reading after each rst_n
+    release, both on range 0, and a larger one in the reading after the
+    first. The first value after the first sleep is 20 mV off."""
+    current = 250e-9
+    plan = (reading_plan(0, first_sign * current, 1) + reading_plan(1, first_sign * current, 4)
+            + reading_plan(1, -first_sign * current, 1) + reading_plan(0, -first_sign * current, 1)
+            + reading_plan(1, -first_sign * current, 3))
+    pauses = {6: 300, 12: 300, 16: 300}
+    frames, _ = schedule(plan, pauses=pauses)
+    shifts = {0: -errors[0] * swing(first_sign * current, 0),
+              12: -errors[1] * swing(-first_sign * current, 0),
+              2: -0.1 * swing(first_sign * current, 1),
+              6: 0.02}
+    flip = frames[flip_frame][0] - 3 * T
+    record = synthesize(plan, lambda t: np.where(t < flip, first_sign * current, -first_sign * current),
+                        pauses=pauses, shifts=shifts, invalid=invalid)
+    time = record["time"]
+    record["vcm"] = np.full_like(time, VCM)
+    record["we"] = np.full_like(time, VCM)
+    record["pd"] = np.zeros_like(time)
+    sleeps = []
+    for index in (6, 16):
+        asleep = frames[index - 1][1] + 13 * T
+        released = frames[index][0] - 12 * T
+        record["pd"][(time >= asleep) & (time < released)] = VDD
+        sleeps.append(released)
+    record["rst_n_level"] = np.where(time >= 10 * T, VDD, 0.0)
+    record["rst_n_level"][(time >= frames[11][1] + 20 * T) & (time < frames[12][0] - 30 * T)] = 0
+    if late_release:
+        record["rst_n_level"][(time >= frames[-1][1] + 14 * T) & (time < frames[-1][1] + 18 * T)] = 0
     return record, frames, sleeps
 
 
 @pytest.mark.parametrize("first_sign", [1, -1])
-def test_wake_post_reads_both_signs(tmp_path, monkeypatch, capsys, first_sign):
-    record, frames, sleeps = sleep_record(first_sign, wrong_first=True)
-    write(tmp_path / "wake.dat", record, ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "iel"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert post.main(["wake"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+@pytest.mark.parametrize("errors", [(0.01, 0.025), (0.025, 0.01)])
+def test_wake_post_reads_both_signs(tmp_path, monkeypatch, capsys, first_sign, errors):
+    record, frames, sleeps = wake_record(first_sign, errors)
+    write(tmp_path / "wake.dat", record, WAKE_NAMES)
+    status, printed, _ = run_post(tmp_path, monkeypatch, capsys, "wake")
+    assert status == 0
     first = "pos" if first_sign > 0 else "neg"
     second = "neg" if first_sign > 0 else "pos"
-    # the first wake-up's first signal value is 20 mV off, so its next one counts
-    assert float(printed[f"wake_{first}_us"]) == pytest.approx((frames[6][1] + T - sleeps[0]) * 1e6, abs=0.1)
-    assert float(printed[f"wake_{second}_us"]) == pytest.approx((frames[12][1] + T - sleeps[1]) * 1e6, abs=0.1)
+    assert float(printed[f"wake_{first}_us"]) == pytest.approx((frames[8][1] + T - sleeps[0]) * 1e6, abs=0.1)
+    assert float(printed[f"wake_{second}_us"]) == pytest.approx((frames[16][1] + T - sleeps[1]) * 1e6, abs=0.1)
     assert float(printed["wake_us"]) == pytest.approx(max(float(printed["wake_pos_us"]), float(printed["wake_neg_us"])))
+    assert float(printed[f"first_{first}_error_pct"]) == pytest.approx(errors[0] * 100, rel=1e-3)
+    assert float(printed[f"first_{second}_error_pct"]) == pytest.approx(errors[1] * 100, rel=1e-3)
+    assert float(printed["first_error_pct"]) == pytest.approx(2.5, rel=1e-3)
+
+
+def test_wake_post_passes_over_a_reading_not_flagged_valid(tmp_path, monkeypatch, capsys):
+    record, _, _ = wake_record(1, (0.01, 0.01), invalid=(1,))
+    write(tmp_path / "wake.dat", record, WAKE_NAMES)
+    status, printed, _ = run_post(tmp_path, monkeypatch, capsys, "wake")
+    assert status == 0
+    assert float(printed["first_pos_error_pct"]) == pytest.approx(10.0, rel=1e-3)
+    assert float(printed["first_neg_error_pct"]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_wake_post_fails_for_a_release_without_a_reading(tmp_path, monkeypatch, capsys):
+    record, _, _ = wake_record(1, late_release=True)
+    write(tmp_path / "wake.dat", record, WAKE_NAMES)
+    status, printed, error = run_post(tmp_path, monkeypatch, capsys, "wake")
+    assert status == 1
+    assert printed == {}
+    assert "no valid reading after the reset release" in error
+
+
+def test_wake_post_fails_when_the_first_reading_straddles_the_reversal(tmp_path, monkeypatch, capsys):
+    record, _, _ = wake_record(1, flip_frame=13)
+    write(tmp_path / "wake.dat", record, WAKE_NAMES)
+    status, _, error = run_post(tmp_path, monkeypatch, capsys, "wake")
+    assert status == 1
+    assert "straddles" in error
+
+
+def test_wake_post_needs_the_rst_n_level(tmp_path, monkeypatch, capsys):
+    record, _, _ = wake_record(1)
+    write(tmp_path / "wake.dat", record, [name for name in WAKE_NAMES if name != "rst_n_level"])
+    status, _, error = run_post(tmp_path, monkeypatch, capsys, "wake")
+    assert status == 1
+    assert "rst_n_level" in error
 
 
 def test_power_down_post_averages_after_the_sleep(tmp_path, monkeypatch, capsys):
