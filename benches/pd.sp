@@ -11,7 +11,7 @@ pd: whole macro asleep
 
 * Supplies and controller inputs
 Vavdd avdd 0 {vdd}
-Vclk  clk_a   0 PULSE(0 {dvdd} 0.5u 2n 2n 498n 1u)
+.include $ROOT/benches/clock.inc
 Vrstn rst_n_a 0 PWL(0 0 2.2u 0 2.202u {dvdd})
 Vcds  cds_a   0 {dvdd}
 Ven   en_a    0 0

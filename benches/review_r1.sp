@@ -21,8 +21,9 @@ vss    avss 0 0
 iref   avdd iref 1u
 
 xbias  iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss                  bias
-xref   pd_a pdb_a vcm vth_hi vth_lo avdd avss                       refgen
-xint   we out vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
+xref   pd_a pdb_a vtap vcm vs vth_hi vth_lo avdd avss             refgen
+xbufm  vtap vcm vbn pdb_a avdd avss                               vcm_buffer
+xint   we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
 +      avdd avss                                                    integrator
 xsh    out held trk_on trk_onb bot_on avdd avss                     sample_hold
 xhi    out vth_hi strb_a hi avdd avss                               comp_hi
@@ -33,8 +34,8 @@ xdrv   rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb
 * ADC input
 cadc   held 0 200f
 
-* electrode at zero current, counter node following vcm
-ebuf   counter_drive 0 vcm 0 1
+* electrode at zero current, counter node held at vcm's nominal level
+vcnt   counter_drive 0 {vdd / 2}
 rcnt   counter_drive counter 1k
 rel    we counter 1G
 cel    we counter 100p

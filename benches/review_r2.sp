@@ -29,7 +29,8 @@ vss   avss 0 0
 iref  avdd iref 1u
 
 xbias iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss                  bias
-xref  pd_a pdb_a vcm vth_hi vth_lo avdd avss                       refgen
+xref  pd_a pdb_a vtap vcm vs vth_hi vth_lo avdd avss             refgen
+xbufm vtap vcm vbn pdb_a avdd avss                               vcm_buffer
 
 * ---------------------------------------------------------------------------
 * Controller levels
@@ -63,7 +64,7 @@ xdrv  rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb
 * ---------------------------------------------------------------------------
 * Integrator, hold and comparators
 * ---------------------------------------------------------------------------
-xint  we out vcm vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
+xint  we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
 +     avdd avss                                                    integrator
 xsh   out held trk_on trk_onb bot_on avdd avss                     sample_hold
 xhi   out vth_hi strb_a hi avdd avss                               comp_hi
@@ -73,7 +74,7 @@ cadc  held 0 200f
 * ---------------------------------------------------------------------------
 * Electrode
 * ---------------------------------------------------------------------------
-ebuf  counter_drive 0 vcm 0 1
+vcnt  counter_drive 0 {vdd / 2}
 rcnt  counter_drive counter 1k
 rel   we counter 1G
 cel   we counter 100p

@@ -1,6 +1,6 @@
-sleep: whole macro woken after 10 ms asleep at +250 nA and -250 nA
+sleep: whole macro woken after 2 ms asleep at +250 nA and -250 nA
 * ============================================================================
-* sleep.sp  Wake-up after 10 ms asleep at both current signs
+* sleep.sp  Wake-up after a stationary sleep at both signs
 * ============================================================================
 
 .model controller d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/cruvet_ctrl.vvp"]
@@ -12,12 +12,15 @@ sleep: whole macro woken after 10 ms asleep at +250 nA and -250 nA
 * ---------------------------------------------------------------------------
 * Sleep timing
 * ---------------------------------------------------------------------------
+* The post script takes how far we, out and vcm move over the last 1 ms of
+* each sleep. Under 1 mV the sleep is stationary, and this wake-up stands for
+* one after any longer sleep.
 * en falls 0.3 us before a rising clock edge, so pd rises 100 edges later
 * and falls again exactly asleep after that. At tt each fall comes 4.7 us
 * into the hold of a range 1 signal frame (the one released at 119.53 us,
 * then the third one after the current reverses), so valid stays high
 * through both powered waits.
-.param asleep = 10m
+.param asleep = 2m
 .param fall1  = 130.2u
 .param wake1  = {fall1 + 100u + asleep}
 .param flip   = {wake1 + 150u}

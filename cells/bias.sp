@@ -32,9 +32,9 @@ xr_p1    avdd   rp1    avss   sky130_fd_pr__res_high_po  w=0.35 l=42
 xr_p2    rp1    rp2    avss   sky130_fd_pr__res_high_po  w=0.35 l=42
 xr_p3    rp2    rp3    avss   sky130_fd_pr__res_high_po  w=0.35 l=42
 xr_p4    rp3    pc_src avss   sky130_fd_pr__res_high_po  w=0.35 l=42
-* density of the fold cascodes at balance (7 uA on 42/1)
-xp_c     vbpc   vbpc   pc_src avdd  sky130_fd_pr__pfet_01v8  w=6 l=1
-+        ad=1.74 as=1.74 pd=12.58 ps=12.58
+* density of the fold cascodes at balance (7 uA on 168/4)
+xp_c     vbpc   vbpc   pc_src avdd  sky130_fd_pr__pfet_01v8  w=24 l=4
++        ad=6.96 as=6.96 pd=48.58 ps=48.58
 xn_pc    vbpc   vbn    avss   avss  sky130_fd_pr__nfet_01v8  w=2 l=2
 +        ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -44,9 +44,9 @@ xn_pc    vbpc   vbn    avss   avss  sky130_fd_pr__nfet_01v8  w=2 l=2
 * drain sits near the reference's, so no cascode is needed for 1:1
 xp_n     vbnc   vbp    avdd   avdd  sky130_fd_pr__pfet_01v8  w=4 l=1
 +        ad=1.16 as=1.16 pd=8.58 ps=8.58
-* density of the NMOS cascodes at balance (7 uA on 14/1)
-xn_c     vbnc   vbnc   nc_src avss  sky130_fd_pr__nfet_01v8  w=2 l=1
-+        ad=0.58 as=0.58 pd=4.58 ps=4.58
+* density of the NMOS cascodes at balance (7 uA on 56/4)
+xn_c     vbnc   vbnc   nc_src avss  sky130_fd_pr__nfet_01v8  w=8 l=4
++        ad=2.32 as=2.32 pd=16.58 ps=16.58
 xr_n1    nc_src rn1    avss   sky130_fd_pr__res_high_po  w=0.35 l=42
 xr_n2    rn1    rn2    avss   sky130_fd_pr__res_high_po  w=0.35 l=42
 xr_n3    rn2    rn3    avss   sky130_fd_pr__res_high_po  w=0.35 l=42

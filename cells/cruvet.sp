@@ -11,7 +11,6 @@
 xbias  iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss                bias
 xref   pd_a pdb_a vtap vcm vs vth_hi vth_lo avdd avss             refgen
 xbufm  vtap vcm vbn pdb_a avdd avss                               vcm_buffer
-xbufs  vtap vs  vbn pdb_a avdd avss                               vcm_buffer
 
 * Integrator and hold
 xint   we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb

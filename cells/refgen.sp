@@ -1,9 +1,10 @@
 * ============================================================================
 * refgen.sp  Ratiometric poly ladder for vcm and the window
 * ============================================================================
-* Power-down opens the ladder at both ends. The mid tap vtap only feeds the
-* two vcm_buffer copies, which drive vcm and vs, so no switch returns charge
-* to the ladder. vcm and vs keep their decoupling here.
+* Power-down opens every string at both ends. vtap, the reference of the vcm
+* follower, has a string of its own, because the comparators' kickback on the
+* window taps reached the ladder's mid tap (31 uV at the first strobe). vs
+* takes the T-switches' S3 charge and has a string of its own too.
 
 .subckt refgen pd_a pdb_a vtap vcm vs vth_hi vth_lo avdd avss
 
@@ -20,8 +21,8 @@ XR5   vth_hi  n5      avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR6   n5      n6      avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR7   n6      n7      avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR8   n7      n8      avss sky130_fd_pr__res_high_po w=0.35 l=107
-XR9   n8      vtap    avss sky130_fd_pr__res_high_po w=0.35 l=107
-XR10  vtap    n10     avss sky130_fd_pr__res_high_po w=0.35 l=107
+XR9   n8      n9      avss sky130_fd_pr__res_high_po w=0.35 l=107
+XR10  n9      n10     avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR11  n10     n11     avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR12  n11     n12     avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR13  n12     n13     avss sky130_fd_pr__res_high_po w=0.35 l=107
@@ -31,16 +32,33 @@ XR16  n15     n16     avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR17  n16     n17     avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR18  n17     bot     avss sky130_fd_pr__res_high_po w=0.35 l=107
 
+* vtap string, 0.5 uA
+XTP  topt   pd_a  avdd avdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XTN  bott   pdb_a avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRT1 topt   vtap    avss sky130_fd_pr__res_high_po w=0.35 l=1926
+XRT2 vtap   bott    avss sky130_fd_pr__res_high_po w=0.35 l=1926
+
+* vs string, 0.5 uA
+XVP  tops   pd_a  avdd avdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XVN  bots   pdb_a avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRV1 tops   vs      avss sky130_fd_pr__res_high_po w=0.35 l=1926
+XRV2 vs     bots    avss sky130_fd_pr__res_high_po w=0.35 l=1926
+
 * tap decoupling
-* vtap sees only two follower gates, so it can stay small: 2 pF on the
-* 450 kOhm tap is 0.9 us, and vtap is back from any sleep level within the
+* vtap sees only the follower's gate, so it can stay small: 1 pF on the
+* 0.9 MOhm tap is 0.9 us, and vtap is back from any sleep level within the
 * 12-cycle reset
-XCT  vtap   avss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCT  vtap   avss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCH  vth_hi avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF against the comparators' kickback
 XCL  vth_lo avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF against the comparators' kickback
 
-* follower loads
-XCM  vcm    avss sky130_fd_pr__cap_mim_m3_1 w=63 l=63  $ 8 pF: holds vcm against the OTA's gate coupling while its follower recovers
-XCS  vs     avss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF: each release returns about 20 fC from the two S3 legs
+* vcm follower load
+XCM  vcm    avss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  $ 16 pF: halves the kick from the OTA's input gates at each release
+
+* vs decoupling
+* Each release returns about 20 fC from the two S3 legs: 2.5 mV on 8 pF,
+* back through the 0.9 MOhm tap in 7 us. S1 only needs vs within a few mV of
+* we while the reset is open.
+XCS  vs     avss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 .ends refgen

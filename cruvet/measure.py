@@ -232,27 +232,52 @@ class StepFigures:
     error_abs: float
 
 
-def step_figures(frames, spans, expected, feedback):
-    """Range misses and worst errors of the readings that the chip would take.
-
-    A reading counts when both of its frames are flagged valid and settled and
-    both lie inside one span of constant current. Each counted reading off its
-    span's expected range is a miss, and so is a span with no counted reading
-    on its expected range.
-    """
-    if len(spans) != len(expected):
-        raise RecordError(f"{len(spans)} spans of constant current, {len(expected)} expected")
+def counted_readings(frames, spans):
+    """(reading, span) of every reading flagged valid and settled whose frames
+    lie whole inside one span of constant current."""
     counted = [(pair, span_of(pair, spans)) for pair in readings(frames)
                if pair.flagged("valid") and pair.flagged("settled")]
     counted = [(pair, span) for pair, span in counted if span is not None]
     if not counted:
         raise RecordError("no reading flagged valid and settled inside a span of constant current")
+    return counted
+
+
+def vcm_residue(record, reading):
+    """Move of vcm from just before the release to the sample, signal frame
+    less zero frame. The electrode carries it to out multiplied by
+    1 + C_e / C_f."""
+    time, level = record["time"], record["vcm"]
+
+    def residue(frame):
+        before = sample(time, level, frame.release - 0.1 * CLOCK_PERIOD)
+        return sample(time, level, frame.release + frame.cycles * CLOCK_PERIOD) - before
+
+    return residue(reading.signal) - residue(reading.zero)
+
+
+def step_figures(frames, spans, expected, feedback):
+    """Range misses and worst errors of the readings that the chip would take.
+
+    A reading counts when both of its frames are flagged valid and settled and
+    both lie inside one span of constant current. Within a span, a counted
+    reading on a longer range than expected is a miss, and after the first
+    counted reading on the expected range so is one on any other range. A
+    shorter range before that is the back-off running down to the next try.
+    A span with no counted reading on its expected range counts one miss.
+    """
+    if len(spans) != len(expected):
+        raise RecordError(f"{len(spans)} spans of constant current, {len(expected)} expected")
+    counted = counted_readings(frames, spans)
 
     misses = 0
     for span, want in zip(spans, expected):
-        on_span = [pair.range for pair, owner in counted if owner == span]
-        misses += sum(1 for range_ in on_span if range_ != want)
-        if want not in on_span:
+        arrived = False
+        for pair in sorted((pair for pair, owner in counted if owner == span), key=lambda pair: pair.start):
+            if pair.range > want or (arrived and pair.range != want):
+                misses += 1
+            arrived = arrived or pair.range == want
+        if not arrived:
             misses += 1
 
     errors = [reading_errors(pair, span[2], feedback) for pair, span in counted]
@@ -274,6 +299,36 @@ def first_readings(frames, releases, resets):
             raise RecordError(f"no valid reading after the reset release at {released * 1e6:.2f} us")
         found.append(after[0])
     return found
+
+
+def sleep_drift(record, names, gate, level, window=1e-3):
+    """Worst peak-to-peak of the named vectors over the last window of each
+    interval in which gate is high. Every such interval must last window."""
+    time = record["time"]
+    starts = crossings(time, record[gate], level, rising=True)
+    ends = crossings(time, record[gate], level, rising=False)
+    if not len(starts):
+        raise RecordError(f"{gate} never rises in the record")
+    worst = 0.0
+    for start in starts:
+        later = ends[ends > start]
+        if not len(later):
+            raise RecordError(f"{gate} rises at {start * 1e6:.1f} us and never falls")
+        end = later[0]
+        if end - start < window:
+            raise RecordError(f"the interval at {start * 1e6:.1f} us lasts {(end - start) * 1e6:.1f} us, "
+                              f"less than {window * 1e6:.0f} us")
+        inside = (time >= end - window) & (time <= end)
+        for name in names:
+            values = record[name][inside]
+            worst = max(worst, float(values.max() - values.min()))
+    return worst
+
+
+def beyond_rails(record, name, low, high):
+    """How far a vector goes below low or above high, 0 if never."""
+    values = record[name]
+    return max(0.0, low - float(values.min()), float(values.max()) - high)
 
 
 def wake_time(frames, released, reference, baseline, tolerance=0.01):

@@ -34,17 +34,19 @@ def feedback(record, window=RAMP_WINDOW):
 def step(folder, name="step.dat"):
     record = measure.load_record(os.path.join(folder, name),
                                  ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "settled",
-                                  "iel", "ic5", "ic40"))
+                                  "vcm", "iel", "ic5", "ic40"))
     frames = measure.held_frames(record, corner_voltage())
     spans = measure.segments(record, "iel")
     c40, c5 = feedback(record)
     figures = measure.step_figures(frames, spans, STEP_RANGES, (c40, c5))
+    residue = max(abs(measure.vcm_residue(record, pair)) for pair, _ in measure.counted_readings(frames, spans))
     print(f"c5_pf = {c5 * 1e12:.4f}")
     print(f"c40_pf = {c40 * 1e12:.4f}")
     print(f"readings = {figures.readings}")
     print(f"range_misses = {figures.misses}")
     print(f"error_pct = {figures.error_pct:.4f}")
     print(f"error_abs_mv = {figures.error_abs * 1e3:.4f}")
+    print(f"vcm_uv = {residue * 1e6:.4f}")
 
 
 def step_negative(folder):
@@ -150,9 +152,15 @@ def wake(folder):
 
 def long_sleep(folder):
     record = measure.load_record(os.path.join(folder, "sleep.dat"),
-                                 ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "iel"))
+                                 ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "we",
+                                  "out", "iel"))
     level = corner_voltage()
-    print_delays(wake_delays(record, level, measure.held_frames(record, level)))
+    delays = wake_delays(record, level, measure.held_frames(record, level))
+    drift = measure.sleep_drift(record, ("we", "out", "vcm"), "pd", level / 2)
+    beyond = measure.beyond_rails(record, "we", 0.0, level)
+    print_delays(delays)
+    print(f"drift_mv = {drift * 1e3:.4f}")
+    print(f"we_beyond_mv = {beyond * 1e3:.4f}")
 
 
 BENCHES = {"step": step, "step_neg": step_negative, "supply": supply, "pd": power_down,

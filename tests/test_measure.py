@@ -55,6 +55,7 @@ def synthesize(plan, currents=None, ramp_current=True, offset=0.004, pauses=None
         held += (shifts or {}).get(index, 0.0)
         record["vheld"][(time >= sampled) & (time < sampled + 12 * T)] = held
     record["iel"] = np.full_like(time, plan[0][2]) if currents is None else currents(time)
+    record["vcm"] = np.full_like(time, VCM)
     if ramp_current:
         record["ic5"] = np.full_like(time, C5 * post.RAMP)
         record["ic40"] = np.full_like(time, C40 * post.RAMP)
@@ -199,13 +200,22 @@ def test_step_leaves_out_a_reading_across_an_edge(fall_after, counted):
     assert result.misses == 0
 
 
-def test_step_counts_a_settled_reading_off_its_range():
+def test_step_passes_a_shorter_range_before_the_try():
+    # a settled range 1 reading at 45.54 nA while the back-off runs down
     record, _ = step_edges(fall_after=-3)
     result = step_result(record)
     assert result.readings == 9
-    assert result.misses == 1
+    assert result.misses == 0
     # range 1 still reads 45.54 nA, so the error stays small
     assert result.error_pct == pytest.approx(0, abs=1e-6)
+
+
+def test_step_counts_a_shorter_range_after_the_expected_one():
+    record, _ = step_edges()
+    frames = measure.held_frames(record, VDD)
+    frames[16].range = frames[17].range = 1
+    result = measure.step_figures(frames, measure.segments(record, "iel"), (1, 2, 1), (C40, C5))
+    assert result.misses == 1
 
 
 def test_step_counts_a_reading_on_a_longer_range():
@@ -218,8 +228,9 @@ def test_step_counts_a_reading_on_a_longer_range():
 
 def test_step_counts_a_span_that_never_settles():
     result = step_result(step_edges()[0], expected=(1, 3, 1))
-    # both range 2 readings of the middle span and the missing range 3
-    assert result.misses == 3
+    # the middle span never reaches range 3; its range 2 readings come before
+    # any reading on range 3, so they are not misses of their own
+    assert result.misses == 1
     assert result.error_pct == pytest.approx(0, abs=1e-6)
 
 
@@ -306,7 +317,7 @@ def test_crossings_tell_rising_from_falling():
 # Record files
 # ----------------------------------------------------------------------------
 
-NAMES = ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "settled", "iel", "ic5", "ic40")
+NAMES = ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "settled", "vcm", "iel", "ic5", "ic40")
 
 
 def run_post(tmp_path, monkeypatch, capsys, bench):
@@ -324,13 +335,54 @@ def test_step_post_prints_figures(tmp_path, monkeypatch, capsys):
     write(tmp_path / "step.dat", record, NAMES)
     status, printed, _ = run_post(tmp_path, monkeypatch, capsys, "step")
     assert status == 0
-    assert list(printed) == ["c5_pf", "c40_pf", "readings", "range_misses", "error_pct", "error_abs_mv"]
+    assert list(printed) == ["c5_pf", "c40_pf", "readings", "range_misses", "error_pct", "error_abs_mv", "vcm_uv"]
     assert float(printed["c5_pf"]) == pytest.approx(5.2, rel=1e-4)
     assert float(printed["c40_pf"]) == pytest.approx(41, rel=1e-4)
     assert int(printed["readings"]) == 8
     assert int(printed["range_misses"]) == 0
     assert float(printed["error_pct"]) == pytest.approx(1e-3 / swing(45.54e-9, 2) * 100, rel=1e-3)
     assert float(printed["error_abs_mv"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(printed["vcm_uv"]) == pytest.approx(0, abs=1e-6)
+
+
+def bump_vcm(record, frames, index, rise, at_cycle):
+    """vcm rises by rise at at_cycle after the release of frame index."""
+    release = frames[index][0]
+    time = record["time"]
+    record["vcm"][(time >= release + at_cycle * T) & (time < release + 16 * T)] += rise
+
+
+@pytest.mark.parametrize("first, second", [(4e-6, -12e-6), (-12e-6, 4e-6)])
+def test_step_vcm_residue_is_the_worst_reading(first, second):
+    record, frames = step_edges()
+    frames_read = measure.held_frames(record, VDD)
+    # frame 6 is a range 1 signal frame: a step of vcm after the release is
+    # seen at its sample; frame 15 is a range 2 zero frame, where a step at
+    # k = 1 is seen at k = 2 and counts with the opposite sign
+    bump_vcm(record, frames, 6, first, 0.5)
+    bump_vcm(record, frames, 15, -second, 1)
+    spans = measure.segments(record, "iel")
+    residues = [measure.vcm_residue(record, pair) for pair, _ in measure.counted_readings(frames_read, spans)]
+    assert max(abs(value) for value in residues) == pytest.approx(12e-6, rel=1e-6)
+    assert sorted(value for value in residues if value) == pytest.approx(sorted((first, second)), rel=1e-6)
+
+
+def test_step_vcm_residue_ignores_a_step_after_the_sample():
+    record, frames = step_edges()
+    bump_vcm(record, frames, 6, 50e-6, 5.5)
+    frames_read = measure.held_frames(record, VDD)
+    spans = measure.segments(record, "iel")
+    residues = [measure.vcm_residue(record, pair) for pair, _ in measure.counted_readings(frames_read, spans)]
+    assert max(abs(value) for value in residues) == pytest.approx(0, abs=1e-12)
+
+
+def test_step_post_needs_vcm(tmp_path, monkeypatch, capsys):
+    record, _ = step_edges()
+    write(tmp_path / "step.dat", record, [name for name in NAMES if name != "vcm"])
+    status, printed, error = run_post(tmp_path, monkeypatch, capsys, "step")
+    assert status == 1
+    assert printed == {}
+    assert "vcm" in error
 
 
 def test_step_neg_post_reads_its_own_record(tmp_path, monkeypatch, capsys):
@@ -395,17 +447,19 @@ def test_unknown_bench_is_refused():
     assert post.main(["nokit"]) == 2
 
 
-def sleep_record(first_sign):
+def sleep_record(first_sign, pause=1300):
     """Two sleeps, each after range 1 readings and followed by more."""
     current = 250e-9
     plan = (reading_plan(1, first_sign * current, 2) + reading_plan(1, first_sign * current, 2)
             + reading_plan(1, -first_sign * current, 2) + reading_plan(1, -first_sign * current, 2))
-    pauses = {4: 300, 12: 300}
+    pauses = {4: pause, 12: pause}
     frames, _ = schedule(plan, pauses=pauses)
     record = synthesize(plan, lambda t: np.where(t < frames[8][0], first_sign * current, -first_sign * current),
                         pauses=pauses)
     time = record["time"]
     record["vcm"] = np.full_like(time, VCM)
+    record["we"] = np.full_like(time, VCM)
+    record["out"] = np.full_like(time, VCM)
     record["pd"] = np.zeros_like(time)
     # a sleep between reading 2 and 3, and between reading 6 and 7
     sleeps = []
@@ -518,12 +572,69 @@ def test_power_down_post_averages_after_the_sleep(tmp_path, monkeypatch, capsys)
     assert capsys.readouterr().out.strip() == "ipd_na = 120.0000"
 
 
+SLEEP_NAMES = ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "we", "out", "iel")
+
+
+def sleep_windows(record):
+    """The last millisecond of each sleep in the record."""
+    time = record["time"]
+    ends = measure.crossings(time, record["pd"], VDD / 2, rising=False)
+    return [(time >= end - 1e-3) & (time <= end) for end in ends]
+
+
 def test_sleep_post_reads_its_own_record(tmp_path, monkeypatch, capsys):
     record, frames, sleeps = sleep_record(1)
-    write(tmp_path / "sleep.dat", record, ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "iel"))
+    write(tmp_path / "sleep.dat", record, SLEEP_NAMES)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert post.main(["sleep"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["wake_pos_us"]) == pytest.approx((frames[4][1] + T - sleeps[0]) * 1e6, abs=0.1)
+    assert float(printed["drift_mv"]) == pytest.approx(0, abs=1e-9)
+    assert float(printed["we_beyond_mv"]) == pytest.approx(0, abs=1e-9)
     assert post.main(["wake"]) == 1
+
+
+@pytest.mark.parametrize("first, second", [(0.4e-3, 2e-3), (2e-3, 0.4e-3)])
+def test_sleep_drift_is_the_worst_of_both_sleeps(first, second):
+    record, _, _ = sleep_record(1)
+    time = record["time"]
+    windows = sleep_windows(record)
+    # we ramps by first over the last millisecond of the first sleep, and vcm
+    # by second over the last millisecond of the second
+    start = time[windows[0]][0]
+    record["we"][windows[0]] += first * (time[windows[0]] - start) / 1e-3
+    record["vcm"][windows[1]] += second * (time[windows[1]] - time[windows[1]][0]) / 1e-3
+    drift = measure.sleep_drift(record, ("we", "out", "vcm"), "pd", VDD / 2)
+    assert drift == pytest.approx(max(first, second), rel=1e-3)
+
+
+def test_sleep_drift_ignores_a_move_before_the_last_millisecond():
+    record, _, _ = sleep_record(1)
+    time = record["time"]
+    window = sleep_windows(record)[0]
+    early = (time < time[window][0] - 10e-6) & (record["pd"] > VDD / 2)
+    record["out"][early] -= 0.3
+    assert measure.sleep_drift(record, ("we", "out", "vcm"), "pd", VDD / 2) == pytest.approx(0, abs=1e-12)
+
+
+def test_sleep_drift_fails_on_a_short_sleep():
+    record, _, _ = sleep_record(1, pause=300)
+    with pytest.raises(measure.RecordError, match="less than 1000 us"):
+        measure.sleep_drift(record, ("we",), "pd", VDD / 2)
+
+
+@pytest.mark.parametrize("low, high, expected", [(-0.25, 0.9, 0.25), (0.9, 2.1, 0.3), (-0.1, 1.95, 0.15)])
+def test_we_beyond_rails(low, high, expected):
+    record, _, _ = sleep_record(-1)
+    record["we"][10] = low
+    record["we"][20] = high
+    assert measure.beyond_rails(record, "we", 0.0, VDD) == pytest.approx(expected, rel=1e-9)
+
+
+def test_sleep_post_needs_out(tmp_path, monkeypatch, capsys):
+    record, _, _ = sleep_record(1)
+    write(tmp_path / "sleep.dat", record, [name for name in SLEEP_NAMES if name != "out"])
+    status, _, error = run_post(tmp_path, monkeypatch, capsys, "sleep")
+    assert status == 1
+    assert "out" in error
