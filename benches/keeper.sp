@@ -34,27 +34,37 @@ Cel      we    counter 100p
 
 * ---------------------------------------------------------------------------
 * Keepers, reset switch and electrode at -1 uA, 0 and +1 uA
+* vcm and vs carry their decoupling, 16 pF and 8 pF, as in refgen
 * ---------------------------------------------------------------------------
-xneg  out_n pd_a pdb_a avdd  0 keeper
+xneg  out_n cm_n vs_n pd_a pdb_a avdd  0 keeper
+Ccm_n cm_n 0 16p
+Cvs_n vs_n 0 8p
 Rsw_n out_n we_n 3k
 xel_n we_n vhalf electrode
 Iel_n we_n 0 {iel}
 
-xzero out_z pd_a pdb_a avdd0 0 keeper
+xzero out_z cm_z vs_z pd_a pdb_a avdd0 0 keeper
+Ccm_z cm_z 0 16p
+Cvs_z vs_z 0 8p
 Rsw_z out_z we_z 3k
 xel_z we_z vhalf electrode
 
-xpos  out_p pd_a pdb_a avdd  0 keeper
+xpos  out_p cm_p vs_p pd_a pdb_a avdd  0 keeper
+Ccm_p cm_p 0 16p
+Cvs_p vs_p 0 8p
 Rsw_p out_p we_p 3k
 xel_p we_p vhalf electrode
 Iel_p 0 we_p {iel}
 
 * awake copy with out held by the stand-in for the OTA
-xwake out_w 0 awake avdd1 0 keeper
+xwake out_w cm_w vs_w 0 awake avdd1 0 keeper
 Vota  out_w 0 {half}
+Vcm_w cm_w 0 {half}
+Vvs_w vs_w 0 {half}
 
 .ic v(we_n)={half} v(out_n)={half} v(we_z)={half} v(out_z)={half}
-+   v(we_p)={half} v(out_p)={half}
++   v(we_p)={half} v(out_p)={half} v(cm_n)={half} v(cm_z)={half} v(cm_p)={half}
++   v(vs_n)={half} v(vs_z)={half} v(vs_p)={half}
 
 .tran 1u {stop}
 .save v(we_n) v(we_z) v(we_p) v(vhalf) v(avdd) i(vidle) i(vwake)

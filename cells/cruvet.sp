@@ -17,6 +17,11 @@ xint   we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
 +      avdd avss                                                  integrator
 xsh    out vheld trk_on trk_onb bot_on avdd avss                  sample_hold
 
+* Sleep keeper
+* The reset switch is closed in sleep, so holding out holds we, and vcm and
+* vs are tied to out
+xkeep  out vcm vs pd_a pdb_a avdd avss                            keeper
+
 * Window comparators
 xhi    out vth_hi strb_a hi avdd avss                             comp_hi
 xlo    vth_lo out strb_a lo avdd avss                             comp_lo

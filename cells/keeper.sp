@@ -5,7 +5,7 @@
 * about 0.4 ms to settle from cold. It has no zero-current state, so it needs
 * no start-up circuit. Power-down gates only the gate string and the sink.
 
-.subckt keeper out pd_a pdb_a avdd avss
+.subckt keeper out vcm vs pd_a pdb_a avdd avss
 
 * ----------------------------------------------------------------------------
 * Reference stack
@@ -147,5 +147,17 @@ xop   avss  vgp   out   avdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1  nf=2 ad=1
 * ----------------------------------------------------------------------------
 xkn   vgn   pdb_a avss  avss  sky130_fd_pr__nfet_01v8      w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkp   vgp   pd_a  avdd  avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Sleep ties
+* ----------------------------------------------------------------------------
+* vcm and vs follow out in sleep. Their drivers are off, and floating vcm
+* drifted 0.4 mV/ms at tt; a floating vs could pull S1's well far enough
+* below we to forward-bias its drain junction. Low-Vt, so the gates conduct
+* at mid-supply at ss, 0 C, 1.71 V.
+xtcn  out   pd_a  vcm   avss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtcp  out   pdb_a vcm   avdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsn  out   pd_a  vs    avss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtsp  out   pdb_a vs    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends keeper
