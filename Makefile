@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS    := build/.deps
 
-.PHONY: all deps gmid step test pytest signoff clean
+.PHONY: all deps gmid step layout layout-png test pytest signoff clean
 
 all: rtl
 
@@ -21,7 +21,7 @@ deps: $(DEPS)
 
 $(DEPS): pyproject.toml
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test,plot]"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test,plot,layout]"
 	@touch $@
 
 gmid: $(DEPS)
@@ -33,10 +33,29 @@ gmid: $(DEPS)
 # ----------------------------------------------------------------------------
 STEP_RUN := build/signoff/cruvet.sim.step/spec/step/tt
 
-step: $(DEPS) rtl
+step: $(DEPS) rtl layout
 	$(SIGNOFF) sim signoff/cruvet.toml step --corner tt --samples 0
 	$(PYTHON) -m cruvet.plot $(STEP_RUN)/step.dat doc/step_tt.png
 	@echo "plot: doc/step_tt.png"
+
+# ----------------------------------------------------------------------------
+# Layout of the core
+# The GDS goes to build/layout; the pictures in doc/ are committed for the
+# README.
+# ----------------------------------------------------------------------------
+KLAYOUT    ?= klayout
+LAYOUT_OUT := build/layout
+DRAWN      := sample_hold integrator
+
+layout: $(DEPS)
+	$(PYTHON) layout/core.py $(LAYOUT_OUT)
+
+layout-png: layout
+	@for cell in $(DRAWN); do \
+	  $(KLAYOUT) -zz -r layout/png.py -rd gds=$(LAYOUT_OUT)/$$cell.gds \
+	    -rd png=doc/layout_$$cell.png || exit 1; \
+	  echo "picture: doc/layout_$$cell.png"; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code, controller, then sign-off of every configuration
@@ -46,7 +65,7 @@ test: pytest rtl-test signoff
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS) rtl
+signoff: $(DEPS) rtl layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
