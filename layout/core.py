@@ -30,6 +30,7 @@ def box(cell, layer, x0, y0, x1, y1):
 
 
 def square(cell, layer, x, y, half):
+    x, y = snap(x), snap(y)
     box(cell, layer, x - half, y - half, x + half, y + half)
 
 
@@ -169,8 +170,9 @@ class Mos:
         return self.gate
 
 
-def tap(cell, kind, x0, y0, x1, y1):
-    """Substrate or well tap strip, contacted to met1 along its length."""
+def tap(cell, kind, x0, y0, x1, y1, metal=True):
+    """Substrate or well tap strip, contacted to li, and to met1 along its
+    length unless metal is false."""
     box(cell, "tap", x0, y0, x1, y1)
     implant = "psdm" if kind == "p" else "nsdm"
     box(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
@@ -179,6 +181,8 @@ def tap(cell, kind, x0, y0, x1, y1):
     for xc in centres:
         square(cell, "licon", xc, yc, 0.085)
     box(cell, "li", centres[0] - 0.165, yc - 0.085, centres[-1] + 0.165, yc + 0.085)
+    if not metal:
+        return
     for xc in [centres[0] - 0.165 + c for c in cuts(centres[-1] - centres[0] + 0.33, 0.17, 0.19, 0.0)]:
         square(cell, "mcon", xc, yc, 0.085)
     box(cell, "m1", centres[0] - 0.195, yc - 0.145, centres[-1] + 0.195, yc + 0.145)
@@ -188,20 +192,108 @@ def tap(cell, kind, x0, y0, x1, y1):
 # MIM capacitor
 # ----------------------------------------------------------------------------
 def mim(cell, x, y, side, bottom=0.2):
-    """cap_mim_m3_1 with its capm square at (x, y); top plate in met4 with a
-    ring of via3, bottom plate the met3 under it."""
+    """cap_mim_m3_1 with its capm square at (x, y), bottom plate the met3
+    under it. The top plate is contacted by a ring of via3 under a met4 ring."""
     box(cell, "capm", x, y, x + side, y + side)
     box(cell, "m3", x - bottom, y - bottom, x + side + bottom, y + side + bottom)
-    inset = 0.195
-    box(cell, "m4", x + inset, y + inset, x + side - inset, y + side - inset)
-    edge = 0.5
-    ring = cuts(side - 2 * edge, 0.2, 0.2, 0.0)
-    for across in (edge, side - edge):
-        for along in ring:
+
+    # Magic adds met4 over met3 (84 aF/um2 and the fringe) wherever met4 lies
+    # over the plate, as if capm did not screen it; a full met4 plate read 4 %
+    # above the MIM. Two met4 strips with their via3 keep that near 0.3 %.
+    inset, strip, edge = 0.195, 0.805, 0.5
+    box(cell, "m4", x + inset, y + inset, x + side - inset, y + strip)
+    box(cell, "m4", x + inset, y + side - strip, x + side - inset, y + side - inset)
+    for along in cuts(side - 2 * edge, 0.2, 0.2, 0.0):
+        for across in (edge, side - edge):
             square(cell, "via3", x + edge + along, y + across, 0.1)
-        for along in ring[1:-1]:
-            square(cell, "via3", x + across, y + edge + along, 0.1)
     return (x + side / 2, y + side / 2)
+
+
+# ----------------------------------------------------------------------------
+# Row of transistors with its met2 tracks
+# ----------------------------------------------------------------------------
+PITCH = 0.8     # between met2 tracks
+
+
+class Row:
+    """Units placed left to right at one diffusion baseline. Sources drop to
+    the tracks below, drains rise to the tracks above, and each gate goes to
+    whichever side lists its net. The tap runs beyond the outer tracks."""
+
+    def __init__(self, cell, x, y, kind, units, below, above, body, gap=1.2):
+        self.cell, self.kind = cell, kind
+        self.points = {}
+        top = max(w / nf for (_, _, w, _, nf, _, _, _, _) in units)
+        self.y, self.fw = y, top
+        self.low = {net: y - 1.6 - PITCH * k for k, net in enumerate(below)}
+        self.high = {net: y + top + 1.75 + PITCH * k for k, net in enumerate(above)}
+        self.devices = {}
+        cursor = x + 0.71
+        for (name, dkind, w, l, nf, lvt, s, d, g) in units:
+            mos = Mos(cell, cursor, y, dkind, w, l, nf, lvt)
+            self.devices.setdefault(name, []).append(mos)
+            self.drop(mos.s(0.5), self.low[s], s)
+            if name == "dummy":
+                # drain strapped round the right end to the source bar
+                right = cursor + mos.width + 0.35
+                dx, dy = mos.d(1.0)
+                wire(cell, "m1", [(dx, dy), (right, dy), (right, mos.s()[1]),
+                                  (mos.s(1.0)[0], mos.s()[1])], 0.26)
+            else:
+                self.drop(mos.d(0.5), self.high[d], d)
+            self.drop(mos.g(), self.low[g] if g in self.low else self.high[g], g)
+            cursor += mos.width + gap + 0.71
+        self.x0, self.x1 = x, cursor - gap - 0.71
+
+        # tap beyond the outer tracks, tied to the body's track at the left end
+        jumper = x - 0.6
+        if kind == "n":
+            ytap = min(self.low.values()) - 1.0
+        else:
+            ytap = max(self.high.values()) + 1.0
+        tap(cell, "p" if kind == "n" else "n", x - 0.9, ytap - 0.205, self.x1 + 0.2, ytap + 0.205)
+        ybody = self.track(body)
+        wire(cell, "m1", [(jumper, ytap), (jumper, ybody)], 0.26)
+        via1(cell, jumper, ybody)
+        self.points.setdefault(body, []).append(jumper)
+        self.bottom = ytap - 0.4 if kind == "n" else min(list(self.low.values()) + [y - 1.0]) - 0.4
+        self.top = ytap + 0.4 if kind == "p" else max(list(self.high.values()) + [y + top + 1.15]) + 0.4
+        if kind == "p":
+            # second tap under the diffusion, in li to the jumper, keeps every
+            # p+ within 15 um of a tap on tall fingers (LU.3)
+            ylow = y - 0.505
+            tap(cell, "n", x - 0.9, ylow - 0.205, self.x1 + 0.2, ylow + 0.205, metal=False)
+            square(cell, "mcon", jumper, ylow, 0.085)
+            box(cell, "nwell", x - 1.2, y - 1.0, self.x1 + 0.5, ytap + 0.5)
+            self.bottom = min(self.bottom, y - 1.0)
+
+    def track(self, net):
+        return self.low[net] if net in self.low else self.high[net]
+
+    def drop(self, point, ytrack, net):
+        x, y = point
+        wire(self.cell, "m1", [(x, y), (x, ytrack)], 0.26)
+        via1(self.cell, x, ytrack)
+        self.points.setdefault(net, []).append(x)
+
+    def riser(self, net, x):
+        """Via from the net's track up to a met3 riser at x."""
+        y = self.track(net)
+        via2(self.cell, x, y)
+        self.points[net].append(x)
+        return y
+
+    def finish(self):
+        for net, xs in self.points.items():
+            y = self.track(net)
+            wire(self.cell, "m2", [(min(xs), y), (max(xs), y)], 0.3)
+
+
+def riser(cell, x, ys, top=None):
+    """met3 riser through the given heights, with via3 to met4 at top."""
+    wire(cell, "m3", [(x, min(ys)), (x, max(ys))], 0.4)
+    if top is not None:
+        via3(cell, x, top)
 
 
 # ============================================================================
@@ -238,7 +330,7 @@ def sample_hold():
         wire(cell, "m2", [(x, y), (rail, y)], 0.3)
     wire(cell, "m2", [(rail, xtn.s()[1]), (rail, xdp.d()[1])], 0.3)
     stack(cell, rail, xdp.d()[1], 4)
-    wire(cell, "m4", [(rail, xdp.d()[1]), (cap_x + 1.0, xdp.d()[1])], 0.5)
+    wire(cell, "m4", [(rail, xdp.d()[1]), (rail, cap_y + 0.5), (cap_x + 1.0, cap_y + 0.5)], 0.5)
     label(cell, "m2", "held", rail, 3.0)
 
     # bot
@@ -281,10 +373,272 @@ def sample_hold():
     return cell
 
 
+# ============================================================================
+# integrator
+# ============================================================================
+UNIT = 49.85    # 5 pF of cap_mim_m3_1
+STEP = 52.0     # unit pitch of the feedback array
+
+
+def fbcap(cell, ax, ay):
+    """5 x 5 units: the 5 pF unit in the centre, seven 35 pF units round it,
+    and dummies with both plates on avss in the rest. Returns the exits."""
+    plan = ["ddddd",
+            "ddxxd",
+            "dxoxd",
+            "dxxxd",
+            "ddddd"]          # row 0 at the bottom
+    kind = {(r, c): plan[r][c] for r in range(5) for c in range(5)}
+    origin = {(r, c): (ax + c * STEP, ay + r * STEP) for (r, c) in kind}
+    for key, (x, y) in origin.items():
+        mim(cell, x, y, UNIT)
+
+    def gap(a, b):
+        """Centre of the gap between two neighbouring units."""
+        (xa, ya), (xb, yb) = origin[a], origin[b]
+        return ((xa + xb) / 2 + UNIT / 2, (ya + yb) / 2 + UNIT / 2)
+
+    def bridge(a, b, layer):
+        (xc, yc) = gap(a, b)
+        horizontal = a[0] == b[0]
+        half = STEP / 2 - UNIT / 2 + 0.6
+        if horizontal:
+            # on the top strip of both plates
+            yc = origin[a][1] + UNIT - 2.0
+            box(cell, layer, xc - half, yc - 2.0, xc + half, yc + 2.0)
+        else:
+            box(cell, layer, xc - 2.0, yc - half, xc + 2.0, yc + half)
+        return xc, yc
+
+    # we: top plates of every unit that is not a dummy
+    real = [k for k in kind if kind[k] != "d"]
+    for (r, c) in real:
+        for nb in ((r, c + 1), (r + 1, c)):
+            if nb in real:
+                bridge((r, c), nb, "m4")
+
+    # x35: a chain of bottom plates round the centre
+    chain = [(2, 1), (3, 1), (3, 2), (3, 3), (2, 3), (1, 3), (1, 2)]
+    for a, b in zip(chain, chain[1:]):
+        bridge(a, b, "m3")
+
+    # dummies: plates shorted on each bridge, all on avss
+    dummies = [k for k in kind if kind[k] == "d"]
+    we_gap = ((2, 0), (3, 0))
+    for (r, c) in dummies:
+        for nb in ((r, c + 1), (r + 1, c)):
+            if nb in dummies:
+                xc, yc = bridge((r, c), nb, "m3")
+                if ((r, c), nb) != we_gap:
+                    bridge((r, c), nb, "m4")
+                    for k in (-1.0, 0.0, 1.0):
+                        if (r, c)[0] == nb[0]:
+                            square(cell, "via3", xc, yc + k, 0.1)
+                        else:
+                            square(cell, "via3", xc + k, yc, 0.1)
+
+    # exits on the left edge
+    left = ax - 3.0
+    xo, yo = origin[(2, 2)]
+    yout = yo - 0.45
+    box(cell, "m3", xo + 10.0, yo - 0.7, xo + 11.0, yo)
+    via2(cell, xo + 10.5, yout)
+    wire(cell, "m2", [(xo + 10.5, yout), (left, yout)], 0.5)
+    xx, yx = gap((2, 1), (3, 1))
+    via2(cell, xx, yx)
+    wire(cell, "m2", [(xx, yx), (left, yx)], 0.5)
+    wire(cell, "m4", [(xx, yx), (left, yx)], 0.8)
+    xs, ys = origin[(0, 0)]
+    wire(cell, "m4", [(xs + 5.0, ys + 0.5), (left, ys + 0.5)], 1.0)
+    return {"out": (left, yout), "x35": (left, yx), "we": (left, yx),
+            "avss": (left, ys + 0.5)}
+
+
+def integrator():
+    cell = gdstk.Cell("integrator")
+    ax, ay = 55.0, 0.0
+    exits = fbcap(cell, ax, ay)
+
+    def dummy(kind, w, l, nf, lvt, body):
+        return ("dummy", kind, w, l, nf, lvt, body, body, body)
+
+    # ------------------------------------------------------------------------
+    # OTA rows, bottom to top
+    # ------------------------------------------------------------------------
+    ox = -50.0
+    n7 = dummy("n", 7, 2, 1, False, "avss")
+    a7 = ("xm7", "n", 7, 2, 1, False, "avss", "bot_l", "mir")
+    b8 = ("xm8", "n", 7, 2, 1, False, "avss", "bot_r", "mir")
+    mirror = Row(cell, ox, 110.0, "n", [n7, a7, b8, b8, a7, n7],
+                 below=["avss"], above=["bot_l", "bot_r", "mir"], body="avss")
+
+    n9 = dummy("n", 7, 1, 1, False, "avss")
+    c9 = ("xm9", "n", 7, 1, 1, False, "bot_l", "mir", "vbnc")
+    e10 = ("xm10", "n", 7, 1, 1, False, "bot_r", "out", "vbnc")
+    cascode = Row(cell, ox, mirror.top + 5.6, "n", [n9, c9, e10, e10, c9, n9],
+                  below=["bot_l", "bot_r", "avss"], above=["vbnc", "mir", "out"], body="avss")
+
+    n0 = dummy("n", 2, 2, 1, False, "avss")
+    t0 = ("xm0", "n", 32, 2, 16, False, "avss", "tail", "vbn")
+    tail = Row(cell, ox, cascode.top + 4.0, "n", [n0, t0, n0],
+               below=["avss"], above=["vbn", "tail"], body="avss")
+
+    n1 = dummy("n", 14, 1, 2, True, "avss")
+    qa = ("xm1a", "n", 14, 1, 2, True, "tail", "fold_r", "we")
+    qb = ("xm2a", "n", 14, 1, 2, True, "tail", "fold_l", "vcm")
+    qc = ("xm1b", "n", 14, 1, 2, True, "tail", "dio_l", "we")
+    qd = ("xm2b", "n", 14, 1, 2, True, "tail", "dio_r", "vcm")
+    pair = Row(cell, ox, tail.top + 4.8, "n", [n1, qa, qb, qc, qd, qd, qc, qb, qa, n1],
+               below=["tail", "avss"], above=["fold_r", "fold_l", "dio_l", "dio_r", "vcm", "we"],
+               body="avss")
+
+    p5 = dummy("p", 14, 1, 2, False, "avdd")
+    c5 = ("xm5", "p", 14, 1, 2, False, "fold_l", "mir", "vbpc")
+    c6 = ("xm6", "p", 14, 1, 2, False, "fold_r", "out", "vbpc")
+    pcascode = Row(cell, ox, pair.top + 4.6, "p", [p5, c5, c6, c6, c5, c5, c6, p5],
+                   below=["fold_l", "fold_r", "avdd"], above=["vbpc", "mir", "out"], body="avdd")
+
+    p3 = dummy("p", 7, 1, 2, False, "avdd")
+    m3a = ("xm3a", "p", 7, 1, 2, False, "avdd", "fold_l", "dio_l")
+    m3b = ("xm3b", "p", 7, 1, 2, False, "avdd", "dio_l", "dio_l")
+    left_mirror = Row(cell, ox, pcascode.top + 3.0, "p",
+                      [p3, m3a, m3a, m3b, m3a, m3a, m3b, m3a, m3a, p3],
+                      below=["avdd"], above=["dio_l", "fold_l"], body="avdd")
+
+    m4a = ("xm4a", "p", 7, 1, 2, False, "avdd", "fold_r", "dio_r")
+    m4b = ("xm4b", "p", 7, 1, 2, False, "avdd", "dio_r", "dio_r")
+    right_mirror = Row(cell, ox, left_mirror.top + 3.0, "p",
+                       [p3, m4a, m4a, m4b, m4a, m4a, m4b, m4a, m4a, p3],
+                       below=["avdd"], above=["dio_r", "fold_r"], body="avdd")
+
+    ota = [mirror, cascode, tail, pair, pcascode, left_mirror, right_mirror]
+    ota_right = max(row.x1 for row in ota)
+
+    # risers between the OTA and the switches
+    column = {}
+    nets = ["vbn", "vbnc", "vbpc", "vcm", "tail", "bot_l", "bot_r", "mir",
+            "fold_l", "fold_r", "dio_l", "dio_r", "avss", "avdd", "out", "we"]
+    for k, net in enumerate(nets):
+        x = ota_right + 2.0 + 1.0 * k
+        ys = [row.riser(net, x) for row in ota if net in row.points]
+        column[net] = (x, ys)
+
+    # ------------------------------------------------------------------------
+    # Switch rows, bottom to top
+    # ------------------------------------------------------------------------
+    sx = ota_right + 2.0 + 1.0 * len(nets) + 2.0
+    phases = ["rst_onb", "rst_on", "wide_onb", "wide_on"]
+    s2n_r = ("xrst.xs2n", "n", 6, 0.15, 1, True, "out", "xrst_m", "rst_on")
+    s3n_r = ("xrst.xs3n", "n", 2, 0.15, 1, True, "vs", "xrst_m", "rst_onb")
+    s2n_w = ("xrange.xs2n", "n", 6, 0.15, 1, True, "out", "xrange_m", "wide_on")
+    s3n_w = ("xrange.xs3n", "n", 2, 0.15, 1, True, "vs", "xrange_m", "wide_onb")
+    nswitch = Row(cell, sx, 25.0, "n", [s2n_r, s3n_r, s2n_w, s3n_w],
+                  below=["out", "vs", "avss"] + phases, above=["xrst_m", "xrange_m"],
+                  body="avss", gap=1.6)
+
+    s2p_r = ("xrst.xs2p", "p", 12, 0.35, 1, True, "out", "xrst_m", "rst_onb")
+    s3p_r = ("xrst.xs3p", "p", 4, 0.35, 1, True, "vs", "xrst_m", "rst_on")
+    s2p_w = ("xrange.xs2p", "p", 12, 0.35, 1, True, "out", "xrange_m", "wide_onb")
+    s3p_w = ("xrange.xs3p", "p", 4, 0.35, 1, True, "vs", "xrange_m", "wide_on")
+    s4 = ("xrange.xs4", "p", 1.68, 0.35, 1, True, "we", "x35", "wide_on")
+    pswitch = Row(cell, sx, nswitch.top + 12.0, "p", [s2p_r, s3p_r, s2p_w, s3p_w, s4],
+                  below=["out", "vs", "we", "avdd"] + phases,
+                  above=["xrst_m", "xrange_m", "x35"], body="avdd", gap=1.6)
+
+    s1_w = ("xrange.xs1", "p", 12, 0.35, 1, True, "xrange_m", "x35", "wide_onb")
+    range_s1 = Row(cell, sx, pswitch.top + 5.0, "p", [s1_w],
+                   below=["xrange_m", "wide_onb"], above=["x35"], body="xrange_m")
+    s1_r = ("xrst.xs1", "p", 12, 0.35, 1, True, "xrst_m", "we", "rst_onb")
+    reset_s1 = Row(cell, sx, range_s1.top + 5.0, "p", [s1_r],
+                   below=["xrst_m", "rst_onb"], above=["we"], body="xrst_m")
+
+    switches = [nswitch, pswitch, range_s1, reset_s1]
+    sw_right = max(row.x1 for row in switches)
+    signals = ["xrst_m", "xrange_m", "vs", "avss", "avdd", "out", "x35", "we"]
+    for k, net in enumerate(signals):
+        x = sw_right + 2.0 + 1.0 * k
+        ys = [row.riser(net, x) for row in switches if net in row.points]
+        column["sw_" + net] = (x, ys)
+    for k, net in enumerate(phases):
+        x = sw_right + 2.0 + 1.0 * len(signals) + 3.0 + 1.0 * k
+        ys = [row.riser(net, x) for row in switches if net in row.points]
+        column[net] = (x, ys)
+
+    for row in ota + switches:
+        row.finish()
+
+    # ------------------------------------------------------------------------
+    # Joins
+    # ------------------------------------------------------------------------
+    bottom = min(row.bottom for row in switches) - 3.0
+    x_out, y_out = exits["out"]
+    x_we, y_we = exits["we"]
+    x_ss, y_ss = exits["avss"]
+    y_supply = nswitch.top + 4.0
+
+    # out: both columns to the exit line
+    for key in ("out", "sw_out"):
+        x, ys = column[key]
+        riser(cell, x, ys + [y_out])
+        via2(cell, x, y_out)
+    wire(cell, "m2", [(column["out"][0], y_out), (x_out, y_out)], 0.5)
+
+    # x35 and we
+    x, ys = column["sw_x35"]
+    riser(cell, x, ys + [y_we])
+    via2(cell, x, y_we)
+    wire(cell, "m2", [(x, y_we), (x_out, y_we)], 0.5)
+    for key in ("we", "sw_we"):
+        x, ys = column[key]
+        riser(cell, x, ys + [y_we], top=y_we)
+    wire(cell, "m4", [(column["we"][0], y_we), (x_we, y_we)], 0.8)
+
+    # supplies
+    for net, y in (("avdd", y_supply), ("avss", y_supply - 2.0)):
+        for key in (net, "sw_" + net):
+            x, ys = column[key]
+            riser(cell, x, ys + [y], top=y)
+        wire(cell, "m4", [(column[net][0], y), (column["sw_" + net][0], y)], 1.0)
+    x, ys = column["sw_avss"]
+    riser(cell, x, ys + [y_ss], top=y_ss)
+    wire(cell, "m4", [(x, y_ss), (x_ss, y_ss)], 1.0)
+
+    # remaining risers, ports at the ends
+    for net in ("vbn", "vbnc", "vbpc", "vcm"):
+        x, ys = column[net]
+        riser(cell, x, ys + [min(ys) - 3.0])
+        label(cell, "m3", net, x, min(ys) - 2.8)
+    for net in ("tail", "bot_l", "bot_r", "mir", "fold_l", "fold_r", "dio_l", "dio_r",
+                "sw_xrst_m", "sw_xrange_m"):
+        x, ys = column[net]
+        riser(cell, x, ys)
+    x, ys = column["sw_vs"]
+    riser(cell, x, ys + [bottom])
+    label(cell, "m3", "vs", x, bottom + 0.2)
+    for net in phases:
+        x, ys = column[net]
+        riser(cell, x, ys + [bottom])
+        label(cell, "m3", net, x, bottom + 0.2)
+
+    # vbp reaches no device of the OTA
+    box(cell, "m3", column["vbn"][0] - 3.0, bottom, column["vbn"][0] - 2.6, bottom + 2.0)
+    label(cell, "m3", "vbp", column["vbn"][0] - 2.8, bottom + 0.2)
+
+    # port and probe labels
+    label(cell, "m4", "we", x_we, y_we)
+    label(cell, "m2", "out", x_out, y_out)
+    label(cell, "m2", "x35", x_out, y_we)
+    label(cell, "m4", "avdd", column["avdd"][0], y_supply)
+    label(cell, "m4", "avss", column["avss"][0], y_supply - 2.0)
+    label(cell, "m3", "xrst_m", column["sw_xrst_m"][0], column["sw_xrst_m"][1][0])
+    label(cell, "m3", "xrange_m", column["sw_xrange_m"][0], column["sw_xrange_m"][1][0])
+    return cell
+
+
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
     out.mkdir(parents=True, exist_ok=True)
-    for make in (sample_hold,):
+    for make in (sample_hold, integrator):
         cell = make()
         lib = gdstk.Library("cruvet", unit=1e-6, precision=1e-9)
         lib.add(cell)
