@@ -532,7 +532,7 @@ def integrator():
     s3n_r = ("xrst.xs3n", "n", 2, 0.15, 1, True, "vs", "xrst_m", "rst_onb")
     s2n_w = ("xrange.xs2n", "n", 6, 0.15, 1, True, "out", "xrange_m", "wide_on")
     s3n_w = ("xrange.xs3n", "n", 2, 0.15, 1, True, "vs", "xrange_m", "wide_onb")
-    nswitch = Row(cell, sx, 25.0, "n", [s2n_r, s3n_r, s2n_w, s3n_w],
+    nswitch = Row(cell, sx, 15.0, "n", [s2n_r, s3n_r, s2n_w, s3n_w],
                   below=["out", "vs", "avss"] + phases, above=["xrst_m", "xrange_m"],
                   body="avss", gap=1.6)
 
@@ -540,10 +540,9 @@ def integrator():
     s3p_r = ("xrst.xs3p", "p", 4, 0.35, 1, True, "vs", "xrst_m", "rst_on")
     s2p_w = ("xrange.xs2p", "p", 12, 0.35, 1, True, "out", "xrange_m", "wide_onb")
     s3p_w = ("xrange.xs3p", "p", 4, 0.35, 1, True, "vs", "xrange_m", "wide_on")
-    s4 = ("xrange.xs4", "p", 1.68, 0.35, 1, True, "we", "x35", "wide_on")
-    pswitch = Row(cell, sx, nswitch.top + 12.0, "p", [s2p_r, s3p_r, s2p_w, s3p_w, s4],
-                  below=["out", "vs", "we", "avdd"] + phases,
-                  above=["xrst_m", "xrange_m", "x35"], body="avdd", gap=1.6)
+    pswitch = Row(cell, sx, nswitch.top + 9.0, "p", [s2p_r, s3p_r, s2p_w, s3p_w],
+                  below=["out", "vs", "avdd"] + phases,
+                  above=["xrst_m", "xrange_m"], body="avdd", gap=1.6)
 
     s1_w = ("xrange.xs1", "p", 12, 0.35, 1, True, "xrange_m", "x35", "wide_onb")
     range_s1 = Row(cell, sx, pswitch.top + 5.0, "p", [s1_w],
@@ -552,7 +551,12 @@ def integrator():
     reset_s1 = Row(cell, sx, range_s1.top + 5.0, "p", [s1_r],
                    below=["xrst_m", "rst_onb"], above=["we"], body="xrst_m")
 
-    switches = [nswitch, pswitch, range_s1, reset_s1]
+    # the short across the idle 35 pF sits next to both plates' wires
+    s4 = ("xrange.xs4", "p", 1.68, 0.35, 1, True, "we", "x35", "wide_on")
+    short = Row(cell, sx, reset_s1.top + 5.0, "p", [s4],
+                below=["we", "avdd", "wide_on"], above=["x35"], body="avdd")
+
+    switches = [nswitch, pswitch, range_s1, reset_s1, short]
     sw_right = max(row.x1 for row in switches)
     signals = ["xrst_m", "xrange_m", "vs", "avss", "avdd", "out", "x35", "we"]
     for k, net in enumerate(signals):
@@ -560,7 +564,7 @@ def integrator():
         ys = [row.riser(net, x) for row in switches if net in row.points]
         column["sw_" + net] = (x, ys)
     for k, net in enumerate(phases):
-        x = sw_right + 2.0 + 1.0 * len(signals) + 3.0 + 1.0 * k
+        x = sw_right + 2.0 + 1.0 * len(signals) + 5.0 + 1.0 * k
         ys = [row.riser(net, x) for row in switches if net in row.points]
         column[net] = (x, ys)
 
