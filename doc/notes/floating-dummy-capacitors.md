@@ -1,0 +1,13 @@
+# Floating dummy capacitors passed LVS
+
+The integrator matched in netgen while the 17 dummy MIM units of the
+feedback array were not connected to avss. Every dummy has its plates
+shorted on its bridges, and netgen drops shorted devices before it
+compares, so a dummy set that floats as a whole is not seen. The extracted
+netlist showed it as an unnamed net (net_54_8_n0_2_m3) with 654 fF to
+avss, 25 fF to x35 and 19 fF to we.
+
+The avss strap reached the dummy array on the middle of a top plate, where
+met4 had been removed (doc/notes/mim-met4-extraction.md). It now lands on
+the bottom met4 strip of the corner unit. After each change of the array,
+build/extracted/integrator.spice must hold no net named net_.
