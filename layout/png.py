@@ -34,5 +34,7 @@ while not it.at_end():
     view.set_layer_properties(it, node)
     it.next()
 
+# Picture in the cell's own proportions
 view.zoom_fit()
-view.save_image(png, size, size)
+bbox = layout.top_cell().dbbox()
+view.save_image(png, size, max(200, int(size * bbox.height() / bbox.width())) + 20)

@@ -74,10 +74,11 @@ high, because upward tries happen only between completed readings.
 The results are given in the following table, copied from
 build/signoff/cruvet/spec/table.md of the CI run (`bash .ci/run` on a clean
 clone, which runs `signoff run signoff/cruvet.toml` through `make test`) on
-the circuits of this revision. Every transistor figure
-is from the schematic with estimated wire loads: no layout is drawn yet, so
-the rows that the specification states for the extracted core (leak, leak_mc
-and hold) are met on the schematic only. The run ends SIGNOFF OPEN, because
+the circuits of the revision before the core was drawn. Every transistor
+figure is from the schematic with estimated wire loads, so the rows that the
+specification states for the extracted core (leak, leak_mc and hold) are met
+on the schematic only there. The drawn cells' own figures are in section 4.
+The run ends SIGNOFF OPEN, because
 the rows of the model, the controller's bench and its flow have no bench yet,
 and the project's own row on a 10 ms sleep is missed. All of them stand in
 signoff/pending. The stretch row on noise is missed: the reset
@@ -121,7 +122,44 @@ with `signoff sim`. The step runs took about 260 s each in the CI run. Both
 stay under the 10 CPU minutes that keep a whole sign-off near 30 minutes.
 The whole CI run, set-up included, took 13 minutes of wall time on 8 cores.
 
-## 4 Use
+## 4 Layout
+
+The core is drawn by layout/core.py with gdstk: `make layout` writes
+build/layout/sample_hold.gds and build/layout/integrator.gds, and
+`make layout-png` the pictures below. Each drawn cell has a configuration of
+kind analog of its own, which runs DRC in Magic and KLayout, LVS in netgen
+and capacitance extraction, and holds one row on that block alone at the
+corners of the locked limits file. signoff/cruvet.toml lists both cells with
+their layouts, so every bench of the macro simulates them extracted.
+
+The drawn cells' sign-off results are given in the following table, from
+`signoff run` of each configuration.
+
+| Cell | Configuration | Area (um2) | DRC, LVS, extraction | Row | Worst | Limit |
+|---|---|---|---|---|---|---|
+| sample_hold | signoff/sample_hold.toml | 1348.5 | pass | hold (error_mv) | 1.392 mV at ff_hot | 2 mV |
+| integrator | signoff/integrator.toml | 94068 | pass | leak (leak_pa) | 0.0566 pA at ff_hot | 5 pA |
+
+In the sample-and-hold, each top-plate switch has its half-size dummy beside
+it on held, and the bottom-plate switch sits next to the 2 pF capacitor.
+
+![Sample-and-hold layout](doc/layout_sample_hold.png)
+
+The integrator's OTA is drawn in rows of units of one or two fingers. The
+input quarters are placed in the order A B C D D C B A, a common centroid,
+the 3:1 top mirrors are interleaved as A A B A A B A A, and every row ends in
+dummies whose terminals are all on the row's rail. The T-switches are
+placed under the out exit of the feedback array. S1 of each has an n-well
+of its own tied to its node m, and the range switch's short S4 is placed in
+a row of its own with its well at avdd. fbcap is a 5 x 5 array of 49.85 um
+units with the 5 pF unit in the centre, the seven 35 pF units round it and
+dummies on avss in the rest. we leaves the array in met4 and out and x35 in
+met2, all toward the switches and the OTA, while the switch phases leave the
+switch block downward.
+
+![Integrator layout](doc/layout_integrator.png)
+
+## 5 Use
 
 The project needs the machine's EDA tools (ngspice 45 with d_cosim and the
 Icarus bridge, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`) and the
@@ -136,20 +174,22 @@ make step     # main job: step bench at tt, plot in doc/step_tt.png
 make test     # Python tests, controller testbench, signoff run of signoff/*.toml
 ```
 
-Both install the Python package and its test and plot extras with pip, and
-build the controller for d_cosim (`make rtl`). `bash .ci/run` installs the
+Both install the Python package and its test, plot and layout extras with
+pip, and build the controller for d_cosim (`make rtl`). `bash .ci/run` installs the
 system packages as well and runs `make test`. Other targets are `make gmid`
 (gm/ID tables in build/gmid/), `make rtl-test` (the controller's Icarus
 testbench), `make rtl-smoke` (the controller in ngspice with stand-in
-comparators) and `make review` (the design-review runs, outside CI). One
+comparators), `make review` (the design-review runs, outside CI) and
+`make layout` (the GDS of the drawn core). One
 bench at one corner runs with
 `signoff sim signoff/cruvet.toml BENCH --corner tt --samples 0`.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | One leaf subcircuit a file, and the parents integrator.sp and cruvet.sp |
+| layout/ | Layout script of the drawn core and its picture generator |
 | benches/ | ngspice decks, one per bench of signoff/cruvet.toml |
 | rtl/ | Range controller and its d_cosim wrapper |
 | cruvet/ | gm/ID tables, bench measurements and plots (Python) |
