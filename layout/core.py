@@ -1,7 +1,6 @@
 # ============================================================================
 # core.py  Layout of the sample-and-hold and the integrator
 # ============================================================================
-import math
 import sys
 from pathlib import Path
 
@@ -96,10 +95,10 @@ def poly_contact(cell, x, y):
 
 def sd_strip(cell, x, y0, y1):
     """Contacts from diffusion to met1 along a vertical strip."""
-    for yc in cuts(y1 - y0, 0.17, 0.17, 0.06):
-        square(cell, "licon", x, y0 + yc, 0.085)
-    lo = y0 + cuts(y1 - y0, 0.17, 0.17, 0.06)[0] - 0.165
-    hi = y0 + cuts(y1 - y0, 0.17, 0.17, 0.06)[-1] + 0.165
+    centres = [y0 + yc for yc in cuts(y1 - y0, 0.17, 0.17, 0.06)]
+    for yc in centres:
+        square(cell, "licon", x, yc, 0.085)
+    lo, hi = centres[0] - 0.165, centres[-1] + 0.165
     box(cell, "li", x - 0.085, lo, x + 0.085, hi)
     for yc in cuts(hi - lo, 0.17, 0.19, 0.0):
         square(cell, "mcon", x, lo + yc, 0.085)
@@ -118,9 +117,8 @@ class Mos:
     gate pad to the left, all in met1. Strips alternate s, d, s, ... from the
     left, so an even nf has sources at both ends."""
 
-    def __init__(self, cell, x, y, kind, w, l, nf=1, lvt=False, swap=False):
-        self.x, self.y, self.w, self.l, self.nf = x, y, w / nf, l, nf
-        fw = self.w
+    def __init__(self, cell, x, y, kind, w, l, nf=1, lvt=False):
+        fw = w / nf
         width = 2 * END + nf * l + (nf - 1) * INNER
         self.width = width
         box(cell, "diff", x, y, x + width, y + fw)
@@ -142,8 +140,6 @@ class Mos:
         strips = [x + 0.145] + [gx + l + INNER / 2 for gx in gates[:-1]] + [x + width - 0.145]
         source = strips[0::2]
         drain = strips[1::2]
-        if swap:
-            source, drain = drain, source
         self.sbar = (y - 1.0, y - 0.7)
         self.dbar = (y + fw + 0.85, y + fw + 1.15)
         for sx in source:
@@ -192,8 +188,7 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True):
 # MIM capacitor
 # ----------------------------------------------------------------------------
 def mim(cell, x, y, side, bottom=0.2):
-    """cap_mim_m3_1 with its capm square at (x, y), bottom plate the met3
-    under it. The top plate is contacted by a ring of via3 under a met4 ring."""
+    """cap_mim_m3_1 with its capm square at (x, y) over a met3 bottom plate."""
     box(cell, "capm", x, y, x + side, y + side)
     box(cell, "m3", x - bottom, y - bottom, x + side + bottom, y + side + bottom)
 
@@ -206,7 +201,6 @@ def mim(cell, x, y, side, bottom=0.2):
     for along in cuts(side - 2 * edge, 0.2, 0.2, 0.0):
         for across in (edge, side - edge):
             square(cell, "via3", x + edge + along, y + across, 0.1)
-    return (x + side / 2, y + side / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -221,17 +215,14 @@ class Row:
     whichever side lists its net. The tap runs beyond the outer tracks."""
 
     def __init__(self, cell, x, y, kind, units, below, above, body, gap=1.2):
-        self.cell, self.kind = cell, kind
+        self.cell = cell
         self.points = {}
         top = max(w / nf for (_, _, w, _, nf, _, _, _, _) in units)
-        self.y, self.fw = y, top
         self.low = {net: y - 1.6 - PITCH * k for k, net in enumerate(below)}
         self.high = {net: y + top + 1.75 + PITCH * k for k, net in enumerate(above)}
-        self.devices = {}
         cursor = x + 0.71
         for (name, dkind, w, l, nf, lvt, s, d, g) in units:
             mos = Mos(cell, cursor, y, dkind, w, l, nf, lvt)
-            self.devices.setdefault(name, []).append(mos)
             self.drop(mos.s(0.5), self.low[s], s)
             if name == "dummy":
                 # drain strapped round the right end to the source bar
@@ -243,7 +234,7 @@ class Row:
                 self.drop(mos.d(0.5), self.high[d], d)
             self.drop(mos.g(), self.low[g] if g in self.low else self.high[g], g)
             cursor += mos.width + gap + 0.71
-        self.x0, self.x1 = x, cursor - gap - 0.71
+        self.x1 = cursor - gap - 0.71
 
         # tap beyond the outer tracks, tied to the body's track at the left end
         jumper = x - 0.6
