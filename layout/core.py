@@ -194,13 +194,20 @@ def mim(cell, x, y, side, bottom=0.2):
 
     # Magic adds met4 over met3 (84 aF/um2 and the fringe) wherever met4 lies
     # over the plate, as if capm did not screen it; a full met4 plate read 4 %
-    # above the MIM. Two met4 strips with their via3 keep that near 0.3 %.
-    inset, strip, edge = 0.195, 0.805, 0.5
-    box(cell, "m4", x + inset, y + inset, x + side - inset, y + strip)
-    box(cell, "m4", x + inset, y + side - strip, x + side - inset, y + side - inset)
-    for along in cuts(side - 2 * edge, 0.2, 0.2, 0.0):
-        for across in (edge, side - edge):
-            square(cell, "via3", x + edge + along, y + across, 0.1)
+    # above the MIM. The top plate is contacted by four small pads instead,
+    # one at the middle of each edge, where the bridges between units land.
+    inset, depth, half = 0.195, 0.8, 1.5
+    middle = side / 2
+    for (px, py, horizontal) in ((middle, inset, True), (middle, side - inset - depth, True),
+                                 (inset, middle, False), (side - inset - depth, middle, False)):
+        if horizontal:
+            box(cell, "m4", x + px - half, y + py, x + px + half, y + py + depth)
+            for along in cuts(2 * half, 0.2, 0.2, 0.1):
+                square(cell, "via3", x + px - half + along, y + py + depth / 2, 0.1)
+        else:
+            box(cell, "m4", x + px, y + py - half, x + px + depth, y + py + half)
+            for along in cuts(2 * half, 0.2, 0.2, 0.1):
+                square(cell, "via3", x + px + depth / 2, y + py - half + along, 0.1)
 
 
 # ----------------------------------------------------------------------------
@@ -321,7 +328,7 @@ def sample_hold():
         wire(cell, "m2", [(x, y), (rail, y)], 0.3)
     wire(cell, "m2", [(rail, xtn.s()[1]), (rail, xdp.d()[1])], 0.3)
     stack(cell, rail, xdp.d()[1], 4)
-    wire(cell, "m4", [(rail, xdp.d()[1]), (rail, cap_y + 0.5), (cap_x + 1.0, cap_y + 0.5)], 0.5)
+    wire(cell, "m4", [(rail, xdp.d()[1]), (rail, cap_y + side / 2), (cap_x + 0.6, cap_y + side / 2)], 0.5)
     label(cell, "m2", "held", rail, 3.0)
 
     # bot
@@ -391,14 +398,11 @@ def fbcap(cell, ax, ay):
 
     def bridge(a, b, layer):
         (xc, yc) = gap(a, b)
-        horizontal = a[0] == b[0]
         half = STEP / 2 - UNIT / 2 + 0.6
-        if horizontal:
-            # on the top strip of both plates
-            yc = origin[a][1] + UNIT - 2.0
-            box(cell, layer, xc - half, yc - 2.0, xc + half, yc + 2.0)
+        if a[0] == b[0]:
+            box(cell, layer, xc - half, yc - 1.0, xc + half, yc + 1.0)
         else:
-            box(cell, layer, xc - 2.0, yc - half, xc + 2.0, yc + half)
+            box(cell, layer, xc - 1.0, yc - half, xc + 1.0, yc + half)
         return xc, yc
 
     # we: top plates of every unit that is not a dummy
@@ -422,7 +426,7 @@ def fbcap(cell, ax, ay):
                 xc, yc = bridge((r, c), nb, "m3")
                 if ((r, c), nb) != we_gap:
                     bridge((r, c), nb, "m4")
-                    for k in (-1.0, 0.0, 1.0):
+                    for k in (-0.5, 0.0, 0.5):
                         if (r, c)[0] == nb[0]:
                             square(cell, "via3", xc, yc + k, 0.1)
                         else:
@@ -439,10 +443,10 @@ def fbcap(cell, ax, ay):
     via2(cell, xx, yx)
     wire(cell, "m2", [(xx, yx), (left, yx)], 0.5)
     wire(cell, "m4", [(xx, yx), (left, yx)], 0.8)
-    xs, ys = origin[(0, 0)]
-    wire(cell, "m4", [(xs + 5.0, ys + 0.5), (left, ys + 0.5)], 1.0)
+    xs, ys = origin[(1, 0)]
+    wire(cell, "m4", [(xs + 0.6, ys + UNIT / 2), (left, ys + UNIT / 2)], 1.0)
     return {"out": (left, yout), "x35": (left, yx), "we": (left, yx),
-            "avss": (left, ys + 0.5)}
+            "avss": (left, ys + UNIT / 2)}
 
 
 def integrator():
@@ -508,7 +512,7 @@ def integrator():
     # risers between the OTA and the switches
     column = {}
     nets = ["vbn", "vbnc", "vbpc", "vcm", "tail", "bot_l", "bot_r", "mir",
-            "fold_l", "fold_r", "dio_l", "dio_r", "avss", "avdd", "out", "we"]
+            "fold_l", "fold_r", "dio_l", "dio_r", "out", "avss", "avdd", "we"]
     for k, net in enumerate(nets):
         x = ota_right + 2.0 + 1.0 * k
         ys = [row.riser(net, x) for row in ota if net in row.points]
@@ -549,7 +553,7 @@ def integrator():
 
     switches = [nswitch, pswitch, range_s1, reset_s1, short]
     sw_right = max(row.x1 for row in switches)
-    signals = ["xrst_m", "xrange_m", "vs", "avss", "avdd", "out", "x35", "we"]
+    signals = ["out", "vs", "avss", "avdd", "xrst_m", "xrange_m", "x35", "we"]
     for k, net in enumerate(signals):
         x = sw_right + 2.0 + 1.0 * k
         ys = [row.riser(net, x) for row in switches if net in row.points]

@@ -137,8 +137,8 @@ The drawn cells' sign-off results are given in the following table, from
 
 | Cell | Configuration | Area (um2) | DRC, LVS, extraction | Row | Worst | Limit |
 |---|---|---|---|---|---|---|
-| sample_hold | signoff/sample_hold.toml | 1348.5 | pass | hold (error_mv) | 1.392 mV at ff_hot | 2 mV |
-| integrator | signoff/integrator.toml | 94068 | pass | leak (leak_pa) | 0.0566 pA at ff_hot | 5 pA |
+| sample_hold | signoff/sample_hold.toml | 1348.5 | pass | hold (error_mv) | 1.387 mV at ff_hot | 2 mV |
+| integrator | signoff/integrator.toml | 94068 | pass | leak (leak_pa) | 0.0569 pA at ff_hot | 5 pA |
 
 In the sample-and-hold, each top-plate switch has its half-size dummy beside
 it on held, and the bottom-plate switch sits next to the 2 pF capacitor.

@@ -9,5 +9,5 @@ avss, 25 fF to x35 and 19 fF to we.
 
 The avss strap reached the dummy array on the middle of a top plate, where
 met4 had been removed (doc/notes/mim-met4-extraction.md). It now lands on
-the bottom met4 strip of the corner unit. After each change of the array,
+the met4 pad of a dummy unit's left edge. After each change of the array,
 build/extracted/integrator.spice must hold no net named net_.

@@ -12,8 +12,15 @@ kit's drawing covers the whole capm with met4, so the overlap is counted
 on top of the MIM model's own area capacitance. In silicon the met4 sits on
 capm at the same potential and adds nothing.
 
-The top plates are now contacted by two met4 strips, 0.61 um wide, along
-opposite edges, each over a row of via3. The extracted coupling is then
-18 fF from we to out (0.35 % of 5 pF), 118 fF from we to x35 and 9 fF from
-held to bot. The bridges between units in the feedback array land on the
-strips.
+Two met4 strips along opposite edges still gave 18 fF from we to out, most
+of it the fringe of the strips. Each top plate is now contacted through four
+met4 pads of 3 um by 0.8 um, one at the middle of each edge, each over a row
+of via3, and the 2 um bridges between units land on them. The extraction
+then gives 3.2 fF from we to out (0.06 % of 5 pF), 29 fF from we to x35 and
+3 fF from held to bot.
+
+On the step bench at tt the drawn core with the met4 strips read 0.92 %
+against 0.25 % for the schematic, because the extra we to out and x35 to
+out capacitance adds to the feedback capacitor that the bench takes from
+the schematic. The x35 to out coupling that remains (11 fF) is the lateral
+field between the centre unit's bottom plate and its neighbours.
