@@ -19,8 +19,9 @@ of via3, and the 2 um bridges between units land on them. The extraction
 then gives 3.2 fF from we to out (0.06 % of 5 pF), 29 fF from we to x35 and
 3 fF from held to bot.
 
-On the step bench at tt the drawn core with the met4 strips read 0.92 %
-against 0.25 % for the schematic, because the extra we to out and x35 to
-out capacitance adds to the feedback capacitor that the bench takes from
-the schematic. The x35 to out coupling that remains (11 fF) is the lateral
-field between the centre unit's bottom plate and its neighbours.
+The step bench at tt reads the current through the feedback capacitance of
+a schematic copy of fbcap, so any wiring capacitance from out to we, or to
+x35 while S4 holds it at we, shows up as reading error. It gave 0.25 % on
+the schematic, 0.92 % with the met4 strips and 0.59 % with the pads. What
+remains is mostly the lateral field between the centre unit's bottom plate
+and its 35 pF neighbours (11 fF from out to x35).
