@@ -4,9 +4,11 @@ leak: integrator leakage with the input open, 20.48 ms range
 * ============================================================================
 * Nothing is attached to we but its own wiring, since an electrode's 1 GOhm
 * would carry offset / 1 GOhm, which is not leakage of the macro. out carries
-* the sample-and-hold, which tracks through the whole frame. The reset
-* opens at trel and out is read 2 us and 20482 us later, the sample points
-* of a zero frame and of a range 5 frame.
+* the sample-and-hold, which tracks through the whole frame. The reset opens
+* at trel. Two more copies first take 2 pC, so that their out sits about
+* 0.4 V below and above vcm, where a range 5 frame ends near the window's
+* edges and an open switch without its T sees the swing. out is read 13 us
+* after the release and 20.48 ms later (t0 and t1 below).
 
 .param trel   = 20u
 .param edge   = 1n
@@ -44,6 +46,18 @@ xint  we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb avdd avss
 xsh   out held trk_on trk_onb bot_on avdd avss sample_hold
 cadc  held 0 200f
 
+* out parked low and high by 200 nA for 10 us
+xlo   we_lo out_lo vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb avdd avss
++     integrator
+ilo   avss  we_lo pwl(0 0 {trel + 1u} 0 {trel + 1u + edge} 200n {trel + 11u} 200n {trel + 11u + edge} 0)
+xshl  out_lo held_lo trk_on trk_onb bot_on avdd avss sample_hold
+cadcl held_lo 0 200f
+xhi   we_hi out_hi vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb avdd avss
++     integrator
+ihi   we_hi avss pwl(0 0 {trel + 1u} 0 {trel + 1u + edge} 200n {trel + 11u} 200n {trel + 11u + edge} 0)
+xshh  out_hi held_hi trk_on trk_onb bot_on avdd avss sample_hold
+cadch held_hi 0 200f
+
 * ---------------------------------------------------------------------------
 * Feedback capacitance of the corner
 * ---------------------------------------------------------------------------
@@ -73,29 +87,53 @@ cadcc held_cal 0 200f
 
 .options gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18 method=gear
 .control
-save v(we) v(out) v(out_cal) v(vcm) v(xint.xrst.m) v(xint.x35) v(xint.xrange.m) i(vcfo)
-tran 10n 20.52m 0 20u
+save v(we) v(out) v(out_lo) v(out_hi) v(out_cal) v(vcm) v(xint.xrst.m) v(xint.x35) v(xint.xrange.m) i(vcfo)
+* read at trel + 13 us and 20.48 ms later
+tran 10n 20.523m 0 20u
+let t0 = 33u
+let t1 = 20.513m
+let tframe = t1 - t0
 meas tran i_cf    avg i(vcfo) from=5.2u to=5.8u
-meas tran v_start find v(out) at=22u
-meas tran v_end   find v(out) at=20.502m
-meas tran we_start find v(we) at=22u
-meas tran cm_start find v(vcm) at=22u
-meas tran m_start find v(xint.xrst.m) at=22u
-meas tran x35_start find v(xint.x35) at=22u
-meas tran mr_start find v(xint.xrange.m) at=22u
-meas tran we_end  find v(we) at=20.502m
-meas tran m_end   find v(xint.xrst.m) at=20.502m
-meas tran vcal_start find v(out_cal) at=22u
-meas tran vcal_end   find v(out_cal) at=20.502m
+meas tran v_start find v(out) at=$&t0
+meas tran v_end   find v(out) at=$&t1
+meas tran lo_start find v(out_lo) at=$&t0
+meas tran lo_end   find v(out_lo) at=$&t1
+meas tran hi_start find v(out_hi) at=$&t0
+meas tran hi_end   find v(out_hi) at=$&t1
+meas tran we_start find v(we) at=$&t0
+meas tran cm_start find v(vcm) at=$&t0
+meas tran m_start find v(xint.xrst.m) at=$&t0
+meas tran x35_start find v(xint.x35) at=$&t0
+meas tran mr_start find v(xint.xrange.m) at=$&t0
+meas tran we_end  find v(we) at=$&t1
+meas tran m_end   find v(xint.xrst.m) at=$&t1
+meas tran vcal_start find v(out_cal) at=$&t0
+meas tran vcal_end   find v(out_cal) at=$&t1
 let cf_pf   = abs(i_cf) / 1e6 * 1e12
-let cal_pa  = abs(cf_pf * 1e-12 * (vcal_end - vcal_start) / 20.48m) * 1e12
-let leak_pa = abs(cf_pf * 1e-12 * (v_end - v_start) / 20.48m) * 1e12
+let cal_pa  = abs(cf_pf * 1e-12 * (vcal_end - vcal_start) / tframe) * 1e12
+let mid_pa  = abs(cf_pf * 1e-12 * (v_end - v_start) / tframe) * 1e12
+let low_pa  = abs(cf_pf * 1e-12 * (lo_end - lo_start) / tframe) * 1e12
+let high_pa = abs(cf_pf * 1e-12 * (hi_end - hi_start) / tframe) * 1e12
+let leak_pa = mid_pa
+if low_pa > leak_pa
+  let leak_pa = low_pa
+end
+if high_pa > leak_pa
+  let leak_pa = high_pa
+end
 let drift_mv = (v_end - v_start) * 1000
+let out_low_v = lo_start
+let out_high_v = hi_start
 let offset_mv = (we_start - cm_start) * 1000
 let vds_rst_mv = (we_start - m_start) * 1000
 let vds_range_mv = (x35_start - mr_start) * 1000
 let vds_rst_end_mv = (we_end - m_end) * 1000
 echo "leak_pa = $&leak_pa"
+echo "leak_mid_pa = $&mid_pa"
+echo "leak_low_pa = $&low_pa"
+echo "leak_high_pa = $&high_pa"
+echo "out_low_v = $&out_low_v"
+echo "out_high_v = $&out_high_v"
 echo "cal_pa = $&cal_pa"
 echo "cf_pf = $&cf_pf"
 echo "drift_mv = $&drift_mv"
