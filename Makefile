@@ -13,6 +13,7 @@ all: rtl
 
 include rtl/Makefile.inc
 -include benches/review.mk
+-include benches/crossings.mk
 
 # ----------------------------------------------------------------------------
 # Python package

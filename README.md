@@ -179,7 +179,9 @@ pip, and build the controller for d_cosim (`make rtl`). `bash .ci/run` installs 
 system packages as well and runs `make test`. Other targets are `make gmid`
 (gm/ID tables in build/gmid/), `make rtl-test` (the controller's Icarus
 testbench), `make rtl-smoke` (the controller in ngspice with stand-in
-comparators), `make review` (the design-review runs, outside CI) and
+comparators), `make review` (the design-review runs, outside CI),
+`make -j 2 crossings` (each block's shortest bench at the crossings of supply,
+temperature and process, outside CI, written to doc/crossings.md) and
 `make layout` (the GDS of the drawn core). One
 bench at one corner runs with
 `signoff sim signoff/cruvet.toml BENCH --corner tt --samples 0`.
