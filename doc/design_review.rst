@@ -142,3 +142,77 @@ the design. They are listed in the following table.
      - Row controller_cases (hold window N + 1 to N + 12, tracking from
        N + 12, release at N + 17): 0 failures. Step bench at tt uses these
        frames.
+
+3 Review of the first landed circuit
+====================================
+
+A review of the landed netlists and step waveforms, with variants of the step
+bench, found five more cases. In each run the electrode's counter node is a
+DC source at avdd/2 through 1 kOhm, so no ideal element follows vcm. They are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Run and latest result
+   * - R9
+     - With the counter node held by a DC source, vcm's jump at each release
+       (S3's charge returned to vcm) reached out through the electrode's
+       100 pF: the step read +12 % at tt and the wake-up took 59 us.
+     - blocker
+     - vcm is driven by vcm_buffer from a resistor string of its own, and
+       only gates and the pin see it. S3 of both T-switches returns to vs,
+       which has a string and an 8 pF capacitor of its own. The OTA's
+       cascodes are L = 4 for the gain that the absolute-error row needs.
+     - Rows step_range, step_error, step_error_mc and step_abs_error at
+       every corner, and the figure step.vcm_uv (vcm's residue between the
+       zero sample and the signal sample). Schematic, ``signoff sim`` at
+       ss_cold: 0.19 %, 0.142 mV, 0.25 uV.
+   * - R10
+     - The sample-and-hold's top-plate gate barely conducted near 1.0 V at
+       ss, 0 C, 1.71 V, so vheld lagged a rising out and the negative step
+       read +4.9 % at ss_cold.
+     - major
+     - Low-Vt top-plate gate (nfet 2/0.15, pfet 4/0.35) under 3.5 kOhm from
+       0.38 to 1.33 V at ss, 0 C, 1.71 V, with half-size low-Vt dummies.
+     - Project rows step_neg_range, step_neg_error and step_neg_abs_error
+       (benches/step_neg.sp) at every corner. The hold bench's ramped copy
+       (track_load_pf) samples a moving input.
+   * - R11
+     - The step figure counted only readings on the expected range, and the
+       absolute error of V_zero - V_signal was up to 2.0 mV at ss_cold.
+     - major
+     - R9 and R10 at the cause. The step posts count every reading flagged
+       valid while settled is high, on any range, except one that straddles
+       an edge of the current, and print error_abs_mv.
+     - Project rows step_abs_error and step_neg_abs_error, at most 0.4 mV at
+       every corner. tests/test_measure.py covers the counting on records
+       of known answer.
+   * - R12
+     - The first reading after rst_n read -3.2 % at tt, and after 10 ms
+       asleep the wake-up took 59 us at +250 nA and 181 us at -250 nA,
+       because nothing held we, out and vcm in sleep.
+     - major
+     - keeper holds out, and through the closed reset switch we, within
+       0.27 V of avdd/2 at -1 to +1 uA in sleep, with at most 45 nA.
+       vcm and vs are tied to out in sleep.
+     - Row sleep_wake (2 ms asleep) and the project rows sleep_still and
+       sleep_rails at every corner, row first_reading (benches/wake.sp). At
+       tt on the schematic: 18 us at both signs, 0.40 mV of drift before the
+       ties, first reading 0.10 %.
+   * - R13
+     - settled rose on any aborted frame, so a start-up abort on range 0
+       left it high while the range climbed, and three readings flagged
+       settled were far off.
+     - major
+     - settled rises only when an upward try fails or a range 5 reading
+       completes, and a reading completed on a range reached by a try
+       clears it.
+     - Directed controller testbench, row controller_cases (an abort on
+       range 0 followed by a climb, a current that falls after settled
+       rose): 67 checks, 0 failures.
