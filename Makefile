@@ -66,12 +66,29 @@ test: pytest rtl-test signoff
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the drawn cells' own runs are
+# short and would otherwise wait for the whole macro. Each keeps its log, and
+# any run that fails fails the target.
+CORES       ?= $(shell nproc)
+SIGNOFF_LOG := build/signoff-logs
+
 signoff: $(DEPS) rtl layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for config in $(CONFIGS); do \
+	@mkdir -p $(SIGNOFF_LOG)
+	@pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run -j $(CORES) $$config > $(SIGNOFF_LOG)/$$name.log 2>&1 & \
+	  pids="$$pids $$!:$$config"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; config=$${entry#*:}; name=$$(basename $$config .toml); \
+	  wait $$pid || status=1; \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat $(SIGNOFF_LOG)/$$name.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
