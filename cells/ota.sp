@@ -45,20 +45,22 @@ xm4a  fold_r  dio_r avdd avdd  sky130_fd_pr__pfet_01v8      w=42 l=1 nf=12
 * ----------------------------------------------------------------------------
 * 7 uA at W/L 42, same density as the vbpc diode. L of 4 for the output
 * resistance: with L of 1 the gain fell to 17000 near 0.5 V at ss, 0 C, and
-* the input error over a 0.33 V swing came out x21 as 0.37 mV at out
-xm5   mir     vbpc fold_l avdd sky130_fd_pr__pfet_01v8      w=168 l=4 nf=6
-+     ad=24.36 as=32.48 pd=169.74 ps=226.32
-xm6   out     vbpc fold_r avdd sky130_fd_pr__pfet_01v8      w=168 l=4 nf=6
-+     ad=24.36 as=32.48 pd=169.74 ps=226.32
+* the input error over a 0.33 V swing came out x21 as 0.37 mV at out.
+* Eight fingers of 21 um, as drawn, so that no p+ lies over 15 um from an n-tap
+xm5   mir     vbpc fold_l avdd sky130_fd_pr__pfet_01v8      w=168 l=4 nf=8
++     ad=24.36 as=30.45 pd=170.32 ps=212.9
+xm6   out     vbpc fold_r avdd sky130_fd_pr__pfet_01v8      w=168 l=4 nf=8
++     ad=24.36 as=30.45 pd=170.32 ps=212.9
 
 * ----------------------------------------------------------------------------
 * NMOS cascodes and mirror
 * ----------------------------------------------------------------------------
-* 7 uA at W/L 14, same density as the vbnc diode, long as the PMOS ones
-xm9   mir     vbnc bot_l avss  sky130_fd_pr__nfet_01v8      w=56 l=4 nf=2
-+     ad=8.12  as=16.24 pd=56.58 ps=113.16
-xm10  out     vbnc bot_r avss  sky130_fd_pr__nfet_01v8      w=56 l=4 nf=2
-+     ad=8.12  as=16.24 pd=56.58 ps=113.16
+* 7 uA at W/L 14, same density as the vbnc diode, long as the PMOS ones.
+* Four fingers of 14 um, as drawn, so that no n+ lies over 15 um from a p-tap
+xm9   mir     vbnc bot_l avss  sky130_fd_pr__nfet_01v8      w=56 l=4 nf=4
++     ad=8.12  as=12.18 pd=57.16 ps=85.74
+xm10  out     vbnc bot_r avss  sky130_fd_pr__nfet_01v8      w=56 l=4 nf=4
++     ad=8.12  as=12.18 pd=57.16 ps=85.74
 * 7 uA at 0.5 uA/um, long for low 1/f noise: gm/ID 17
 xm7   bot_l   mir  avss  avss  sky130_fd_pr__nfet_01v8      w=14 l=2 nf=2
 +     ad=2.03  as=4.06  pd=14.58 ps=29.16

@@ -256,14 +256,24 @@ class Row:
         self.points.setdefault(body, []).append(jumper)
         self.bottom = ytap - 0.4 if kind == "n" else min(list(self.low.values()) + [y - 1.0]) - 0.4
         self.top = ytap + 0.4 if kind == "p" else max(list(self.high.values()) + [y + top + 1.15]) + 0.4
-        if kind == "p":
-            # second tap under the diffusion, in li to the jumper, keeps every
-            # p+ within 15 um of a tap on tall fingers (LU.3)
-            ylow = y - 0.505
-            tap(cell, "n", x - 0.9, ylow - 0.205, self.x1 + 0.2, ylow + 0.205, metal=False)
-            square(cell, "mcon", jumper, ylow, 0.085)
+
+        # second tap under the diffusion, in li to the jumper, keeps every
+        # diffusion within 15 um of a tap on tall fingers (LU.2, LU.3)
+        ylow = y - 0.505
+        tap(cell, "n" if kind == "p" else "p", x - 0.9, ylow - 0.205, self.x1 + 0.2, ylow + 0.205,
+            metal=False)
+        square(cell, "mcon", jumper, ylow, 0.085)
+        if kind == "n":
+            wire(cell, "m1", [(jumper, ybody), (jumper, ylow + 0.2)], 0.26)
+        else:
             box(cell, "nwell", x - 1.2, y - 1.0, self.x1 + 0.5, ytap + 0.5)
             self.bottom = min(self.bottom, y - 1.0)
+
+    @staticmethod
+    def span(units, gap=1.2):
+        """Width from the row's x to its right end."""
+        widths = [2 * END + nf * l + (nf - 1) * INNER for (_, _, _, l, nf, _, _, _, _) in units]
+        return 0.71 + sum(widths) + (len(widths) - 1) * (gap + 0.71)
 
     def track(self, net):
         return self.low[net] if net in self.low else self.high[net]
@@ -458,24 +468,29 @@ def integrator():
         return ("dummy", kind, w, l, nf, lvt, body, body, body)
 
     # ------------------------------------------------------------------------
-    # OTA rows, bottom to top
+    # OTA rows, bottom to top, right ends aligned on the risers
     # ------------------------------------------------------------------------
-    ox = -50.0
+    edge = -3.0
+
+    def row(y, kind, units, below, above, body):
+        return Row(cell, edge - Row.span(units), y, kind, units, below, above, body)
+
     n7 = dummy("n", 7, 2, 1, False, "avss")
     a7 = ("xm7", "n", 7, 2, 1, False, "avss", "bot_l", "mir")
     b8 = ("xm8", "n", 7, 2, 1, False, "avss", "bot_r", "mir")
-    mirror = Row(cell, ox, 110.0, "n", [n7, a7, b8, b8, a7, n7],
+    mirror = row(110.0, "n", [n7, a7, b8, b8, a7, n7],
                  below=["avss"], above=["bot_l", "bot_r", "mir"], body="avss")
 
-    n9 = dummy("n", 7, 1, 1, False, "avss")
-    c9 = ("xm9", "n", 7, 1, 1, False, "bot_l", "mir", "vbnc")
-    e10 = ("xm10", "n", 7, 1, 1, False, "bot_r", "out", "vbnc")
-    cascode = Row(cell, ox, mirror.top + 5.6, "n", [n9, c9, e10, e10, c9, n9],
+    # fingers of 14 um keep every n+ within 15 um of a p-tap (LU.2)
+    n9 = dummy("n", 28, 4, 2, False, "avss")
+    c9 = ("xm9", "n", 28, 4, 2, False, "bot_l", "mir", "vbnc")
+    e10 = ("xm10", "n", 28, 4, 2, False, "bot_r", "out", "vbnc")
+    cascode = row(mirror.top + 5.6, "n", [n9, c9, e10, e10, c9, n9],
                   below=["bot_l", "bot_r", "avss"], above=["vbnc", "mir", "out"], body="avss")
 
     n0 = dummy("n", 2, 2, 1, False, "avss")
     t0 = ("xm0", "n", 32, 2, 16, False, "avss", "tail", "vbn")
-    tail = Row(cell, ox, cascode.top + 4.0, "n", [n0, t0, n0],
+    tail = row(cascode.top + 4.0, "n", [n0, t0, n0],
                below=["avss"], above=["vbn", "tail"], body="avss")
 
     n1 = dummy("n", 14, 1, 2, True, "avss")
@@ -483,26 +498,27 @@ def integrator():
     qb = ("xm2a", "n", 14, 1, 2, True, "tail", "fold_l", "vcm")
     qc = ("xm1b", "n", 14, 1, 2, True, "tail", "dio_l", "we")
     qd = ("xm2b", "n", 14, 1, 2, True, "tail", "dio_r", "vcm")
-    pair = Row(cell, ox, tail.top + 4.8, "n", [n1, qa, qb, qc, qd, qd, qc, qb, qa, n1],
+    pair = row(tail.top + 4.8, "n", [n1, qa, qb, qc, qd, qd, qc, qb, qa, n1],
                below=["tail", "avss"], above=["fold_r", "fold_l", "dio_l", "dio_r", "vcm", "we"],
                body="avss")
 
-    p5 = dummy("p", 14, 1, 2, False, "avdd")
-    c5 = ("xm5", "p", 14, 1, 2, False, "fold_l", "mir", "vbpc")
-    c6 = ("xm6", "p", 14, 1, 2, False, "fold_r", "out", "vbpc")
-    pcascode = Row(cell, ox, pair.top + 4.6, "p", [p5, c5, c6, c6, c5, c5, c6, p5],
+    # fingers of 21 um keep every p+ within 15 um of one of the two n-taps (LU.3)
+    p5 = dummy("p", 42, 4, 2, False, "avdd")
+    c5 = ("xm5", "p", 42, 4, 2, False, "fold_l", "mir", "vbpc")
+    c6 = ("xm6", "p", 42, 4, 2, False, "fold_r", "out", "vbpc")
+    pcascode = row(pair.top + 4.6, "p", [p5, c5, c6, c6, c5, c5, c6, c6, c5, p5],
                    below=["fold_l", "fold_r", "avdd"], above=["vbpc", "mir", "out"], body="avdd")
 
     p3 = dummy("p", 7, 1, 2, False, "avdd")
     m3a = ("xm3a", "p", 7, 1, 2, False, "avdd", "fold_l", "dio_l")
     m3b = ("xm3b", "p", 7, 1, 2, False, "avdd", "dio_l", "dio_l")
-    left_mirror = Row(cell, ox, pcascode.top + 3.0, "p",
+    left_mirror = row(pcascode.top + 3.0, "p",
                       [p3, m3a, m3a, m3b, m3a, m3a, m3b, m3a, m3a, p3],
                       below=["avdd"], above=["dio_l", "fold_l"], body="avdd")
 
     m4a = ("xm4a", "p", 7, 1, 2, False, "avdd", "fold_r", "dio_r")
     m4b = ("xm4b", "p", 7, 1, 2, False, "avdd", "dio_r", "dio_r")
-    right_mirror = Row(cell, ox, left_mirror.top + 3.0, "p",
+    right_mirror = row(left_mirror.top + 3.0, "p",
                        [p3, m4a, m4a, m4b, m4a, m4a, m4b, m4a, m4a, p3],
                        below=["avdd"], above=["dio_r", "fold_r"], body="avdd")
 
