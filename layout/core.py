@@ -187,7 +187,7 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True):
 # ----------------------------------------------------------------------------
 # MIM capacitor
 # ----------------------------------------------------------------------------
-def mim(cell, x, y, side, bottom=0.2):
+def mim(cell, x, y, side, bottom=0.2, edges="bltr"):
     """cap_mim_m3_1 with its capm square at (x, y) over a met3 bottom plate."""
     box(cell, "capm", x, y, x + side, y + side)
     box(cell, "m3", x - bottom, y - bottom, x + side + bottom, y + side + bottom)
@@ -198,8 +198,9 @@ def mim(cell, x, y, side, bottom=0.2):
     # one at the middle of each edge, where the bridges between units land.
     inset, depth, half = 0.195, 0.8, 1.5
     middle = side / 2
-    for (px, py, horizontal) in ((middle, inset, True), (middle, side - inset - depth, True),
-                                 (inset, middle, False), (side - inset - depth, middle, False)):
+    pads = {"b": (middle, inset, True), "t": (middle, side - inset - depth, True),
+            "l": (inset, middle, False), "r": (side - inset - depth, middle, False)}
+    for (px, py, horizontal) in (pads[edge] for edge in edges):
         if horizontal:
             box(cell, "m4", x + px - half, y + py, x + px + half, y + py + depth)
             for along in cuts(2 * half, 0.2, 0.2, 0.1):
@@ -385,7 +386,8 @@ def sample_hold():
 # integrator
 # ============================================================================
 UNIT = 49.85    # 5 pF of cap_mim_m3_1
-STEP = 52.0     # unit pitch of the feedback array
+STEP = 54.0     # unit pitch of the feedback array
+GUARD = 1.2     # met3 guard round the 5 pF unit
 
 
 def fbcap(cell, ax, ay):
@@ -398,8 +400,9 @@ def fbcap(cell, ax, ay):
             "ddddd"]          # row 0 at the bottom
     kind = {(r, c): plan[r][c] for r in range(5) for c in range(5)}
     origin = {(r, c): (ax + c * STEP, ay + r * STEP) for (r, c) in kind}
+    centre = (2, 2)
     for key, (x, y) in origin.items():
-        mim(cell, x, y, UNIT)
+        mim(cell, x, y, UNIT, edges="t" if key == centre else "bltr")
 
     def gap(a, b):
         """Centre of the gap between two neighbouring units."""
@@ -415,11 +418,14 @@ def fbcap(cell, ax, ay):
             box(cell, layer, xc - 1.0, yc - half, xc + 1.0, yc + half)
         return xc, yc
 
-    # we: top plates of every unit that is not a dummy
+    # we: top plates of every unit that is not a dummy. The 5 pF unit has a
+    # single pad and bridge, to the unit above, because Magic reads all met4
+    # over its bottom plate as capacitance from we to out.
     real = [k for k in kind if kind[k] != "d"]
+    above = (centre[0] + 1, centre[1])
     for (r, c) in real:
         for nb in ((r, c + 1), (r + 1, c)):
-            if nb in real:
+            if nb in real and (centre not in ((r, c), nb) or nb == above):
                 bridge((r, c), nb, "m4")
 
     # x35: a chain of bottom plates round the centre
@@ -442,13 +448,29 @@ def fbcap(cell, ax, ay):
                         else:
                             square(cell, "via3", xc + k, yc, 0.1)
 
-    # exits on the left edge
+    # Guard round the 5 pF unit, on avss through the dummies' bridge at the
+    # left edge. It takes the field between the out plate and the x35 plates
+    # beside it, which would otherwise add to the 5 pF. The pitch leaves
+    # 1.475 um from the guard to every capm (capm.11 asks 1.34).
     left = ax - 3.0
-    xo, yo = origin[(2, 2)]
-    yout = yo - 0.45
-    box(cell, "m3", xo + 10.0, yo - 0.7, xo + 11.0, yo)
-    via2(cell, xo + 10.5, yout)
-    wire(cell, "m2", [(xo + 10.5, yout), (left, yout)], 0.5)
+    xo, yo = origin[centre]
+    middle = (STEP - UNIT) / 2
+    outer, inner = middle + GUARD / 2, middle - GUARD / 2
+    box(cell, "m3", xo - outer, yo - outer, xo + UNIT + outer, yo - inner)
+    box(cell, "m3", xo - outer, yo + UNIT + inner, xo + UNIT + outer, yo + UNIT + outer)
+    box(cell, "m3", xo - outer, yo - outer, xo - inner, yo + UNIT + outer)
+    box(cell, "m3", xo + UNIT + inner, yo - outer, xo + UNIT + outer, yo + UNIT + outer)
+    box(cell, "m3", left, yo - outer, xo - outer, yo - inner)
+
+    # out leaves the plate's corner by a via2 inside the guard and runs
+    # under it in met2 to the left edge
+    yout = yo - middle
+    xv, yv = xo + 1.0, yo - 0.5
+    box(cell, "m3", xv - 0.5, yo - 0.8, xv + 0.5, yo)
+    via2(cell, xv, yv)
+    wire(cell, "m2", [(xv, yv), (xv, yout), (left, yout)], 0.5)
+
+    # x35 and we leave between rows 2 and 3 on the left
     xx, yx = gap((2, 1), (3, 1))
     via2(cell, xx, yx)
     wire(cell, "m2", [(xx, yx), (left, yx)], 0.5)
