@@ -187,7 +187,7 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True):
 # ----------------------------------------------------------------------------
 # MIM capacitor
 # ----------------------------------------------------------------------------
-def mim(cell, x, y, side, bottom=0.2, edges="bltr"):
+def mim(cell, x, y, side, bottom=0.2, edges="bltr", half=1.5):
     """cap_mim_m3_1 with its capm square at (x, y) over a met3 bottom plate."""
     box(cell, "capm", x, y, x + side, y + side)
     box(cell, "m3", x - bottom, y - bottom, x + side + bottom, y + side + bottom)
@@ -196,7 +196,7 @@ def mim(cell, x, y, side, bottom=0.2, edges="bltr"):
     # over the plate, as if capm did not screen it; a full met4 plate read 4 %
     # above the MIM. The top plate is contacted by four small pads instead,
     # one at the middle of each edge, where the bridges between units land.
-    inset, depth, half = 0.195, 0.8, 1.5
+    inset, depth = 0.195, 0.8
     middle = side / 2
     pads = {"b": (middle, inset, True), "t": (middle, side - inset - depth, True),
             "l": (inset, middle, False), "r": (side - inset - depth, middle, False)}
@@ -402,31 +402,35 @@ def fbcap(cell, ax, ay):
     origin = {(r, c): (ax + c * STEP, ay + r * STEP) for (r, c) in kind}
     centre = (2, 2)
     for key, (x, y) in origin.items():
-        mim(cell, x, y, UNIT, edges="t" if key == centre else "bltr")
+        if key == centre:
+            mim(cell, x, y, UNIT, edges="t", half=0.6)
+        else:
+            mim(cell, x, y, UNIT)
 
     def gap(a, b):
         """Centre of the gap between two neighbouring units."""
         (xa, ya), (xb, yb) = origin[a], origin[b]
         return ((xa + xb) / 2 + UNIT / 2, (ya + yb) / 2 + UNIT / 2)
 
-    def bridge(a, b, layer):
+    def bridge(a, b, layer, width=2.0):
         (xc, yc) = gap(a, b)
         half = STEP / 2 - UNIT / 2 + 0.6
         if a[0] == b[0]:
-            box(cell, layer, xc - half, yc - 1.0, xc + half, yc + 1.0)
+            box(cell, layer, xc - half, yc - width / 2, xc + half, yc + width / 2)
         else:
-            box(cell, layer, xc - 1.0, yc - half, xc + 1.0, yc + half)
+            box(cell, layer, xc - width / 2, yc - half, xc + width / 2, yc + half)
         return xc, yc
 
-    # we: top plates of every unit that is not a dummy. The 5 pF unit has a
-    # single pad and bridge, to the unit above, because Magic reads all met4
-    # over its bottom plate as capacitance from we to out.
+    # we: top plates of every unit that is not a dummy. The 5 pF unit has one
+    # short pad and a narrow bridge to the unit above, because Magic reads all
+    # met4 over its bottom plate as capacitance from we to out.
     real = [k for k in kind if kind[k] != "d"]
     above = (centre[0] + 1, centre[1])
     for (r, c) in real:
         for nb in ((r, c + 1), (r + 1, c)):
-            if nb in real and (centre not in ((r, c), nb) or nb == above):
+            if centre not in ((r, c), nb) and nb in real:
                 bridge((r, c), nb, "m4")
+    bridge(centre, above, "m4", width=1.2)
 
     # x35: a chain of bottom plates round the centre
     chain = [(2, 1), (3, 1), (3, 2), (3, 3), (2, 3), (1, 3), (1, 2)]
@@ -448,10 +452,11 @@ def fbcap(cell, ax, ay):
                         else:
                             square(cell, "via3", xc + k, yc, 0.1)
 
-    # Guard round the 5 pF unit, on avss through the dummies' bridge at the
-    # left edge. It takes the field between the out plate and the x35 plates
-    # beside it, which would otherwise add to the 5 pF. The pitch leaves
-    # 1.475 um from the guard to every capm (capm.11 asks 1.34).
+    # Guard round the 5 pF unit. It takes the field between the out plate and
+    # the x35 plates beside it, which would otherwise add to the 5 pF. The
+    # pitch leaves 1.475 um from the guard to every capm (capm.11 asks 1.34).
+    # To the left it widens down onto the dummies of row 1, which hold it at
+    # avss and cover the out wire.
     left = ax - 3.0
     xo, yo = origin[centre]
     middle = (STEP - UNIT) / 2
@@ -460,15 +465,16 @@ def fbcap(cell, ax, ay):
     box(cell, "m3", xo - outer, yo + UNIT + inner, xo + UNIT + outer, yo + UNIT + outer)
     box(cell, "m3", xo - outer, yo - outer, xo - inner, yo + UNIT + outer)
     box(cell, "m3", xo + UNIT + inner, yo - outer, xo + UNIT + outer, yo + UNIT + outer)
-    box(cell, "m3", left, yo - outer, xo - outer, yo - inner)
+    box(cell, "m3", left, yo - 2 * middle + 0.2, xo - outer, yo - inner)
 
-    # out leaves the plate's corner by a via2 inside the guard and runs
-    # under it in met2 to the left edge
+    # out leaves the plate's corner by a via2 inside the guard and runs under
+    # the guard in met2 to the left edge
     yout = yo - middle
     xv, yv = xo + 1.0, yo - 0.5
     box(cell, "m3", xv - 0.5, yo - 0.8, xv + 0.5, yo)
     via2(cell, xv, yv)
-    wire(cell, "m2", [(xv, yv), (xv, yout), (left, yout)], 0.5)
+    wire(cell, "m2", [(xv, yv), (xv, yout), (xo - middle, yout), (xo - middle, yout - 1.0),
+                      (left, yout - 1.0)], 0.5)
 
     # x35 and we leave between rows 2 and 3 on the left
     xx, yx = gap((2, 1), (3, 1))
@@ -477,7 +483,7 @@ def fbcap(cell, ax, ay):
     wire(cell, "m4", [(xx, yx), (left, yx)], 0.8)
     xs, ys = origin[(1, 0)]
     wire(cell, "m4", [(xs + 0.6, ys + UNIT / 2), (left, ys + UNIT / 2)], 1.0)
-    return {"out": (left, yout), "x35": (left, yx), "we": (left, yx),
+    return {"out": (left, yout - 1.0), "x35": (left, yx), "we": (left, yx),
             "avss": (left, ys + UNIT / 2)}
 
 
