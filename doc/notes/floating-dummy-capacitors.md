@@ -11,3 +11,7 @@ The avss strap reached the dummy array on the middle of a top plate, where
 met4 had been removed (doc/notes/mim-met4-extraction.md). It now lands on
 the met4 pad of a dummy unit's left edge. After each change of the array,
 build/extracted/integrator.spice must hold no net named net_.
+
+The met3 guard round the 5 pF unit carries no device either, so a guard cut
+off from avss would also pass LVS. It is held at avss by the met3 that joins
+it to the dummies of row 1, and the same search for net_ covers it.

@@ -25,3 +25,31 @@ x35 while S4 holds it at we, shows up as reading error. It gave 0.25 % on
 the schematic, 0.92 % with the met4 strips and 0.59 % with the pads. What
 remains is mostly the lateral field between the centre unit's bottom plate
 and its 35 pF neighbours (11 fF from out to x35).
+
+That field is now taken by a met3 guard on avss round the 5 pF unit
+(doc/notes/mim-spacing-met3.md gives its spacing). The coupling from out to
+we and to x35 must stay at most 2.5 fF in all, 0.05 % of 5 pF, for the error
+of V_zero - V_signal. The figures of build/extracted/integrator.spice for
+each step of the drawing are given in the following table.
+
+| Drawing | out to we (fF) | out to x35 (fF) |
+|---|---|---|
+| Four pads on every unit, no guard | 3.25 | 11.38 |
+| Guard, four pads on the 5 pF unit | 3.20 | 0.95 |
+| Guard, one 3 um pad and a 2 um bridge on the 5 pF unit | 1.07 | 0.95 |
+| Guard, one 1.2 um pad and a 1.2 um bridge, out wire under met3 on avss | 0.76 | 0.77 |
+
+The guard alone left out to we where it was, because nearly all of it came
+from the met4 of the 5 pF unit's own pads and bridges over its bottom plate,
+which Magic reads as described above. That unit is now contacted through one
+short pad on its top edge and a narrow bridge to the unit above. The other
+units keep four pads each. The out wire leaves through a via2 inside the
+guard and runs under it in met2, then under the met3 that joins the guard to
+the dummies of row 1.
+
+The step bench at tt on the extracted core then read 0.321 % and 0.4815 mV
+(vcm residue 0.25 uV), so the row on the absolute error (at most 0.4 mV)
+is still missed at tt. The readings of 250 nA on range 1 fall on three
+levels 0.175 mV apart (0.087 %, 0.204 % and 0.321 %), and those of 45.5 nA on
+range 2 read 0.129 %, or 0.445 mV on a 346 mV swing. The 1.5 fF that remains
+accounts for 0.03 % of it.
