@@ -138,7 +138,7 @@ The drawn cells' sign-off results are given in the following table, from
 | Cell | Configuration | Area (um2) | DRC, LVS, extraction | Row | Worst | Limit |
 |---|---|---|---|---|---|---|
 | sample_hold | signoff/sample_hold.toml | 1348.5 | pass | hold (error_mv) | 1.387 mV at ff_hot | 2 mV |
-| integrator | signoff/integrator.toml | 94068 | pass | leak (leak_pa) | 0.0569 pA at ff_hot | 5 pA |
+| integrator | signoff/integrator.toml | 115030 | pass | leak (leak_pa) | 0.0569 pA at ff_hot | 5 pA |
 
 In the sample-and-hold, each top-plate switch has its half-size dummy beside
 it on held, and the bottom-plate switch sits next to the 2 pF capacitor.
@@ -147,15 +147,20 @@ it on held, and the bottom-plate switch sits next to the 2 pF capacitor.
 
 The integrator's OTA is drawn in rows of units of one or two fingers. The
 input quarters are placed in the order A B C D D C B A, a common centroid,
-the 3:1 top mirrors are interleaved as A A B A A B A A, and every row ends in
-dummies whose terminals are all on the row's rail. The T-switches are
-placed under the out exit of the feedback array. S1 of each has an n-well
-of its own tied to its node m, and the range switch's short S4 is placed in
-a row of its own with its well at avdd. fbcap is a 5 x 5 array of 49.85 um
-units with the 5 pF unit in the centre, the seven 35 pF units round it and
-dummies on avss in the rest. we leaves the array in met4 and out and x35 in
-met2, all toward the switches and the OTA, while the switch phases leave the
-switch block downward.
+the 3:1 top mirrors are interleaved as A A B A A B A A, the PMOS cascodes as
+A B B A A B B A and the NMOS cascodes as A B B A, and every row ends in
+dummies whose terminals are all on the row's rail. Every row has a second
+tap under its diffusion. The T-switches are placed under the out exit of the
+feedback array. S1 of each has an n-well of its own tied to its node m, and
+the range switch's short S4 is placed in a row of its own with its well at
+avdd. fbcap is a 5 x 5 array of 49.85 um
+units at a pitch of 54 um with the 5 pF unit in the centre, the seven 35 pF
+units round it and dummies on avss in the rest. A met3 guard on avss runs
+round the 5 pF unit, between its bottom plate (out) and those of the 35 pF
+units (x35), so that the field between them ends on avss instead of adding
+to the 5 pF. we leaves the array in met4 and out and x35 in met2, all toward
+the switches and the OTA, while the switch phases leave the switch block
+downward.
 
 ![Integrator layout](doc/layout_integrator.png)
 
