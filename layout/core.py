@@ -187,7 +187,7 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True):
 # ----------------------------------------------------------------------------
 # MIM capacitor
 # ----------------------------------------------------------------------------
-def mim(cell, x, y, side, bottom=0.2):
+def mim(cell, x, y, side, bottom=0.2, edges="bltr", half=1.5):
     """cap_mim_m3_1 with its capm square at (x, y) over a met3 bottom plate."""
     box(cell, "capm", x, y, x + side, y + side)
     box(cell, "m3", x - bottom, y - bottom, x + side + bottom, y + side + bottom)
@@ -196,10 +196,11 @@ def mim(cell, x, y, side, bottom=0.2):
     # over the plate, as if capm did not screen it; a full met4 plate read 4 %
     # above the MIM. The top plate is contacted by four small pads instead,
     # one at the middle of each edge, where the bridges between units land.
-    inset, depth, half = 0.195, 0.8, 1.5
+    inset, depth = 0.195, 0.8
     middle = side / 2
-    for (px, py, horizontal) in ((middle, inset, True), (middle, side - inset - depth, True),
-                                 (inset, middle, False), (side - inset - depth, middle, False)):
+    pads = {"b": (middle, inset, True), "t": (middle, side - inset - depth, True),
+            "l": (inset, middle, False), "r": (side - inset - depth, middle, False)}
+    for (px, py, horizontal) in (pads[edge] for edge in edges):
         if horizontal:
             box(cell, "m4", x + px - half, y + py, x + px + half, y + py + depth)
             for along in cuts(2 * half, 0.2, 0.2, 0.1):
@@ -256,14 +257,24 @@ class Row:
         self.points.setdefault(body, []).append(jumper)
         self.bottom = ytap - 0.4 if kind == "n" else min(list(self.low.values()) + [y - 1.0]) - 0.4
         self.top = ytap + 0.4 if kind == "p" else max(list(self.high.values()) + [y + top + 1.15]) + 0.4
-        if kind == "p":
-            # second tap under the diffusion, in li to the jumper, keeps every
-            # p+ within 15 um of a tap on tall fingers (LU.3)
-            ylow = y - 0.505
-            tap(cell, "n", x - 0.9, ylow - 0.205, self.x1 + 0.2, ylow + 0.205, metal=False)
-            square(cell, "mcon", jumper, ylow, 0.085)
+
+        # second tap under the diffusion, in li to the jumper, keeps every
+        # diffusion within 15 um of a tap on tall fingers (LU.2, LU.3)
+        ylow = y - 0.505
+        tap(cell, "n" if kind == "p" else "p", x - 0.9, ylow - 0.205, self.x1 + 0.2, ylow + 0.205,
+            metal=False)
+        square(cell, "mcon", jumper, ylow, 0.085)
+        if kind == "n":
+            wire(cell, "m1", [(jumper, ybody), (jumper, ylow + 0.2)], 0.26)
+        else:
             box(cell, "nwell", x - 1.2, y - 1.0, self.x1 + 0.5, ytap + 0.5)
             self.bottom = min(self.bottom, y - 1.0)
+
+    @staticmethod
+    def span(units, gap=1.2):
+        """Width from the row's x to its right end."""
+        widths = [2 * END + nf * l + (nf - 1) * INNER for (_, _, _, l, nf, _, _, _, _) in units]
+        return 0.71 + sum(widths) + (len(widths) - 1) * (gap + 0.71)
 
     def track(self, net):
         return self.low[net] if net in self.low else self.high[net]
@@ -375,7 +386,8 @@ def sample_hold():
 # integrator
 # ============================================================================
 UNIT = 49.85    # 5 pF of cap_mim_m3_1
-STEP = 52.0     # unit pitch of the feedback array
+STEP = 54.0     # unit pitch of the feedback array
+GUARD = 1.2     # met3 guard round the 5 pF unit
 
 
 def fbcap(cell, ax, ay):
@@ -388,29 +400,37 @@ def fbcap(cell, ax, ay):
             "ddddd"]          # row 0 at the bottom
     kind = {(r, c): plan[r][c] for r in range(5) for c in range(5)}
     origin = {(r, c): (ax + c * STEP, ay + r * STEP) for (r, c) in kind}
+    centre = (2, 2)
     for key, (x, y) in origin.items():
-        mim(cell, x, y, UNIT)
+        if key == centre:
+            mim(cell, x, y, UNIT, edges="t", half=0.6)
+        else:
+            mim(cell, x, y, UNIT)
 
     def gap(a, b):
         """Centre of the gap between two neighbouring units."""
         (xa, ya), (xb, yb) = origin[a], origin[b]
         return ((xa + xb) / 2 + UNIT / 2, (ya + yb) / 2 + UNIT / 2)
 
-    def bridge(a, b, layer):
+    def bridge(a, b, layer, width=2.0):
         (xc, yc) = gap(a, b)
         half = STEP / 2 - UNIT / 2 + 0.6
         if a[0] == b[0]:
-            box(cell, layer, xc - half, yc - 1.0, xc + half, yc + 1.0)
+            box(cell, layer, xc - half, yc - width / 2, xc + half, yc + width / 2)
         else:
-            box(cell, layer, xc - 1.0, yc - half, xc + 1.0, yc + half)
+            box(cell, layer, xc - width / 2, yc - half, xc + width / 2, yc + half)
         return xc, yc
 
-    # we: top plates of every unit that is not a dummy
+    # we: top plates of every unit that is not a dummy. The 5 pF unit has one
+    # short pad and a narrow bridge to the unit above, because Magic reads all
+    # met4 over its bottom plate as capacitance from we to out.
     real = [k for k in kind if kind[k] != "d"]
+    above = (centre[0] + 1, centre[1])
     for (r, c) in real:
         for nb in ((r, c + 1), (r + 1, c)):
-            if nb in real:
+            if centre not in ((r, c), nb) and nb in real:
                 bridge((r, c), nb, "m4")
+    bridge(centre, above, "m4", width=1.2)
 
     # x35: a chain of bottom plates round the centre
     chain = [(2, 1), (3, 1), (3, 2), (3, 3), (2, 3), (1, 3), (1, 2)]
@@ -432,20 +452,38 @@ def fbcap(cell, ax, ay):
                         else:
                             square(cell, "via3", xc + k, yc, 0.1)
 
-    # exits on the left edge
+    # Guard round the 5 pF unit. It takes the field between the out plate and
+    # the x35 plates beside it, which would otherwise add to the 5 pF. The
+    # pitch leaves 1.475 um from the guard to every capm (capm.11 asks 1.34).
+    # To the left it widens down onto the dummies of row 1, which hold it at
+    # avss and cover the out wire.
     left = ax - 3.0
-    xo, yo = origin[(2, 2)]
-    yout = yo - 0.45
-    box(cell, "m3", xo + 10.0, yo - 0.7, xo + 11.0, yo)
-    via2(cell, xo + 10.5, yout)
-    wire(cell, "m2", [(xo + 10.5, yout), (left, yout)], 0.5)
+    xo, yo = origin[centre]
+    middle = (STEP - UNIT) / 2
+    outer, inner = middle + GUARD / 2, middle - GUARD / 2
+    box(cell, "m3", xo - outer, yo - outer, xo + UNIT + outer, yo - inner)
+    box(cell, "m3", xo - outer, yo + UNIT + inner, xo + UNIT + outer, yo + UNIT + outer)
+    box(cell, "m3", xo - outer, yo - outer, xo - inner, yo + UNIT + outer)
+    box(cell, "m3", xo + UNIT + inner, yo - outer, xo + UNIT + outer, yo + UNIT + outer)
+    box(cell, "m3", left, yo - 2 * middle + 0.2, xo - outer, yo - inner)
+
+    # out leaves the plate's corner by a via2 inside the guard and runs under
+    # the guard in met2 to the left edge
+    yout = yo - middle
+    xv, yv = xo + 1.0, yo - 0.5
+    box(cell, "m3", xv - 0.5, yo - 0.8, xv + 0.5, yo)
+    via2(cell, xv, yv)
+    wire(cell, "m2", [(xv, yv), (xv, yout), (xo - middle, yout), (xo - middle, yout - 1.0),
+                      (left, yout - 1.0)], 0.5)
+
+    # x35 and we leave between rows 2 and 3 on the left
     xx, yx = gap((2, 1), (3, 1))
     via2(cell, xx, yx)
     wire(cell, "m2", [(xx, yx), (left, yx)], 0.5)
     wire(cell, "m4", [(xx, yx), (left, yx)], 0.8)
     xs, ys = origin[(1, 0)]
     wire(cell, "m4", [(xs + 0.6, ys + UNIT / 2), (left, ys + UNIT / 2)], 1.0)
-    return {"out": (left, yout), "x35": (left, yx), "we": (left, yx),
+    return {"out": (left, yout - 1.0), "x35": (left, yx), "we": (left, yx),
             "avss": (left, ys + UNIT / 2)}
 
 
@@ -458,24 +496,29 @@ def integrator():
         return ("dummy", kind, w, l, nf, lvt, body, body, body)
 
     # ------------------------------------------------------------------------
-    # OTA rows, bottom to top
+    # OTA rows, bottom to top, right ends aligned on the risers
     # ------------------------------------------------------------------------
-    ox = -50.0
+    edge = -3.0
+
+    def row(y, kind, units, below, above, body):
+        return Row(cell, edge - Row.span(units), y, kind, units, below, above, body)
+
     n7 = dummy("n", 7, 2, 1, False, "avss")
     a7 = ("xm7", "n", 7, 2, 1, False, "avss", "bot_l", "mir")
     b8 = ("xm8", "n", 7, 2, 1, False, "avss", "bot_r", "mir")
-    mirror = Row(cell, ox, 110.0, "n", [n7, a7, b8, b8, a7, n7],
+    mirror = row(110.0, "n", [n7, a7, b8, b8, a7, n7],
                  below=["avss"], above=["bot_l", "bot_r", "mir"], body="avss")
 
-    n9 = dummy("n", 7, 1, 1, False, "avss")
-    c9 = ("xm9", "n", 7, 1, 1, False, "bot_l", "mir", "vbnc")
-    e10 = ("xm10", "n", 7, 1, 1, False, "bot_r", "out", "vbnc")
-    cascode = Row(cell, ox, mirror.top + 5.6, "n", [n9, c9, e10, e10, c9, n9],
+    # fingers of 14 um keep every n+ within 15 um of a p-tap (LU.2)
+    n9 = dummy("n", 28, 4, 2, False, "avss")
+    c9 = ("xm9", "n", 28, 4, 2, False, "bot_l", "mir", "vbnc")
+    e10 = ("xm10", "n", 28, 4, 2, False, "bot_r", "out", "vbnc")
+    cascode = row(mirror.top + 5.6, "n", [n9, c9, e10, e10, c9, n9],
                   below=["bot_l", "bot_r", "avss"], above=["vbnc", "mir", "out"], body="avss")
 
     n0 = dummy("n", 2, 2, 1, False, "avss")
     t0 = ("xm0", "n", 32, 2, 16, False, "avss", "tail", "vbn")
-    tail = Row(cell, ox, cascode.top + 4.0, "n", [n0, t0, n0],
+    tail = row(cascode.top + 4.0, "n", [n0, t0, n0],
                below=["avss"], above=["vbn", "tail"], body="avss")
 
     n1 = dummy("n", 14, 1, 2, True, "avss")
@@ -483,26 +526,27 @@ def integrator():
     qb = ("xm2a", "n", 14, 1, 2, True, "tail", "fold_l", "vcm")
     qc = ("xm1b", "n", 14, 1, 2, True, "tail", "dio_l", "we")
     qd = ("xm2b", "n", 14, 1, 2, True, "tail", "dio_r", "vcm")
-    pair = Row(cell, ox, tail.top + 4.8, "n", [n1, qa, qb, qc, qd, qd, qc, qb, qa, n1],
+    pair = row(tail.top + 4.8, "n", [n1, qa, qb, qc, qd, qd, qc, qb, qa, n1],
                below=["tail", "avss"], above=["fold_r", "fold_l", "dio_l", "dio_r", "vcm", "we"],
                body="avss")
 
-    p5 = dummy("p", 14, 1, 2, False, "avdd")
-    c5 = ("xm5", "p", 14, 1, 2, False, "fold_l", "mir", "vbpc")
-    c6 = ("xm6", "p", 14, 1, 2, False, "fold_r", "out", "vbpc")
-    pcascode = Row(cell, ox, pair.top + 4.6, "p", [p5, c5, c6, c6, c5, c5, c6, p5],
+    # fingers of 21 um keep every p+ within 15 um of one of the two n-taps (LU.3)
+    p5 = dummy("p", 42, 4, 2, False, "avdd")
+    c5 = ("xm5", "p", 42, 4, 2, False, "fold_l", "mir", "vbpc")
+    c6 = ("xm6", "p", 42, 4, 2, False, "fold_r", "out", "vbpc")
+    pcascode = row(pair.top + 4.6, "p", [p5, c5, c6, c6, c5, c5, c6, c6, c5, p5],
                    below=["fold_l", "fold_r", "avdd"], above=["vbpc", "mir", "out"], body="avdd")
 
     p3 = dummy("p", 7, 1, 2, False, "avdd")
     m3a = ("xm3a", "p", 7, 1, 2, False, "avdd", "fold_l", "dio_l")
     m3b = ("xm3b", "p", 7, 1, 2, False, "avdd", "dio_l", "dio_l")
-    left_mirror = Row(cell, ox, pcascode.top + 3.0, "p",
+    left_mirror = row(pcascode.top + 3.0, "p",
                       [p3, m3a, m3a, m3b, m3a, m3a, m3b, m3a, m3a, p3],
                       below=["avdd"], above=["dio_l", "fold_l"], body="avdd")
 
     m4a = ("xm4a", "p", 7, 1, 2, False, "avdd", "fold_r", "dio_r")
     m4b = ("xm4b", "p", 7, 1, 2, False, "avdd", "dio_r", "dio_r")
-    right_mirror = Row(cell, ox, left_mirror.top + 3.0, "p",
+    right_mirror = row(left_mirror.top + 3.0, "p",
                        [p3, m4a, m4a, m4b, m4a, m4a, m4b, m4a, m4a, p3],
                        below=["avdd"], above=["dio_r", "fold_r"], body="avdd")
 
