@@ -10,6 +10,8 @@ loop: integrator loop gain in reset and on each feedback capacitor
 .include $ROOT/cells/integrator.sp
 
 .param vcm_dc = {vdd/2}
+* electrode capacitance: 100 pF, or 1 fF for the input open
+.param cel    = 100p
 
 * ----------------------------------------------------------------------------
 * Supplies, reference current and bias
@@ -50,7 +52,7 @@ xint      we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
 vce       ce_s    0      {vcm_dc}
 rce       ce_s    ce     1
 rel       we      ce     1G
-cel       we      ce     100p
+cel       we      ce     {cel}
 
 * sample-and-hold tracking, comparators in reset
 vtrk      trk_on  0      {vdd}

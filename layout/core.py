@@ -392,12 +392,13 @@ GUARD = 1.2     # met3 guard round the 5 pF unit
 
 def fbcap(cell, ax, ay):
     """5 x 5 units: the 5 pF unit in the centre, seven 35 pF units round it,
-    and dummies with both plates on avss in the rest. Returns the exits."""
-    plan = ["ddddd",
+    four units from we to avss at the edge centres, and dummies with both
+    plates on avss in the rest. Returns the exits."""
+    plan = ["ddwdd",
             "ddxxd",
-            "dxoxd",
+            "wxoxw",
             "dxxxd",
-            "ddddd"]          # row 0 at the bottom
+            "ddwdd"]          # row 0 at the bottom
     kind = {(r, c): plan[r][c] for r in range(5) for c in range(5)}
     origin = {(r, c): (ax + c * STEP, ay + r * STEP) for (r, c) in kind}
     centre = (2, 2)
@@ -424,7 +425,7 @@ def fbcap(cell, ax, ay):
     # we: top plates of every unit that is not a dummy. The 5 pF unit has one
     # short pad and a narrow bridge to the unit above, because Magic reads all
     # met4 over its bottom plate as capacitance from we to out.
-    real = [k for k in kind if kind[k] != "d"]
+    real = [k for k in kind if kind[k] in "xow"]
     above = (centre[0] + 1, centre[1])
     for (r, c) in real:
         for nb in ((r, c + 1), (r + 1, c)):
@@ -437,14 +438,16 @@ def fbcap(cell, ax, ay):
     for a, b in zip(chain, chain[1:]):
         bridge(a, b, "m3")
 
-    # dummies: plates shorted on each bridge, all on avss
+    # dummies: plates shorted on each bridge, all on avss. The we units share
+    # the dummies' met3 bottom plates but not their met4.
     dummies = [k for k in kind if kind[k] == "d"]
+    grounded = [k for k in kind if kind[k] in "dw"]
     we_gap = ((2, 0), (3, 0))
-    for (r, c) in dummies:
+    for (r, c) in grounded:
         for nb in ((r, c + 1), (r + 1, c)):
-            if nb in dummies:
+            if nb in grounded:
                 xc, yc = bridge((r, c), nb, "m3")
-                if ((r, c), nb) != we_gap:
+                if (r, c) in dummies and nb in dummies and ((r, c), nb) != we_gap:
                     bridge((r, c), nb, "m4")
                     for k in (-0.5, 0.0, 0.5):
                         if (r, c)[0] == nb[0]:
