@@ -24,8 +24,7 @@ Iel counter el_source PWL(0 250n 560u 250n 561u -250n)
 * Feedback capacitance of this corner
 .include $ROOT/benches/feedback.inc
 
-* 20 ns step limit for exact sample instants, as in step.inc
-.tran 50n 1100u 0 20n
+.tran 50n 1100u
 .save v(vheld) v(hold) v(valid) v(zero) v(r0) v(r1) v(r2) v(rst) v(pd) v(vcm) v(we)
 +     v(settled) v(rst_n_a) i(vel) i(vc5_we) i(vc40_we)
 

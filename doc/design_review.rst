@@ -168,7 +168,9 @@ listed in the following table.
      - vcm is driven by vcm_buffer from a resistor string of its own, and
        only gates and the pin see it. S3 of both T-switches returns to vs,
        which has a string and an 8 pF capacitor of its own. The OTA's
-       cascodes are L = 4 for the gain that the absolute-error row needs.
+       cascodes are L = 4 for the gain that the absolute-error row needs,
+       and 20 pF from we to avss in the array keeps the loop stable with the
+       input open (doc/notes/open-input-stability.md, row loop_open_pm).
      - Rows step_range, step_error, step_error_mc and step_abs_error at
        every corner, and the figure step.vcm_uv (vcm's residue between the
        zero sample and the signal sample). Schematic, ``signoff sim`` at

@@ -11,18 +11,26 @@ equivalent input leakage at 70 C.
 ## 1 Block diagram
 
 ```
-             vcm (potentiostat reference)         vth_hi  vth_lo
+             vcm (potentiostat reference, from vcm_buffer)  vth_hi vth_lo
                   |                                   |      |
  electrode   +----+-----+    +------------------+   +-+------+-+
  I || 1G ||  |  fbcap   |    | sample_hold      |   | comp_hi  |--+ hi
  100p ---we--+ 5p | 35p +-+  |  bottom plate,   |   | comp_lo  |--+ lo
              | tswitch x2 | |  half dummies    +-->vheld      |  |
              +--[ ota ]---+-+------------------+--->(on out)  |  |
-                 out                                          |  |
- iref --[ bias ]--(OTA biases)             [ refgen ] vcm vth_hi vth_lo
+                 out --[ keeper ] (sleep)                     |  |
+ iref --[ bias ]--(OTA biases)   [ refgen ] vtap vs vth_hi vth_lo
  clk rst_n en cds --[ cruvet_ctrl (SV) ]--[ drivers ]-- switch phases <-+
                 range valid zero hold over settled --> chip
 ```
+
+vcm is driven by vcm_buffer, a low-power follower of a resistor string of its
+own (vtap), so only gates and the pin see it. The open T-switches return
+their S3 charge to vs, which has a string and a capacitor of its own. In sleep
+the reset switch stays closed and keeper holds out, and so we, within 0.27 V
+of avdd/2 at any electrode current from -1 uA to +1 uA, with vcm and vs tied
+to out. The electrode stays polarized, and the wake-up after any sleep is the
+same as after a short one.
 
 Every conversion is a frame: a reset release, N cycles of integration, a
 bottom-plate sample, and a 12-cycle hold while the integrator is reset. The
@@ -54,7 +62,7 @@ avdd = 1.8 V and scale with avdd.
 | dvdd, dvss | supply | Controller supply, 1.71 to 1.89 V |
 | we | analog | Working electrode, held at vcm plus the OTA's offset |
 | vheld | analog out | Held integrator voltage for the ADC's buffered 200 fF input |
-| vcm | analog out | avdd/2 for the ADC's negative input and the potentiostat |
+| vcm | analog out | avdd/2 from a follower, for the potentiostat and the ADC's negative input; gate loads only, tied to out in sleep |
 | iref | analog in | 1 uA bias current sourced by the chip |
 | clk | in | 1 MHz clock |
 | rst_n | in | Asynchronous reset, active low |
@@ -131,6 +139,12 @@ kind analog of its own, which runs DRC in Magic and KLayout, LVS in netgen
 and capacitance extraction, and holds one row on that block alone at the
 corners of the locked limits file. signoff/cruvet.toml lists both cells with
 their layouts, so every bench of the macro simulates them extracted.
+The integrator's configuration also holds two planted faults, each a patch
+in tests/faults/ applied to a copy: S1's n-well strapped to avdd in the
+drawing, which LVS must catch, and S3 of both T-switches returned to out
+instead of vs in the schematics and the drawing alike, which the leak row
+must catch (65.99 pA against 0.0569 pA at ff_hot, `signoff run
+signoff/integrator.toml` on this revision).
 
 The drawn cells' sign-off results are given in the following table, from
 `signoff run` of each configuration.
@@ -155,7 +169,9 @@ feedback array. S1 of each has an n-well of its own tied to its node m, and
 the range switch's short S4 is placed in a row of its own with its well at
 avdd. fbcap is a 5 x 5 array of 49.85 um
 units at a pitch of 54 um with the 5 pF unit in the centre, the seven 35 pF
-units round it and dummies on avss in the rest. A met3 guard on avss runs
+units round it, four units from we to avss at the centres of the edges
+(20 pF that keeps the loop stable with the input open) and dummies on avss
+in the rest. A met3 guard on avss runs
 round the 5 pF unit, between its bottom plate (out) and those of the 35 pF
 units (x35), so that the field between them ends on avss instead of adding
 to the 5 pF. we leaves the array in met4 and out and x35 in met2, all toward
@@ -180,8 +196,11 @@ make test     # Python tests, controller testbench, signoff run of signoff/*.tom
 ```
 
 Both install the Python package and its test, plot and layout extras with
-pip, and build the controller for d_cosim (`make rtl`). `bash .ci/run` installs the
-system packages as well and runs `make test`. Other targets are `make gmid`
+pip, and build the controller for d_cosim (`make rtl`) and the GDS of the
+drawn core (`make layout`). `make test` runs `signoff run` on every
+configuration in signoff/ side by side, writes each one's output to
+build/signoff-logs/, prints them in turn and fails if any run fails.
+`bash .ci/run` installs the system packages as well and runs `make test`. Other targets are `make gmid`
 (gm/ID tables in build/gmid/), `make rtl-test` (the controller's Icarus
 testbench), `make rtl-smoke` (the controller in ngspice with stand-in
 comparators), `make review` (the design-review runs, outside CI),

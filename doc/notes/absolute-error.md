@@ -1,0 +1,27 @@
+# Absolute error of V_zero - V_signal
+
+The project rows step_abs_error and step_neg_abs_error hold the worst error of
+V_zero - V_signal against I (N - 2) T / C_f to 0.4 mV at every corner. Three
+attempts were made and recorded, each on the step bench at one corner with
+`signoff sim`:
+
+| Attempt | Change | Worst figure |
+|---|---|---|
+| 1 | S3 of both T-switches to vs, vcm from a follower (8 pF, 1 uA) | 0.5064 mV at ss_cold, schematic |
+| 2 | OTA cascodes L = 4 (doc/notes/ota-cascode-gain.md) | 0.3852 mV at ss_cold, schematic |
+| 3 | vtap and vs on strings of their own (doc/notes/vcm-kick.md) | 0.1423 mV at ss_cold, schematic |
+
+The drawn core then needed 20 pF from we to avss for stability with the input
+open (doc/notes/open-input-stability.md). With the electrode attached, we
+carries 120 pF, so every move of we reaches out multiplied by 25 instead of
+21, and the release transient that the two-cycle zero frame still carries at
+k = 2 grows with it. On the extracted core the CI run gave 0.365 mV at
+ss_cold but 0.487 mV at tt and 0.683 mV at ff_hot (1.093 mV on the negative
+step at ff_hot), with range 1 at 250 nA
+reading -0.31 % (tt) and -0.39 % (ff_hot) and range 2 at 45.54 nA -0.13 %
+and -0.17 %. The step's reading rows (at most 3 %) keep a wide margin.
+
+The remaining terms are the zero frame's settling with 120 pF on we and the
+OTA's finite gain. A smaller open-input capacitor with a compensated OTA, or
+a longer zero frame, are the candidates. The two rows stay in
+signoff/pending with these figures until one is built.
