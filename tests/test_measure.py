@@ -376,15 +376,6 @@ def test_step_vcm_residue_ignores_a_step_after_the_sample():
     assert max(abs(value) for value in residues) == pytest.approx(0, abs=1e-12)
 
 
-def test_step_post_needs_vcm(tmp_path, monkeypatch, capsys):
-    record, _ = step_edges()
-    write(tmp_path / "step.dat", record, [name for name in NAMES if name != "vcm"])
-    status, printed, error = run_post(tmp_path, monkeypatch, capsys, "step")
-    assert status == 1
-    assert printed == {}
-    assert "vcm" in error
-
-
 def test_step_neg_post_reads_its_own_record(tmp_path, monkeypatch, capsys):
     record, _ = step_edges(sign=-1, shifts={4: 0.02 * swing(250e-9, 1)})
     monkeypatch.setattr(post, "RAMP_WINDOW", (20e-6, record["time"][-1] - 20e-6))
@@ -400,13 +391,14 @@ def test_step_neg_post_reads_its_own_record(tmp_path, monkeypatch, capsys):
     assert "step.dat" in error
 
 
-def test_step_post_without_settled_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("missing", ["settled", "vcm"])
+def test_step_post_fails_without_a_vector(tmp_path, monkeypatch, capsys, missing):
     record, _ = step_edges()
-    write(tmp_path / "step.dat", record, [name for name in NAMES if name != "settled"])
+    write(tmp_path / "step.dat", record, [name for name in NAMES if name != missing])
     status, printed, error = run_post(tmp_path, monkeypatch, capsys, "step")
     assert status == 1
     assert printed == {}
-    assert "settled" in error
+    assert missing in error
 
 
 def test_step_post_with_no_settled_reading_prints_nothing(tmp_path, monkeypatch, capsys):

@@ -329,6 +329,19 @@ module tb_cruvet_ctrl;
     wait_frames(1);
   endtask
 
+  // Clock edges until settled reaches level, at most limit cycles.
+  task automatic wait_settled(input logic level, input int limit, output logic reached);
+    int start;
+    start = cycle;
+    reached = 1'b0;
+    while (!reached && cycle < start + limit) begin
+      @(posedge clk);
+      #2;
+      if (settled === level)
+        reached = 1'b1;
+    end
+  endtask
+
   // Frames closed after index first, completed ones only.
   function automatic bit all_signal_on(input int first, input int range_expected);
     for (int f = first; f < frames - 1; f++)
@@ -696,14 +709,7 @@ module tb_cruvet_ctrl;
           "start-up abort on range 0 raises over and leaves settled low");
 
     current = -5e-9;
-    sleep_edge = cycle;
-    seen = 1'b0;
-    while (!seen && cycle < sleep_edge + 30000) begin
-      @(posedge clk);
-      #2;
-      if (settled === 1'b1)
-        seen = 1'b1;
-    end
+    wait_settled(1'b1, 30000, seen);
     ok = (frames - 1 - mark == 9);
     for (int i = 1; i < 9 && ok; i++)
       if (!(frame_done[mark + i] && frame_range[mark + i] == (i - 1) / 2 && frame_zero[mark + i] == (i % 2 == 0)))
@@ -716,25 +722,11 @@ module tb_cruvet_ctrl;
     wait_release();
     current = -0.5e-9;
     mark = frames;
-    sleep_edge = cycle;
-    seen = 1'b0;
-    while (!seen && cycle < sleep_edge + 40000) begin
-      @(posedge clk);
-      #2;
-      if (settled === 1'b0)
-        seen = 1'b1;
-    end
+    wait_settled(1'b0, 40000, seen);
     check(seen && hold === 1 && range === 4 && zero === 1 && count_done_on(mark, 4, 0) == 1,
           "settled falls when the reading of a successful try on range 4 completes");
 
-    sleep_edge = cycle;
-    seen = 1'b0;
-    while (!seen && cycle < sleep_edge + 30000) begin
-      @(posedge clk);
-      #2;
-      if (settled === 1'b1)
-        seen = 1'b1;
-    end
+    wait_settled(1'b1, 30000, seen);
     check(seen && rst === 1 && hold === 0 && !frame_done[frames - 1] && frame_reset[frames - 1] == 5001,
           "settled rises again when the try on range 5 fails");
 
