@@ -12,12 +12,10 @@ CROSSINGS_DOC  := doc/crossings.md
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_lowrc ff_highrc tt_avdd_hi tt_dvdd_hi
 CROSSING_BENCHES := supply pd hold keeper loop ota_dc tswitch_ron
 
-# The drawn integrator still has the OTA from before the L = 4 cascodes and
-# fails LVS, so every bench that holds it runs on the schematic. Empty the
-# list once the layout matches again.
-CROSSING_SCHEMATIC := loop supply pd
-CROSSING_WHY       := The drawn integrator fails LVS against its schematic, because its OTA \
-                      still has the cascodes from before the change to L = 4.
+# Benches listed here run on the schematic, with the reason in CROSSING_WHY.
+# Every bench now runs on the extracted core.
+CROSSING_SCHEMATIC :=
+CROSSING_WHY       :=
 
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addprefix $(bench).,$(CROSSING_CORNERS)))
 

@@ -28,7 +28,7 @@ def step_plot(record_path, image_path, vdd=1.8):
     axes[2].set_ylabel("range")
     axes[2].set_yticks(range(6))
     axes[2].set_xlabel("time (us)")
-    figure.suptitle("Step bench, schematic, tt corner")
+    figure.suptitle("Step bench, tt corner, extracted core")
     figure.tight_layout()
     figure.savefig(image_path, dpi=110)
 

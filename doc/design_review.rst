@@ -171,10 +171,13 @@ listed in the following table.
        cascodes are L = 4 for the gain that the absolute-error row needs,
        and 20 pF from we to avss in the array keeps the loop stable with the
        input open (doc/notes/open-input-stability.md, row loop_open_pm).
-     - Rows step_range, step_error, step_error_mc and step_abs_error at
-       every corner, and the figure step.vcm_uv (vcm's residue between the
-       zero sample and the signal sample). Schematic, ``signoff sim`` at
-       ss_cold: 0.19 %, 0.142 mV, 0.25 uV.
+     - Rows step_range, step_error, step_error_mc, step_abs_error and
+       loop_open_pm, and the figure step.vcm_uv (vcm's residue between the
+       zero sample and the signal sample). CI run, extracted core: 0 range
+       misses, 0.26 to 0.40 % at the corners and at most 0.36 % over
+       mismatch, vcm residue at most 0.32 uV, open-input phase margin 62.4
+       deg. step_abs_error is missed at tt (0.487 mV) and ff_hot (0.683 mV)
+       and listed in signoff/pending (doc/notes/absolute-error.md).
    * - R10
      - The sample-and-hold's top-plate gate barely conducted near 1.0 V at
        ss, 0 C, 1.71 V, so vheld lagged a rising out and the negative step
@@ -183,8 +186,10 @@ listed in the following table.
      - Low-Vt top-plate gate (nfet 2/0.15, pfet 4/0.35) under 3.5 kOhm from
        0.38 to 1.33 V at ss, 0 C, 1.71 V, with half-size low-Vt dummies.
      - Project rows step_neg_range, step_neg_error and step_neg_abs_error
-       (benches/step_neg.sp) at every corner. The hold bench's ramped copy
-       (track_load_pf) samples a moving input.
+       (benches/step_neg.sp) at every corner. CI run, extracted core: 0
+       range misses, 0.43 to 1.16 %. step_neg_abs_error is missed at tt and
+       ff_hot (1.093 mV) and listed. The hold bench's ramped copy
+       (track_load_pf) samples a moving input; hold 0.64 to 1.39 mV.
    * - R11
      - The step figure counted only readings on the expected range, and the
        absolute error of V_zero - V_signal was up to 2.0 mV at ss_cold.
@@ -193,8 +198,9 @@ listed in the following table.
        valid while settled is high, on any range, except one that straddles
        an edge of the current, and print error_abs_mv.
      - Project rows step_abs_error and step_neg_abs_error, at most 0.4 mV at
-       every corner. tests/test_measure.py covers the counting on records
-       of known answer.
+       every corner: met at ss_cold (0.365 and 0.369 mV), missed at tt and
+       ff_hot on the extracted core and listed. tests/test_measure.py covers
+       the counting on records of known answer.
    * - R12
      - The first reading after rst_n read -3.2 % at tt, and after 10 ms
        asleep the wake-up took 59 us at +250 nA and 181 us at -250 nA,
@@ -204,9 +210,10 @@ listed in the following table.
        0.27 V of avdd/2 at -1 to +1 uA in sleep, with at most 45 nA.
        vcm and vs are tied to out in sleep.
      - Row sleep_wake (2 ms asleep) and the project rows sleep_still and
-       sleep_rails at every corner, row first_reading (benches/wake.sp). At
-       tt on the schematic: 18 us at both signs, 0.40 mV of drift before the
-       ties, first reading 0.10 %.
+       sleep_rails at every corner, row first_reading (benches/wake.sp). CI
+       run: 18 us at both signs at every corner, drift at most 0.0001 mV, we
+       at most 66 mV beyond a rail, first reading within 0.22 %,
+       power-down current 96 nA at ff_hot.
    * - R13
      - settled rose on any aborted frame, so a start-up abort on range 0
        left it high while the range climbed, and three readings flagged

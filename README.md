@@ -81,54 +81,70 @@ high, because upward tries happen only between completed readings.
 
 The results are given in the following table, copied from
 build/signoff/cruvet/spec/table.md of the CI run (`bash .ci/run` on a clean
-clone, which runs `signoff run signoff/cruvet.toml` through `make test`) on
-the circuits of the revision before the core was drawn. Every transistor
-figure is from the schematic with estimated wire loads, so the rows that the
-specification states for the extracted core (leak, leak_mc and hold) are met
-on the schematic only there. The drawn cells' own figures are in section 4.
-The run ends SIGNOFF OPEN, because
-the rows of the model, the controller's bench and its flow have no bench yet,
-and the project's own row on a 10 ms sleep is missed. All of them stand in
-signoff/pending. The stretch row on noise is missed: the reset
-noise alone (182 uV at tt) exceeds 150 uV, as doc/design_review.rst explains.
+clone of this revision, which runs `signoff run` on every configuration in
+signoff/ through `make test`). The integrator and the sample-and-hold are
+drawn, and every bench of the macro simulates them from their extracted
+layout; bias, refgen, vcm_buffer, keeper, the comparators and the drivers are
+simulated from their schematics, which signoff's status column calls "on the
+schematic". The rows on leak, leak_mc and hold are therefore met on the
+extracted core, with the undrawn bias and drivers around it. The
+electrode's counter node is a DC source at avdd/2 through 1 kOhm in every
+bench.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Range choice on the step, typical (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| Current reading on the step, typical (transistors) | at most 3 | 0.6161 | % | tt | 0.6161 | 0.6161 | met on the schematic |
+| Current reading on the step, typical (transistors) | at most 3 | 0.325 | % | tt | 0.325 | 0.325 | met on the schematic |
 | Range choice on the step, every corner (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| Current reading on the step, every corner (transistors) | at most 3 | 1.4922 | % | ss_cold | 0.393 | 1.4922 | met on the schematic |
-| Current reading on the step with mismatch, untrimmed offsets (transistors) | at most 3 | 0.7155 | % | tt sample 2 | 0.5492 | 0.7155 | met on the schematic |
-| Equivalent input leakage, input open, 20.48 ms range (extracted core) | at most 5 | 0.057102 | pA | ff_hot | 0.057102 | 0.057102 | met on the schematic |
-| Equivalent input leakage with mismatch, 20.48 ms range (extracted core) | at most 5 | 0.076661 | pA | ff_hot sample 4 | 0.040941 | 0.076661 | met on the schematic |
-| Hold pedestal plus droop over 100 us (extracted core) | at most 2 | 0.3382 | mV | ff_hot | 0.292 | 0.3382 | met on the schematic |
+| Current reading on the step, every corner (transistors) | at most 3 | 0.4036 | % | ff_hot | 0.2616 | 0.4036 | met on the schematic |
+| Current reading on the step with mismatch, untrimmed offsets (transistors) | at most 3 | 0.3552 | % | tt sample 1 | 0.2826 | 0.3552 | met on the schematic |
+| Equivalent input leakage, input open, 20.48 ms range (extracted core) | at most 5 | 0.056929 | pA | ff_hot | 0.056929 | 0.056929 | met on the schematic |
+| Equivalent input leakage with mismatch, 20.48 ms range (extracted core) | at most 5 | 0.067094 | pA | ff_hot sample 5 | 0.055166 | 0.067094 | met on the schematic |
+| Hold pedestal plus droop over 100 us (extracted core) | at most 2 | 1.387 | mV | ff_hot | 0.635 | 1.387 | met on the schematic |
 | Power-down release to first held value within 1%, 250 nA, 5 us range (transistors) | at most 20 | 18 | us | tt | 18 | 18 | met on the schematic |
-| Active supply current, 5 us range (transistors) | at most 40 | 30.456 | uA | tt | 30.456 | 30.456 | met on the schematic |
-| Analog power-down current (transistors) | at most 250 | 75.346 | nA | ff_hot | 75.346 | 75.346 | met on the schematic |
-| Integrator loop phase margin, worst of reset and both feedback capacitors, with the electrode (transistors) | at least 60 | 88.164 | deg | tt | 88.164 | 88.33 | met on the schematic |
+| Active supply current, 5 us range (transistors) | at most 40 | 33.531 | uA | tt | 33.531 | 33.531 | met on the schematic |
+| Analog power-down current (transistors) | at most 250 | 96.397 | nA | ff_hot | 96.397 | 96.397 | met on the schematic |
+| Integrator loop phase margin, worst of reset and both feedback capacitors, with the electrode (transistors) | at least 60 | 84.322 | deg | ss_cold | 84.322 | 85.112 | met on the schematic |
 | Held voltage of the model against the transistors at 100 nA | at most 3 |  | mV |  |  |  | not measured |
 | Current resolved on the 20.48 ms range (model) | at most 20 |  | pA |  |  |  | not measured (stretch) |
-| Output noise on the 40 us range, an estimate from .noise | at most 150 | 968.01 | uV | ff_hot | 726.93 | 968.01 | missed on the schematic (stretch) |
+| Output noise on the 40 us range, an estimate from .noise | at most 150 | 1056.4 | uV | ff_hot | 772.01 | 1056.4 | missed on the schematic (stretch) |
 | Self-checking bench of the controller around the model | at most 0 |  | failures |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | Routing, DRC and antenna violations of the controller in the stock flow | at most 0 |  | violations |  |  |  | not measured |
 | Worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Wake-up after 10 ms asleep at +250 nA and -250 nA, 5 us range (transistors) | at most 20 | 181 | us | tt | 181 | 181 | missed on the schematic |
+| Integrator loop phase margin with the input open, worst of reset and both capacitors (transistors) | at least 60 | 62.426 | deg | ff_hot cel=1f | 62.426 | 63.974 | met on the schematic |
+| Wake-up after a stationary sleep at +250 nA and -250 nA, 5 us range (transistors) | at most 20 | 18 | us | tt | 18 | 18 | met on the schematic |
+| Move of we, out and vcm over the last millisecond of the sleep (transistors) | at most 1 | 0.0001 | mV | ss_cold | 0 | 0.0001 | met on the schematic |
+| we beyond either rail during the sleep bench, forward bias of its junctions (transistors) | at most 300 | 66.261 | mV | ss_cold | 0 | 66.261 | met on the schematic |
+| First valid reading after rst_n at +250 nA and -250 nA, range 0 (transistors) | at most 1 | 0.2165 | % | ff_hot | 0.1161 | 0.2165 | met on the schematic |
+| Range choice on the negative step, every corner (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
+| Current reading on the negative step, every corner (transistors) | at most 3 | 1.1641 | % | ff_hot | 0.4273 | 1.1641 | met on the schematic |
+| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the step (transistors) | at most 0.4 | 0.6829 | mV | ff_hot | 0.3651 | 0.6829 | missed on the schematic |
+| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the negative step (transistors) | at most 0.4 | 1.0927 | mV | ff_hot | 0.3688 | 1.0927 | missed on the schematic |
 | Directed controller testbench: frames, hold window, range choice, sleep and settled (Icarus) | at most 0 | 0 | failures | tt | 0 | 0 | met |
 
+The run ends SIGNOFF OPEN for signoff/cruvet.toml and SIGNOFF PASS for
+signoff/integrator.toml and signoff/sample_hold.toml. Every failure stands in
+signoff/pending: the rows of the model, the controller's self-checking bench
+and its flow have no bench yet, and the project's two rows on the absolute
+error of V_zero - V_signal are missed on the extracted core at tt and ff_hot
+(doc/notes/absolute-error.md gives the three attempts and what remains). The
+stretch row on noise is missed: the reset noise alone (182 uV at tt) exceeds
+150 uV, as doc/design_review.rst explains.
+
 The step bench settles on range 1 at 250 nA and on range 2 at 45.54 nA at
-every corner. The plot below is generated by `make step` (tt, schematic): the
-electrode current, the integrator output and vheld, and the range of the held
-value.
+every corner and at both signs. The plot below shows the electrode current,
+the integrator output and vheld, and the range of the held value at tt
+(`make step` draws the same plot from its own run).
 
 ![Step bench at tt](doc/step_tt.png)
 
-The last two rows are the project's own, kept from the design review. The
-10 ms sleep misses its 20 us (doc/notes/long-sleep-wake.md). The longest
-single run is that bench's, 7.0 CPU minutes on one thread when run alone
-with `signoff sim`. The step runs took about 260 s each in the CI run. Both
-stay under the 10 CPU minutes that keep a whole sign-off near 30 minutes.
-The whole CI run, set-up included, took 13 minutes of wall time on 8 cores.
+The step benches' runs are the longest, about 13 to 16 CPU minutes each with
+the extracted core, the keeper and a 20 ns step limit, over the 10 minutes
+that the plan allows a single run. The whole CI run, set-up included, took
+37 minutes of wall time on 8 cores (04:05 to 04:42 by the machine's clock),
+over the 30 minutes aimed at. The step plot above is drawn by cruvet.plot
+from that run's tt record.
 
 ## 4 Layout
 

@@ -23,13 +23,13 @@ The figures that a limit bounds are given in the following table. pm_deg, error_
 
 | Block | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_lowrc | ff_highrc | tt_avdd_hi | tt_dvdd_hi |
 |---|---|---|---|---|---|---|---|---|
-| Integrator (ota, fbcap, T-switches) | pm_deg | at least 60 | 83.819 | 84.604 | 84.096 | 84.267 | 84.209 | 84.089 |
+| Integrator (ota, fbcap, T-switches) | pm_deg | at least 60 | 84.468 | 85.082 | 84.579 | 84.893 | 84.769 | 84.661 |
 | Sample-and-hold with drivers | error_mv | at most 2 | 0.856 | 0.843 | 0.954 | 1.092 | 1.111 | 0.964 |
 | Sleep keeper | keep_we_mv | at most 300 (from vdd/2) | 223.62 | 253.65 | 207.49 | 178.07 | 156.24 | 193.39 |
 | Sleep keeper | keep_forward_mv | at most 0 (beyond a rail) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Sleep keeper | keep_drift_mv | under 1 (last millisecond) | 0.021 | 0.02 | 0.0118 | 0.019 | 0.007 | 0.0439 |
-| Whole channel converting 250 nA on range 1 | idd_ua | at most 40 | 34.174 | 33.3 | 34.448 | 32.604 | 33.878 | 33.132 |
-| Whole channel in power-down | ipd_na | at most 250 | 15.182 | 70.123 | 12.318 | 24.236 | 18.1 | 11.908 |
+| Whole channel converting 250 nA on range 1 | idd_ua | at most 40 | 33.207 | 34.19 | 33.539 | 33.541 | 33.899 | 33.16 |
+| Whole channel in power-down | ipd_na | at most 250 | 15.251 | 69.799 | 12.414 | 24.185 | 18.146 | 12 |
 
 signoff reports a row as met on the schematic whenever any cell of the run is simulated from its schematic. Section 5 gives the netlists of each run.
 
@@ -47,35 +47,35 @@ The figures of benches/ota_dc.sp are given in the following table.
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_lowrc | ff_highrc | tt_avdd_hi | tt_dvdd_hi |
 |---|---|---|---|---|---|---|
-| idd_ota_pd | -1.2629e-11 | -7.4415e-11 | -1.4529e-11 | -1.8151e-11 | -1.6694e-11 | -1.5257e-11 |
-| idd_bias_pd | -5.9601e-12 | -1.1374e-11 | -5.7067e-12 | -5.9693e-12 | -6.2096e-12 | -5.4641e-12 |
-| idd_ota_on | -2.6927e-05 | -2.6507e-05 | -2.703e-05 | -2.5949e-05 | -2.6752e-05 | -2.63e-05 |
-| pd_na | 0.018589 | 0.085788 | 0.020236 | 0.024121 | 0.022904 | 0.020721 |
-| t_settle | 6.8071e-06 | 6.4338e-06 | 6.8152e-06 | 6.5149e-06 | 6.5983e-06 | 6.6773e-06 |
-| wake_us | 4.8072 | 4.4338 | 4.8152 | 4.5149 | 4.5983 | 4.6773 |
-| idd_ota_ua | 26.927 | 26.507 | 27.029 | 25.949 | 26.752 | 26.3 |
+| idd_ota_pd | -1.2628e-11 | -7.443e-11 | -1.4516e-11 | -1.812e-11 | -1.6676e-11 | -1.5241e-11 |
+| idd_bias_pd | -5.96e-12 | -1.1374e-11 | -5.7067e-12 | -5.9744e-12 | -6.2095e-12 | -5.4643e-12 |
+| idd_ota_on | -2.6931e-05 | -2.6511e-05 | -2.7036e-05 | -2.5953e-05 | -2.6756e-05 | -2.6305e-05 |
+| pd_na | 0.018588 | 0.085804 | 0.020222 | 0.024094 | 0.022885 | 0.020706 |
+| t_settle | 6.8003e-06 | 6.427e-06 | 6.8071e-06 | 6.5091e-06 | 6.5916e-06 | 6.6705e-06 |
+| wake_us | 4.8003 | 4.427 | 4.8071 | 4.5091 | 4.5916 | 4.6704 |
+| idd_ota_ua | 26.931 | 26.511 | 27.036 | 25.953 | 26.756 | 26.305 |
 | idd_bias_ua | 3.0117 | 3.0205 | 3.0042 | 3.0166 | 3.0415 | 2.9781 |
-| vos | -5.7354e-06 | -6.7161e-06 | -8.8333e-06 | -4.6805e-06 | -6.541e-06 | -5.143e-06 |
-| offset_mv | 0.0057354 | 0.0067161 | 0.0088333 | 0.0046805 | 0.006541 | 0.005143 |
-| gm_at | -0.00034801 | -0.00028998 | -0.00031946 | -0.00031892 | -0.0003251 | -0.00031902 |
-| gm_ms | 0.34801 | 0.28998 | 0.31946 | 0.31892 | 0.3251 | 0.31902 |
-| isrc_100 | 2.4594e-05 | 2.1678e-05 | 2.0613e-05 | 2.5094e-05 | 2.3662e-05 | 2.3025e-05 |
-| isnk_100 | -2.4828e-05 | -2.1887e-05 | -2.0791e-05 | -2.5358e-05 | -2.3899e-05 | -2.3225e-05 |
-| isrc_300 | 3.1059e-05 | 2.9656e-05 | 2.5856e-05 | 3.4227e-05 | 3.0837e-05 | 2.9943e-05 |
-| isnk_300 | -3.1551e-05 | -3.0001e-05 | -2.6184e-05 | -3.4802e-05 | -3.1315e-05 | -3.0285e-05 |
-| isrc_ua | 24.595 | 21.678 | 20.613 | 25.094 | 23.663 | 23.025 |
-| isnk_ua | 24.828 | 21.887 | 20.791 | 25.358 | 23.899 | 23.225 |
-| isrc_max_ua | 31.059 | 29.655 | 25.856 | 34.227 | 30.837 | 29.943 |
-| isnk_max_ua | 31.551 | 30.001 | 26.184 | 34.802 | 31.315 | 30.285 |
-| isrc_hi_ua | 24.533 | 21.605 | 20.545 | 25.042 | 23.604 | 22.952 |
-| isnk_lo_ua | 24.659 | 21.724 | 20.605 | 25.24 | 23.743 | 23.059 |
-| gain_mid_db | 94.273 | 92.468 | 89.619 | 96.21 | 94.075 | 93.336 |
-| gain_lo_db | 89.007 to 89.008 | 77.453 | 83.865 | 83.488 | 87.335 | 82.864 |
-| gain_hi_db | 84.448 | 71.792 | 79.63 | 76.993 | 82.576 | 76.832 |
-| swing_lo | 0.23069 | 0.26609 | 0.22808 | 0.26495 | 0.24583 | 0.24254 |
-| swing_hi | 1.634 | 1.4226 | 1.5473 | 1.5097 | 1.6203 | 1.443 |
-| out_lo_v | 0.2307 | 0.26609 | 0.22808 | 0.26495 | 0.24583 | 0.24254 |
-| out_hi_v | 1.634 | 1.4226 | 1.5473 | 1.5097 | 1.6203 | 1.443 |
+| vos | -5.7431e-06 | -6.7202e-06 | -8.8531e-06 | -4.6826e-06 | -6.5478e-06 | -5.1479e-06 |
+| offset_mv | 0.0057431 | 0.0067202 | 0.0088531 | 0.0046826 | 0.0065478 | 0.0051479 |
+| gm_at | -0.00034815 | -0.00029009 | -0.00031972 | -0.00031898 | -0.00032522 | -0.00031914 |
+| gm_ms | 0.34815 | 0.29008 | 0.31972 | 0.31898 | 0.32522 | 0.31914 |
+| isrc_100 | 2.4646e-05 | 2.1718e-05 | 2.067e-05 | 2.5125e-05 | 2.3709e-05 | 2.3072e-05 |
+| isnk_100 | -2.4881e-05 | -2.1929e-05 | -2.0849e-05 | -2.539e-05 | -2.3947e-05 | -2.3273e-05 |
+| isrc_300 | 3.1143e-05 | 2.9737e-05 | 2.5941e-05 | 3.43e-05 | 3.0919e-05 | 3.0026e-05 |
+| isnk_300 | -3.1638e-05 | -3.0085e-05 | -2.627e-05 | -3.4878e-05 | -3.1401e-05 | -3.037e-05 |
+| isrc_ua | 24.646 | 21.718 | 20.67 | 25.125 | 23.709 | 23.072 |
+| isnk_ua | 24.881 | 21.929 | 20.849 | 25.39 | 23.947 | 23.273 |
+| isrc_max_ua | 31.143 | 29.737 | 25.941 | 34.3 | 30.919 | 30.026 |
+| isnk_max_ua | 31.637 | 30.085 | 26.27 | 34.878 | 31.401 | 30.37 |
+| isrc_hi_ua | 24.585 | 21.645 | 20.602 | 25.074 | 23.651 | 22.999 |
+| isnk_lo_ua | 24.71 | 21.765 | 20.661 | 25.271 | 23.79 | 23.106 |
+| gain_mid_db | 94.263 | 92.464 | 89.602 | 96.206 | 94.068 | 93.329 |
+| gain_lo_db | 88.996 | 77.47 | 83.838 | 83.509 | 87.331 | 82.87 |
+| gain_hi_db | 84.428 | 71.713 | 79.63 | 76.899 | 82.547 | 76.775 |
+| swing_lo | 0.23055 | 0.26598 | 0.22799 | 0.26482 | 0.2457 | 0.24241 |
+| swing_hi | 1.6337 | 1.4222 | 1.547 | 1.5092 | 1.6199 | 1.4426 |
+| out_lo_v | 0.23055 | 0.26598 | 0.22799 | 0.26482 | 0.2457 | 0.24241 |
+| out_hi_v | 1.6337 | 1.4222 | 1.547 | 1.5092 | 1.6199 | 1.4426 |
 
 ### 4.2 T-switches (tswitch, tswitch_range)
 
@@ -98,23 +98,23 @@ The figures of benches/loop.sp are given in the following table.
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_lowrc | ff_highrc | tt_avdd_hi | tt_dvdd_hi |
 |---|---|---|---|---|---|---|
-| f_rst | 5.4155e+05 | 4.5099e+05 | 4.9781e+05 | 4.9482e+05 | 5.0551e+05 | 4.9601e+05 |
-| ph_rst | -96.181 | -95.396 | -95.905 | -95.733 | -95.791 | -95.911 |
-| pm_rst_deg | 83.819 | 84.604 | 84.096 | 84.267 | 84.209 | 84.089 |
-| ugf_rst_khz | 541.55 | 450.99 | 497.81 | 494.82 | 505.51 | 496.01 |
-| f_rst40 | 5.403e+05 | 4.502e+05 | 4.9676e+05 | 4.9398e+05 | 5.046e+05 | 4.9494e+05 |
-| ph_rst40 | -96.147 | -95.387 | -95.88 | -95.72 | -95.78 | -95.884 |
-| pm_rst40_deg | 83.853 | 84.613 | 84.12 | 84.28 | 84.22 | 84.117 |
-| ugf_rst40_khz | 540.3 | 450.2 | 496.76 | 493.98 | 504.6 | 494.94 |
-| f_int40 | 5.1361e+05 | 4.2828e+05 | 4.7258e+05 | 4.7015e+05 | 4.8007e+05 | 4.7108e+05 |
-| ph_int40 | -95.646 | -94.965 | -95.394 | -95.282 | -95.334 | -95.406 |
-| pm_int40_deg | 84.354 | 85.035 | 84.606 | 84.718 | 84.666 | 84.594 |
-| ugf_int40_khz | 513.61 | 428.28 | 472.58 | 470.15 | 480.07 | 471.08 |
-| f_int5 | 3.8231e+05 | 3.1851e+05 | 3.5059e+05 | 3.5028e+05 | 3.5691e+05 | 3.5024e+05 |
-| ph_int5 | -93.696 | -93.312 | -93.492 | -93.549 | -93.574 | -93.527 |
-| pm_int5_deg | 86.304 | 86.688 | 86.508 | 86.451 | 86.426 | 86.472 |
-| ugf_int5_khz | 382.31 | 318.51 | 350.59 | 350.28 | 356.91 | 350.24 |
-| pm_deg | 83.819 | 84.604 | 84.096 | 84.267 | 84.209 | 84.089 |
+| f_rst | 4.371e+05 | 3.868e+05 | 4.1155e+05 | 4.1792e+05 | 4.217e+05 | 4.1368e+05 |
+| ph_rst | -95.49 | -94.874 | -95.371 | -95.071 | -95.189 | -95.297 |
+| pm_rst_deg | 84.51 | 85.126 | 84.629 | 84.93 | 84.811 | 84.703 |
+| ugf_rst_khz | 437.1 | 386.8 | 411.55 | 417.92 | 421.7 | 413.68 |
+| f_rst40 | 4.3616e+05 | 3.8617e+05 | 4.106e+05 | 4.172e+05 | 4.2099e+05 | 4.1273e+05 |
+| ph_rst40 | -95.532 | -94.918 | -95.421 | -95.107 | -95.231 | -95.339 |
+| pm_rst40_deg | 84.468 | 85.082 | 84.579 | 84.893 | 84.769 | 84.661 |
+| ugf_rst40_khz | 436.15 | 386.17 | 410.6 | 417.2 | 420.99 | 412.73 |
+| f_int40 | 4.1021e+05 | 3.6282e+05 | 3.8535e+05 | 3.9243e+05 | 3.9514e+05 | 3.8801e+05 |
+| ph_int40 | -94.958 | -94.42 | -94.832 | -94.607 | -94.708 | -94.775 |
+| pm_int40_deg | 85.042 | 85.58 | 85.168 | 85.393 | 85.293 | 85.225 |
+| ugf_int40_khz | 410.21 | 362.81 | 385.35 | 392.43 | 395.14 | 388.01 |
+| f_int5 | 3.0126e+05 | 2.6674e+05 | 2.8162e+05 | 2.8922e+05 | 2.9048e+05 | 2.8475e+05 |
+| ph_int5 | -93.216 | -92.909 | -93.096 | -93.057 | -93.121 | -93.08 |
+| pm_int5_deg | 86.784 | 87.091 | 86.904 | 86.943 | 86.879 | 86.92 |
+| ugf_int5_khz | 301.26 | 266.74 | 281.62 | 289.22 | 290.48 | 284.75 |
+| pm_deg | 84.468 | 85.082 | 84.579 | 84.893 | 84.769 | 84.661 |
 
 ### 4.4 Sample-and-hold with drivers
 
@@ -183,7 +183,7 @@ The figures of benches/supply.sp are given in the following table.
 | Figure | ss_cold_hv | ff_hot_lv | ss_lowrc | ff_highrc | tt_avdd_hi | tt_dvdd_hi |
 |---|---|---|---|---|---|---|
 | frames | 10 | 10 | 10 | 10 | 10 | 10 |
-| idd_ua | 34.174 | 33.3 | 34.448 | 32.604 | 33.878 | 33.132 |
+| idd_ua | 33.207 | 34.19 | 33.539 | 33.541 | 33.899 | 33.16 |
 
 ### 4.7 Whole channel in power-down
 
@@ -191,7 +191,7 @@ The figures of benches/pd.sp are given in the following table.
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_lowrc | ff_highrc | tt_avdd_hi | tt_dvdd_hi |
 |---|---|---|---|---|---|---|
-| ipd_na | 15.182 | 70.123 | 12.318 | 24.236 | 18.1 | 11.908 |
+| ipd_na | 15.251 | 69.799 | 12.414 | 24.185 | 18.146 | 12 |
 
 ## 5 Runs
 
@@ -211,12 +211,12 @@ Each run and its netlists are given in the following table. Every command is run
 | tswitch_ron | ff_highrc | `signoff sim benches/crossings.toml tswitch_ron --corner ff_highrc --samples 0` | schematic | 0 |
 | tswitch_ron | tt_avdd_hi | `signoff sim benches/crossings.toml tswitch_ron --corner tt_avdd_hi --samples 0` | schematic | 0 |
 | tswitch_ron | tt_dvdd_hi | `signoff sim benches/crossings.toml tswitch_ron --corner tt_dvdd_hi --samples 0` | schematic | 0 |
-| loop | ss_cold_hv | `signoff sim benches/crossings.toml loop --corner ss_cold_hv --samples 0 --schematic` | schematic | 0 |
-| loop | ff_hot_lv | `signoff sim benches/crossings.toml loop --corner ff_hot_lv --samples 0 --schematic` | schematic | 0 |
-| loop | ss_lowrc | `signoff sim benches/crossings.toml loop --corner ss_lowrc --samples 0 --schematic` | schematic | 0 |
-| loop | ff_highrc | `signoff sim benches/crossings.toml loop --corner ff_highrc --samples 0 --schematic` | schematic | 0 |
-| loop | tt_avdd_hi | `signoff sim benches/crossings.toml loop --corner tt_avdd_hi --samples 0 --schematic` | schematic | 0 |
-| loop | tt_dvdd_hi | `signoff sim benches/crossings.toml loop --corner tt_dvdd_hi --samples 0 --schematic` | schematic | 0 |
+| loop | ss_cold_hv | `signoff sim benches/crossings.toml loop --corner ss_cold_hv --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| loop | ff_hot_lv | `signoff sim benches/crossings.toml loop --corner ff_hot_lv --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| loop | ss_lowrc | `signoff sim benches/crossings.toml loop --corner ss_lowrc --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| loop | ff_highrc | `signoff sim benches/crossings.toml loop --corner ff_highrc --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| loop | tt_avdd_hi | `signoff sim benches/crossings.toml loop --corner tt_avdd_hi --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| loop | tt_dvdd_hi | `signoff sim benches/crossings.toml loop --corner tt_dvdd_hi --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
 | hold | ss_cold_hv | `signoff sim benches/crossings.toml hold --corner ss_cold_hv --samples 0` | extracted sample_hold, rest schematic | 0 |
 | hold | ff_hot_lv | `signoff sim benches/crossings.toml hold --corner ff_hot_lv --samples 0` | extracted sample_hold, rest schematic | 0 |
 | hold | ss_lowrc | `signoff sim benches/crossings.toml hold --corner ss_lowrc --samples 0` | extracted sample_hold, rest schematic | 0 |
@@ -229,17 +229,17 @@ Each run and its netlists are given in the following table. Every command is run
 | keeper | ff_highrc | `signoff sim benches/crossings.toml keeper --corner ff_highrc --samples 0` | schematic | 0 |
 | keeper | tt_avdd_hi | `signoff sim benches/crossings.toml keeper --corner tt_avdd_hi --samples 0` | schematic | 0 |
 | keeper | tt_dvdd_hi | `signoff sim benches/crossings.toml keeper --corner tt_dvdd_hi --samples 0` | schematic | 0 |
-| supply | ss_cold_hv | `signoff sim benches/crossings.toml supply --corner ss_cold_hv --samples 0 --schematic` | schematic | 0 |
-| supply | ff_hot_lv | `signoff sim benches/crossings.toml supply --corner ff_hot_lv --samples 0 --schematic` | schematic | 0 |
-| supply | ss_lowrc | `signoff sim benches/crossings.toml supply --corner ss_lowrc --samples 0 --schematic` | schematic | 0 |
-| supply | ff_highrc | `signoff sim benches/crossings.toml supply --corner ff_highrc --samples 0 --schematic` | schematic | 0 |
-| supply | tt_avdd_hi | `signoff sim benches/crossings.toml supply --corner tt_avdd_hi --samples 0 --schematic` | schematic | 0 |
-| supply | tt_dvdd_hi | `signoff sim benches/crossings.toml supply --corner tt_dvdd_hi --samples 0 --schematic` | schematic | 0 |
-| pd | ss_cold_hv | `signoff sim benches/crossings.toml pd --corner ss_cold_hv --samples 0 --schematic` | schematic | 0 |
-| pd | ff_hot_lv | `signoff sim benches/crossings.toml pd --corner ff_hot_lv --samples 0 --schematic` | schematic | 0 |
-| pd | ss_lowrc | `signoff sim benches/crossings.toml pd --corner ss_lowrc --samples 0 --schematic` | schematic | 0 |
-| pd | ff_highrc | `signoff sim benches/crossings.toml pd --corner ff_highrc --samples 0 --schematic` | schematic | 0 |
-| pd | tt_avdd_hi | `signoff sim benches/crossings.toml pd --corner tt_avdd_hi --samples 0 --schematic` | schematic | 0 |
-| pd | tt_dvdd_hi | `signoff sim benches/crossings.toml pd --corner tt_dvdd_hi --samples 0 --schematic` | schematic | 0 |
+| supply | ss_cold_hv | `signoff sim benches/crossings.toml supply --corner ss_cold_hv --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| supply | ff_hot_lv | `signoff sim benches/crossings.toml supply --corner ff_hot_lv --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| supply | ss_lowrc | `signoff sim benches/crossings.toml supply --corner ss_lowrc --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| supply | ff_highrc | `signoff sim benches/crossings.toml supply --corner ff_highrc --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| supply | tt_avdd_hi | `signoff sim benches/crossings.toml supply --corner tt_avdd_hi --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| supply | tt_dvdd_hi | `signoff sim benches/crossings.toml supply --corner tt_dvdd_hi --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| pd | ss_cold_hv | `signoff sim benches/crossings.toml pd --corner ss_cold_hv --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| pd | ff_hot_lv | `signoff sim benches/crossings.toml pd --corner ff_hot_lv --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| pd | ss_lowrc | `signoff sim benches/crossings.toml pd --corner ss_lowrc --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| pd | ff_highrc | `signoff sim benches/crossings.toml pd --corner ff_highrc --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| pd | tt_avdd_hi | `signoff sim benches/crossings.toml pd --corner tt_avdd_hi --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
+| pd | tt_dvdd_hi | `signoff sim benches/crossings.toml pd --corner tt_dvdd_hi --samples 0` | extracted integrator and sample_hold, rest schematic | 0 |
 
-The OTA and T-switch benches use the leaves on their own, so they run on the schematic. The drawn integrator fails LVS against its schematic, because its OTA still has the cascodes from before the change to L = 4. The benches loop, supply and pd therefore run with `--schematic`, which takes every drawn cell from its schematic. The hold bench runs on the extracted layout of the drawn cells that it holds.
+The OTA and T-switch benches use the leaves on their own, so they run on the schematic. The benches hold, loop, pd and supply run on the extracted layout of the drawn cells that they hold.
