@@ -63,8 +63,8 @@ the following table.
      - major
      - 14 uA or more of OTA output current both ways, valid kept only when en
        fell in the hold window, wake bench at both signs.
-     - benches/wake.sp: 18 us at +250 nA and at -250 nA at every corner. A sleep
-       longer than about 0.3 ms is still open (C2).
+     - benches/wake.sp: 18 us at +250 nA and at -250 nA at every corner. A
+       longer sleep is covered by R12 and the row sleep_wake.
    * - R6
      - A wake-up that resumed on an upward try gave its first value after
        29 to 40 us.
@@ -125,13 +125,11 @@ the design. They are listed in the following table.
      - major
      - The integrator stays in reset, powered, for 100 cycles after en
        falls, then pd rises and valid falls, so vheld is never flagged valid
-       in sleep. The clamp of out and vcm in sleep is not built.
-     - Controller testbench: passed for the 100-cycle hold.
-       Row sleep_wake (benches/sleep.sp, tt) and its review run at tt and
-       ff_hot, 10 ms asleep: vheld moved at
-       most 0.09 mV while valid was high, but the wake-up took 59 us at
-       +250 nA and 181 us at -250 nA against 20 us. Still open, listed in
-       signoff/pending, see doc/notes/long-sleep-wake.md.
+       in sleep. keeper holds out and we near avdd/2 in sleep, with vcm and
+       vs tied to out (R12).
+     - Controller testbench: passed for the 100-cycle hold. Row sleep_wake
+       (benches/sleep.sp, 2 ms asleep, stationary by row sleep_still) at
+       every corner in the CI run: 18 us at +250 nA and at -250 nA.
    * - C3
      - Tracking for the next frame began seven cycles after the sample, so
        vheld followed out inside the 12-cycle hold.
