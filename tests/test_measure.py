@@ -439,6 +439,22 @@ def test_unknown_bench_is_refused():
     assert post.main(["nokit"]) == 2
 
 
+def add_sleeps(record, frames, indices):
+    """Quiet analog levels, and pd high from 13 cycles after the frame before
+    each index to 12 cycles before that frame's release. Returns the releases."""
+    time = record["time"]
+    for name in ("vcm", "we", "out"):
+        record[name] = np.full_like(time, VCM)
+    record["pd"] = np.zeros_like(time)
+    releases = []
+    for index in indices:
+        asleep = frames[index - 1][1] + 13 * T
+        released = frames[index][0] - 12 * T
+        record["pd"][(time >= asleep) & (time < released)] = VDD
+        releases.append(released)
+    return releases
+
+
 def sleep_record(first_sign, pause=1300):
     """Two sleeps, each after range 1 readings and followed by more."""
     current = 250e-9
@@ -448,19 +464,8 @@ def sleep_record(first_sign, pause=1300):
     frames, _ = schedule(plan, pauses=pauses)
     record = synthesize(plan, lambda t: np.where(t < frames[8][0], first_sign * current, -first_sign * current),
                         pauses=pauses)
-    time = record["time"]
-    record["vcm"] = np.full_like(time, VCM)
-    record["we"] = np.full_like(time, VCM)
-    record["out"] = np.full_like(time, VCM)
-    record["pd"] = np.zeros_like(time)
     # a sleep between reading 2 and 3, and between reading 6 and 7
-    sleeps = []
-    for index in (4, 12):
-        asleep = frames[index - 1][1] + 13 * T
-        released = frames[index][0] - 12 * T
-        record["pd"][(time >= asleep) & (time < released)] = VDD
-        sleeps.append(released)
-    return record, frames, sleeps
+    return record, frames, add_sleeps(record, frames, (4, 12))
 
 
 WAKE_NAMES = ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "we", "iel",
@@ -486,15 +491,7 @@ def wake_record(first_sign, errors=(0.0, 0.0), flip_frame=10, late_release=False
     record = synthesize(plan, lambda t: np.where(t < flip, first_sign * current, -first_sign * current),
                         pauses=pauses, shifts=shifts, invalid=invalid)
     time = record["time"]
-    record["vcm"] = np.full_like(time, VCM)
-    record["we"] = np.full_like(time, VCM)
-    record["pd"] = np.zeros_like(time)
-    sleeps = []
-    for index in (6, 16):
-        asleep = frames[index - 1][1] + 13 * T
-        released = frames[index][0] - 12 * T
-        record["pd"][(time >= asleep) & (time < released)] = VDD
-        sleeps.append(released)
+    sleeps = add_sleeps(record, frames, (6, 16))
     record["rst_n_level"] = np.where(time >= 10 * T, VDD, 0.0)
     record["rst_n_level"][(time >= frames[11][1] + 20 * T) & (time < frames[12][0] - 30 * T)] = 0
     if late_release:
