@@ -230,6 +230,7 @@ class StepFigures:
     misses: int
     error_pct: float
     error_abs: float
+    counted: list
 
 
 def counted_readings(frames, spans):
@@ -283,7 +284,8 @@ def step_figures(frames, spans, expected, feedback):
     errors = [reading_errors(pair, span[2], feedback) for pair, span in counted]
     return StepFigures(readings=len(counted), misses=misses,
                        error_pct=max(relative for relative, _ in errors),
-                       error_abs=max(absolute for _, absolute in errors))
+                       error_abs=max(absolute for _, absolute in errors),
+                       counted=[pair for pair, _ in counted])
 
 
 def first_readings(frames, releases, resets):
