@@ -205,8 +205,9 @@ listed in the following table.
        because nothing held we, out and vcm in sleep.
      - major
      - keeper holds out, and through the closed reset switch we, within
-       0.27 V of avdd/2 at -1 to +1 uA in sleep, with at most 45 nA.
-       vcm and vs are tied to out in sleep.
+       0.27 V of avdd/2 at -1 to +1 uA in sleep, with at most 74 nA
+       (keeper bench at ff_hot, schematic). vcm and vs are tied to out in
+       sleep.
      - Row sleep_wake (2 ms asleep) and the project rows sleep_still and
        sleep_rails at every corner, row first_reading (benches/wake.sp). CI
        run: 18 us at both signs at every corner, drift at most 0.0001 mV, we

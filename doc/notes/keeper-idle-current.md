@@ -6,7 +6,8 @@ about 26 nA, because they see 0.9 V of drain voltage while their diode
 replicas see 0.2 to 0.4 V, and drain-induced barrier lowering raised their
 current. The keeper drew 61 nA asleep. With L = 1 on the followers and the
 replicas it drew 52 nA, and with the sink cut from 2 to 1.5 times the
-reference it draws 44 nA with the sign-off models.
+100-device reference it drew 44 nA with the sign-off models. The shorter
+reference stack of doc/notes/keeper-reference.md adds its own 30 nA to that.
 
 Halving the followers instead (one finger of the replica) cut the current
 but left 6 nA of idle current at ss_cold. The zero-current copy then moved

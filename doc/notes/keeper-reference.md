@@ -16,16 +16,33 @@ so its current varies only about 2.3 times over the corners and it has no
 zero-current state. Switched by power-down, its channel charge (about 8 pF
 spread along the stack) took milliseconds to build at each sleep entry, and
 at +1 uA we rose up to 160 mV above avdd before the keeper took hold. The stack now
-runs awake as well (5.3 nA at tt), and only the gate string is switched.
+runs awake as well, and only the gate string is switched.
 
 The stack cannot feed the gate string directly. Its drain must stay below
 the PMOS threshold for saturation, and the top of the string sits between
-1.0 and 1.5 V. It feeds an NMOS diode, and a 1.5:1 mirror of that diode
-sinks the string current at the bottom.
+1.0 and 1.5 V. It feeds an NMOS diode, and a mirror of that diode sinks the
+string current at the bottom.
 
 The stack was first drawn as 25 devices of L = 99 um, which the kit's binned
 models accept. The sign-off model set bins L only up to 20 um and stopped
-with "could not find a valid modelname", so the stack is now 100 devices of
+with "could not find a valid modelname", so the stack became 100 devices of
 0.42/20. A plain ngspice run of the bench with the sign-off model files also
 stopped at ss_cold on a negative Pclm in that bin, while `signoff sim` runs
 it. Run the keeper's ss_cold cases through signoff.
+
+Those 100 devices added 680 of the whole macro's 2169 circuit equations and
+a third of every whole-macro run's time (doc/notes/run-time.md). The stack
+is now 20 devices of 0.42/20, five times the current, and the diode is five
+times as wide, so the sink and the gate string run at their old current. The
+keeper bench (`signoff sim signoff/cruvet.toml keeper --samples 0`, schematic)
+gives, for the 100-device and the 20-device stack:
+
+| Figure | ss_cold, 100 | ss_cold, 20 | ff_hot, 100 | ff_hot, 20 |
+|---|---|---|---|---|
+| we from vdd/2 (mV) | 266.27 | 265.28 | 266.79 | 263.57 |
+| drift over the last ms (mV) | 0.0872 | 0.1276 | 0.002 | 0.019 |
+| asleep (nA) | 22.4 | 37.0 | 44.5 | 73.8 |
+| awake (nA) | 3.9 | 19.3 | 7.1 | 35.2 |
+
+The 30 nA more at ff_hot comes out of the power-down row's margin, which
+stood at 96 nA against 250 nA.
