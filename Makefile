@@ -69,8 +69,12 @@ pytest: $(DEPS)
 # The configurations run side by side, because the drawn cells' own runs are
 # short and would otherwise wait for the whole macro. Each keeps its log, and
 # any run that fails fails the target.
-CORES       ?= $(shell nproc)
-SIGNOFF_LOG := build/signoff-logs
+# signoff starts a configuration's runs in the order of its rows, so with one
+# run a core the step_neg and sleep runs waited for all eight step runs. Twice
+# as many runs as cores keeps every long run in flight, each on one thread.
+CORES        ?= $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$((2 * $(CORES))))
+SIGNOFF_LOG  := build/signoff-logs
 
 signoff: $(DEPS) rtl layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
@@ -78,7 +82,7 @@ signoff: $(DEPS) rtl layout
 	@pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run -j $(CORES) $$config > $(SIGNOFF_LOG)/$$name.log 2>&1 & \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > $(SIGNOFF_LOG)/$$name.log 2>&1 & \
 	  pids="$$pids $$!:$$config"; \
 	done; \
 	status=0; \
