@@ -25,3 +25,15 @@ The remaining terms are the zero frame's settling with 120 pF on we and the
 OTA's finite gain. A smaller open-input capacitor with a compensated OTA, or
 a longer zero frame, are the candidates. The two rows stay in
 signoff/pending with these figures until one is built.
+
+The readings of one record point elsewhere. On the step at tt with the
+extracted core (`signoff sim signoff/cruvet.toml step --corner tt
+--samples 0`), every counted reading on range 1 at 250 nA is 0.44 to
+0.49 mV short, and every one on range 2 at 45.54 nA 0.46 mV short, while
+range 1 at 45.54 nA is within 0.02 mV. The error follows neither the
+integration time nor the swing. It appears when the signal sample lies
+low in the window (0.54 to 0.66 V) and the zero sample near vcm (0.81 to
+0.89 V), and vanishes when both lie near vcm (0.86 and 0.89 V). A term that
+depends on the held level, such as the sample-and-hold's pedestal or the
+OTA's gain low in its output range, fits this better than the zero frame's
+settling. A fourth attempt would start by separating those two.
