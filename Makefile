@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS    := build/.deps
 
-.PHONY: all deps gmid step layout layout-png test pytest signoff clean
+.PHONY: all deps gmid step layout simnet layout-png test pytest signoff clean
 
 all: rtl
 
@@ -34,7 +34,7 @@ gmid: $(DEPS)
 # ----------------------------------------------------------------------------
 STEP_RUN := build/signoff/cruvet.sim.step/spec/step/tt
 
-step: $(DEPS) rtl layout
+step: $(DEPS) rtl simnet
 	$(SIGNOFF) sim signoff/cruvet.toml step --corner tt --samples 0
 	$(PYTHON) -m cruvet.plot $(STEP_RUN)/step.dat doc/step_tt.png
 	@echo "plot: doc/step_tt.png"
@@ -50,6 +50,15 @@ DRAWN      := sample_hold integrator
 
 layout: $(DEPS)
 	$(PYTHON) layout/core.py $(LAYOUT_OUT)
+
+# The macro's benches simulate the drawn integrator from Magic's extraction
+# with its parallel fingers merged and its shorted dummies dropped, which
+# takes a third of the devices out of every run (cruvet/simnet.py).
+SIMNET := build/extracted/integrator_merged.spice
+
+simnet: layout
+	$(SIGNOFF) extract signoff/integrator.toml integrator
+	$(PYTHON) -m cruvet.simnet build/extracted/integrator.spice $(SIMNET)
 
 layout-png: layout
 	@for cell in $(DRAWN); do \
@@ -69,20 +78,16 @@ pytest: $(DEPS)
 # The configurations run side by side, because the drawn cells' own runs are
 # short and would otherwise wait for the whole macro. Each keeps its log, and
 # any run that fails fails the target.
-# signoff starts a configuration's runs in the order of its rows, so with one
-# run a core the step_neg and sleep runs waited for all eight step runs. Twice
-# as many runs as cores keeps every long run in flight, each on one thread.
-CORES        ?= $(shell nproc)
-SIGNOFF_JOBS ?= $(shell echo $$((2 * $(CORES))))
-SIGNOFF_LOG  := build/signoff-logs
+CORES       ?= $(shell nproc)
+SIGNOFF_LOG := build/signoff-logs
 
-signoff: $(DEPS) rtl layout
+signoff: $(DEPS) rtl simnet
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p $(SIGNOFF_LOG)
 	@pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > $(SIGNOFF_LOG)/$$name.log 2>&1 & \
+	  $(SIGNOFF) run -j $(CORES) $$config > $(SIGNOFF_LOG)/$$name.log 2>&1 & \
 	  pids="$$pids $$!:$$config"; \
 	done; \
 	status=0; \

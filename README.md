@@ -84,7 +84,9 @@ build/signoff/cruvet/spec/table.md of the CI run (`bash .ci/run` on a clean
 clone of this revision, which runs `signoff run` on every configuration in
 signoff/ through `make test`). The integrator and the sample-and-hold are
 drawn, and every bench of the macro simulates them from their extracted
-layout; bias, refgen, vcm_buffer, keeper, the comparators and the drivers are
+layout. The macro's benches take the integrator's netlist from Magic with
+its parallel fingers merged and its shorted dummies dropped (`make simnet`,
+cruvet/simnet.py), which signoff matches against the schematic; bias, refgen, vcm_buffer, keeper, the comparators and the drivers are
 simulated from their schematics, which signoff's status column calls "on the
 schematic". The rows on leak, leak_mc and hold are therefore met on the
 extracted core, with the undrawn bias and drivers around it. The
@@ -212,8 +214,9 @@ make test     # Python tests, controller testbench, signoff run of signoff/*.tom
 ```
 
 Both install the Python package and its test, plot and layout extras with
-pip, and build the controller for d_cosim (`make rtl`) and the GDS of the
-drawn core (`make layout`). `make test` runs `signoff run` on every
+pip, and build the controller for d_cosim (`make rtl`), the GDS of the
+drawn core (`make layout`) and the integrator's merged netlist
+(`make simnet`). `make test` runs `signoff run` on every
 configuration in signoff/ side by side, writes each one's output to
 build/signoff-logs/, prints them in turn and fails if any run fails.
 `bash .ci/run` installs the system packages as well and runs `make test`. Other targets are `make gmid`
@@ -221,8 +224,10 @@ build/signoff-logs/, prints them in turn and fails if any run fails.
 testbench), `make rtl-smoke` (the controller in ngspice with stand-in
 comparators), `make review` (the design-review runs, outside CI),
 `make -j 2 crossings` (each block's shortest bench at the crossings of supply,
-temperature and process, outside CI, written to doc/crossings.md) and
-`make layout` (the GDS of the drawn core). One
+temperature and process, outside CI, written to doc/crossings.md),
+`make layout` (the GDS of the drawn core) and `make simnet` (the
+integrator's extracted netlist with its fingers merged, in
+build/extracted/). One
 bench at one corner runs with
 `signoff sim signoff/cruvet.toml BENCH --corner tt --samples 0`.
 

@@ -40,10 +40,22 @@ Ending the step bench at 1060 us instead of 1200 us was tried on the tt
 record and dropped, because the worst reading (0.4874 mV) lies in the part
 that it cuts.
 
-signoff starts a configuration's runs in the order of its rows, so the
-three step_neg runs and the three sleep runs waited for the eight step runs.
-`make test` now asks for twice as many runs as cores, so every long run is in
-flight from the start and the CI run takes about the total CPU time divided
-by the cores.
+Asking signoff for twice as many runs as cores was tried next, so that the
+step_neg and sleep runs, which signoff starts after the eight step runs,
+would not wait. The CI run took 31 minutes and failed: the machine gave
+about six cores' worth of throughput under that load, each step run took
+27 minutes of wall time, and the three sleep runs hit their 20-minute
+time-out. The configurations run with one simulation a core again.
 
-A single step run still takes over the plan's 10 CPU minutes.
+Magic's netlist of the integrator holds 127 transistors, one for each drawn
+finger and 24 row-end dummies with all four terminals on one net, where the
+schematic has 26 instances. cruvet/simnet.py merges fingers with the same
+model, size, gate, bulk and pair of source and drain nets into one instance
+with m and mult set to their count, and drops the shorted dummies. m
+multiplies the instance, and the kit's mismatch term falls with
+sqrt(mult), so the merged instance matches the fingers in value and in
+spread. signoff/cruvet.toml gives that netlist as the integrator's
+`extracted` netlist, which signoff matches against the schematic and checks
+for Magic's capacitance. signoff/integrator.toml keeps Magic's netlist as it
+is. The step run at tt then took 8.4 CPU minutes, with the same figures
+(0.325 %, 0.4874 mV, vcm_uv 0.2591 against 0.2596).
