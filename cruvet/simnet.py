@@ -49,7 +49,7 @@ def merge(lines):
     in_subckt = False
 
     def flush():
-        for (model, gate, bulk, first, second, width, length), members in groups.items():
+        for (model, gate, bulk, first, second, width, length, _), members in groups.items():
             count = len(members)
             name = members[0][0]
             geometry = {key: sum(float(values[key]) for _, values in members) / count
@@ -84,7 +84,7 @@ def merge(lines):
         if source < drain:
             drain, source = source, drain
             values = {SWAPPED.get(key, key): value for key, value in values.items()}
-        key = (model, gate, bulk, drain, source, values["w"], values["l"])
+        key = (model, gate, bulk, drain, source, values["w"], values["l"], GEOMETRY[0] in values)
         groups.setdefault(key, []).append((name, values))
     if in_subckt:
         raise NetlistError("the netlist ends inside a subcircuit")

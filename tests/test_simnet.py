@@ -73,3 +73,10 @@ def test_main_fails_without_transistors(tmp_path):
     source = tmp_path / "empty.spice"
     source.write_text(".subckt cell a avss\nC0 a avss 1f\n.ends\n")
     assert simnet.main([str(source), str(tmp_path / "out.spice")]) == 1
+
+
+def test_fingers_with_and_without_junctions_stay_apart():
+    lines, counts = simnet.merge(netlist(
+        f"X0 a b c avss {NFET} ad=1 pd=4 as=2 ps=6 w=2 l=1",
+        f"X1 a b c avss {NFET} w=2 l=1"))
+    assert counts == (2, 2, 0)
