@@ -172,9 +172,9 @@ listed in the following table.
      - Rows step_range, step_error, step_error_mc, step_abs_error and
        loop_open_pm, and the figure step.vcm_uv (vcm's residue between the
        zero sample and the signal sample). CI run, extracted core: 0 range
-       misses, 0.26 to 0.40 % at the corners and at most 0.36 % over
-       mismatch, vcm residue at most 0.32 uV, open-input phase margin 62.4
-       deg. step_abs_error is missed at tt (0.487 mV) and ff_hot (0.683 mV)
+       misses, 0.26 to 0.40 % at the corners and at most 0.33 % over
+       mismatch, vcm residue at most 0.33 uV (0.49 uV on the negative step),
+       open-input phase margin 62.4 deg. step_abs_error is missed at tt (0.487 mV) and ff_hot (0.683 mV)
        and listed in signoff/pending (doc/notes/absolute-error.md).
    * - R10
      - The sample-and-hold's top-plate gate barely conducted near 1.0 V at
@@ -212,7 +212,8 @@ listed in the following table.
        sleep_rails at every corner, row first_reading (benches/wake.sp). CI
        run: 18 us at both signs at every corner, drift at most 0.0001 mV, we
        at most 66 mV beyond a rail, first reading within 0.22 %,
-       power-down current 96 nA at ff_hot.
+       power-down current 124.94 nA at ff_hot (CI run of the merged
+       integrator netlist).
    * - R13
      - settled rose on any aborted frame, so a start-up abort on range 0
        left it high while the range climbed, and three readings flagged

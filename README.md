@@ -99,13 +99,13 @@ bench.
 | Current reading on the step, typical (transistors) | at most 3 | 0.325 | % | tt | 0.325 | 0.325 | met on the schematic |
 | Range choice on the step, every corner (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
 | Current reading on the step, every corner (transistors) | at most 3 | 0.4036 | % | ff_hot | 0.2616 | 0.4036 | met on the schematic |
-| Current reading on the step with mismatch, untrimmed offsets (transistors) | at most 3 | 0.3552 | % | tt sample 1 | 0.2826 | 0.3552 | met on the schematic |
+| Current reading on the step with mismatch, untrimmed offsets (transistors) | at most 3 | 0.324 | % | tt sample 3 | 0.2781 | 0.324 | met on the schematic |
 | Equivalent input leakage, input open, 20.48 ms range (extracted core) | at most 5 | 0.056929 | pA | ff_hot | 0.056929 | 0.056929 | met on the schematic |
-| Equivalent input leakage with mismatch, 20.48 ms range (extracted core) | at most 5 | 0.067094 | pA | ff_hot sample 5 | 0.055166 | 0.067094 | met on the schematic |
+| Equivalent input leakage with mismatch, 20.48 ms range (extracted core) | at most 5 | 0.080098 | pA | ff_hot sample 4 | 0.060542 | 0.080098 | met on the schematic |
 | Hold pedestal plus droop over 100 us (extracted core) | at most 2 | 1.387 | mV | ff_hot | 0.635 | 1.387 | met on the schematic |
 | Power-down release to first held value within 1%, 250 nA, 5 us range (transistors) | at most 20 | 18 | us | tt | 18 | 18 | met on the schematic |
-| Active supply current, 5 us range (transistors) | at most 40 | 33.531 | uA | tt | 33.531 | 33.531 | met on the schematic |
-| Analog power-down current (transistors) | at most 250 | 96.397 | nA | ff_hot | 96.397 | 96.397 | met on the schematic |
+| Active supply current, 5 us range (transistors) | at most 40 | 33.553 | uA | tt | 33.553 | 33.553 | met on the schematic |
+| Analog power-down current (transistors) | at most 250 | 124.94 | nA | ff_hot | 124.94 | 124.94 | met on the schematic |
 | Integrator loop phase margin, worst of reset and both feedback capacitors, with the electrode (transistors) | at least 60 | 84.322 | deg | ss_cold | 84.322 | 85.112 | met on the schematic |
 | Held voltage of the model against the transistors at 100 nA | at most 3 |  | mV |  |  |  | not measured |
 | Current resolved on the 20.48 ms range (model) | at most 20 |  | pA |  |  |  | not measured (stretch) |
@@ -118,7 +118,7 @@ bench.
 | Wake-up after a stationary sleep at +250 nA and -250 nA, 5 us range (transistors) | at most 20 | 18 | us | tt | 18 | 18 | met on the schematic |
 | Move of we, out and vcm over the last millisecond of the sleep (transistors) | at most 1 | 0.0001 | mV | ss_cold | 0 | 0.0001 | met on the schematic |
 | we beyond either rail during the sleep bench, forward bias of its junctions (transistors) | at most 300 | 66.261 | mV | ss_cold | 0 | 66.261 | met on the schematic |
-| First valid reading after rst_n at +250 nA and -250 nA, range 0 (transistors) | at most 1 | 0.2165 | % | ff_hot | 0.1161 | 0.2165 | met on the schematic |
+| First valid reading after rst_n at +250 nA and -250 nA, range 0 (transistors) | at most 1 | 0.2166 | % | ff_hot | 0.1161 | 0.2166 | met on the schematic |
 | Range choice on the negative step, every corner (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
 | Current reading on the negative step, every corner (transistors) | at most 3 | 1.1641 | % | ff_hot | 0.4273 | 1.1641 | met on the schematic |
 | Worst error of V_zero - V_signal against I (N - 2) T / C_f on the step (transistors) | at most 0.4 | 0.6829 | mV | ff_hot | 0.3651 | 0.6829 | missed on the schematic |
@@ -141,12 +141,13 @@ the integrator output and vheld, and the range of the held value at tt
 
 ![Step bench at tt](doc/step_tt.png)
 
-The step benches' runs are the longest, about 13 to 16 CPU minutes each with
-the extracted core, the keeper and a 20 ns step limit, over the 10 minutes
-that the plan allows a single run. The whole CI run, set-up included, took
-37 minutes of wall time on 8 cores (04:05 to 04:42 by the machine's clock),
-over the 30 minutes aimed at. The step plot above is drawn by cruvet.plot
-from that run's tt record.
+The step and step_neg runs are the longest, 7.1 to 7.9 minutes of wall time
+each in the CI run, under the 10 CPU minutes that the plan allows a single
+run. The keeper's 20-device reference stack and the merged integrator netlist
+brought them there from 13 to 16 minutes (doc/notes/run-time.md). The whole
+CI run, set-up included, took 17.9 minutes of wall time on 8 cores (07:00:26
+to 07:18:20 by the machine's clock). The step plot above is drawn by
+cruvet.plot from that run's tt record.
 
 ## 4 Layout
 

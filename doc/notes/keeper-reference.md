@@ -44,5 +44,6 @@ gives, for the 100-device and the 20-device stack:
 | asleep (nA) | 22.4 | 37.0 | 44.5 | 73.8 |
 | awake (nA) | 3.9 | 19.3 | 7.1 | 35.2 |
 
-The 30 nA more at ff_hot comes out of the power-down row's margin, which
-stood at 96 nA against 250 nA.
+The 30 nA more at ff_hot comes out of the power-down row's margin. The row
+read 96.4 nA with the 100-device stack and reads 124.94 nA with the 20-device
+one (CI runs, ff_hot, limit 250 nA).
