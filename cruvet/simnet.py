@@ -54,9 +54,12 @@ def merge(lines):
             name = members[0][0]
             geometry = {key: sum(float(values[key]) for _, values in members) / count
                         for key in GEOMETRY if key in members[0][1]}
-            text = " ".join(f"{key}={geometry[key]:.6g}" for key in GEOMETRY if key in geometry)
-            extra = f" m={count} mult={count}" if count > 1 else ""
-            out.append(f"{name} {first} {gate} {second} {bulk} {model} {text} w={width} l={length}{extra}".replace("  ", " "))
+            words = [name, first, gate, second, bulk, model]
+            words += [f"{key}={geometry[key]:.6g}" for key in GEOMETRY if key in geometry]
+            words += [f"w={width}", f"l={length}"]
+            if count > 1:
+                words += [f"m={count}", f"mult={count}"]
+            out.append(" ".join(words))
         groups.clear()
 
     for line in lines:
