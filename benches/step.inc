@@ -19,8 +19,9 @@ Vcds  cds_a   0 {dvdd}
 * Feedback capacitance of this corner
 .include $ROOT/benches/feedback.inc
 
-* A 20 ns step limit keeps the sample instants exact. With the default, a
-* reading on range 1 at 250 nA moved by up to 0.18 mV with the time points.
+* A 20 ns step limit keeps the readings independent of the time points.
+* With the default 50 ns, a reading on range 1 at 250 nA moved by up to
+* 0.18 mV between runs with different time points.
 .tran 50n 1200u 0 20n
 .save v(vheld) v(hold) v(valid) v(zero) v(r0) v(r1) v(r2) v(rst) v(over) v(settled)
 +     v(vcm) v(we) v(xmac.out) i(vel) i(vc5_we) i(vc40_we)
