@@ -141,12 +141,12 @@ the integrator output and vheld, and the range of the held value at tt
 
 ![Step bench at tt](doc/step_tt.png)
 
-The step and step_neg runs are the longest, 7.1 to 7.9 minutes of wall time
+The step and step_neg runs are the longest, 6.6 to 7.1 minutes of wall time
 each in the CI run, under the 10 CPU minutes that the plan allows a single
 run. The keeper's 20-device reference stack and the merged integrator netlist
 brought them there from 13 to 16 minutes (doc/notes/run-time.md). The whole
-CI run, set-up included, took 17.9 minutes of wall time on 8 cores (07:00:26
-to 07:18:20 by the machine's clock). The step plot above is drawn by
+CI run, set-up included, took 16.3 minutes of wall time on 8 cores (07:25:26
+to 07:41:45 by the machine's clock). The step plot above is drawn by
 cruvet.plot from that run's tt record.
 
 ## 4 Layout

@@ -60,9 +60,9 @@ for Magic's capacitance. signoff/integrator.toml keeps Magic's netlist as it
 is. The step run at tt then took 8.4 CPU minutes, with the same figures
 (0.325 %, 0.4874 mV, vcm_uv 0.2591 against 0.2596).
 
-The CI run with both changes (`bash .ci/run` on a clean clone) took 17.9
-minutes. Each step and step_neg run took 7.1 to 7.9 minutes of wall time
-with eight runs side by side. The step rows' corner figures came out as
+The CI runs with both changes (`bash .ci/run` on a clean clone) took 17.9
+minutes and, on the final revision, 16.3 minutes. Each step and step_neg run
+took 6.6 to 7.9 minutes of wall time with eight runs side by side. The step rows' corner figures came out as
 before. The mismatch samples differ, because one draw now stands for each
 merged group of fingers: the step read 0.2781 to 0.324 % over them (0.2826
 to 0.3552 % before) and the leakage 0.0605 to 0.0801 pA (0.0552 to
