@@ -12,6 +12,9 @@ DEPS    := build/.deps
 all: rtl
 
 include rtl/Makefile.inc
+include model/model.mk
+-include tests/rtl/logic.mk
+-include flow/flow.mk
 -include benches/review.mk
 -include benches/crossings.mk
 
