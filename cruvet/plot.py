@@ -33,6 +33,57 @@ def step_plot(record_path, image_path, vdd=1.8):
     figure.savefig(image_path, dpi=110)
 
 
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def ramp(results, image_path):
+    """Reading against input along the ramp, and the range, both signs."""
+    plt = _pyplot()
+    figure, axes = plt.subplots(2, 2, sharex="col", figsize=(9, 5.5), height_ratios=(3, 1))
+    for column, (name, found) in enumerate(results.items()):
+        time = [reading.time for reading in found]
+        axes[0, column].semilogy(time, [abs(reading.applied) for reading in found], color="black",
+                                 linewidth=0.8, label="input")
+        axes[0, column].semilogy(time, [abs(reading.measured) for reading in found], ".", markersize=2,
+                                 label="reading")
+        axes[0, column].set_title(f"{name} current")
+        axes[0, column].legend(fontsize=8)
+        axes[1, column].step(time, [reading.range for reading in found], where="post", color="tab:red",
+                             linewidth=0.8)
+        axes[1, column].set_xlabel("time (s)")
+        axes[1, column].set_yticks(range(6))
+    axes[0, 0].set_ylabel("|I| (A)")
+    axes[1, 0].set_ylabel("range")
+    figure.suptitle("Ramp from 1 uA to 100 pA and back, real-number model at tt")
+    figure.tight_layout()
+    figure.savefig(image_path, dpi=90)
+
+
+def transfer(tables, image_path):
+    """Mean reading error against current, each corner and sign."""
+    import numpy as np
+    plt = _pyplot()
+    figure, axis = plt.subplots(figsize=(8, 4.5))
+    for corner, table in tables.items():
+        for sign, style in ((1, "-"), (-1, "--")):
+            points = sorted((abs(current), np.mean([reading.error_pct for reading in found]))
+                            for current, found in table.items() if found and np.sign(current) == sign)
+            axis.semilogx(*zip(*points), style, marker=".", linewidth=0.8,
+                          label=f"{corner} {'+' if sign > 0 else '-'}")
+    axis.axhline(3, color="grey", linewidth=0.6)
+    axis.axhline(-3, color="grey", linewidth=0.6)
+    axis.set_xlabel("|I| (A)")
+    axis.set_ylabel("mean reading error (%)")
+    axis.legend(fontsize=7, ncol=3)
+    axis.set_title("Transfer, real-number model")
+    figure.tight_layout()
+    figure.savefig(image_path, dpi=90)
+
+
 if __name__ == "__main__":
     if len(sys.argv) not in (3, 4):
         print("usage: python3 -m cruvet.plot RECORD IMAGE [VDD]", file=sys.stderr)

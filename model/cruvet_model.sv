@@ -25,6 +25,8 @@ module cruvet_model (
 
   // Nominal values. The model bench measures each one at the corner and
   // passes the set in a file named by +model_params.
+  real cf5_pf           = 5.0;      // the corner's C_f, for readings
+  real cf40_pf          = 40.0;
   real vcm_v            = 0.9;
   real vth_hi_v         = 1.4;
   real vth_lo_v         = 0.4;
@@ -76,7 +78,9 @@ module cruvet_model (
         $display("cruvet_model: unreadable line in %s: %s", path, line);
         $fatal(1);
       end
-      if      (name == "vcm_v")            vcm_v            = value;
+      if      (name == "cf5_pf")           cf5_pf           = value;
+      else if (name == "cf40_pf")          cf40_pf          = value;
+      else if (name == "vcm_v")            vcm_v            = value;
       else if (name == "vth_hi_v")         vth_hi_v         = value;
       else if (name == "vth_lo_v")         vth_lo_v         = value;
       else if (name == "out_min_v")        out_min_v        = value;

@@ -1,0 +1,71 @@
+model refs: vcm, window taps and comparator trip points
+* ============================================================================
+* refs.sp  References and window comparator trip points
+* ============================================================================
+* Each comparator sees a ramp of 0.5 mV per strobe across its nominal tap,
+* against the ladder's own tap, from 1 kOhm and 2.5 pF as out would drive it.
+* Without the capacitor the kickback current through 1 kOhm moved both trip
+* points about 35 mV outside the window at tt. The model bench reads the ramp
+* at the strobes on either side of the decision's change.
+
+.param edge  = 2n
+.param span  = 15m
+.param ramp0 = 20.3u
+.param ramp1 = 80.3u
+
+* ---------------------------------------------------------------------------
+* Supplies and reference current
+* ---------------------------------------------------------------------------
+vdd   avdd  0 {vdd}
+vss   avss  0 0
+vrsup ref_supply 0 {vdd}
+iref0 ref_diode 0 1u
+xmr0  ref_diode ref_diode ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=4 l=2
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr1  iref      ref_diode ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=4 l=2
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------------------
+* Controller levels and drivers
+* ---------------------------------------------------------------------------
+vrst  rst   0 {dvdd}
+vwide wide  0 0
+vtrk  trk   0 0
+vpd   pd    0 0
+vstrb strb  0 pulse(0 {dvdd} 20.5u {edge} {edge} {0.5u - edge} 1u)
+xdrv  rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb bot_on
++     strb_a pd_a pdb_a avdd avss drivers
+
+* ---------------------------------------------------------------------------
+* Bias, ladder and vcm follower
+* ---------------------------------------------------------------------------
+xbias iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss bias
+xref  pd_a pdb_a vtap vcm vs vth_hi vth_lo avdd avss refgen
+xbuf  vtap vcm vbn pdb_a avdd avss vcm_buffer
+cvcm  vcm   0 30f
+
+* ---------------------------------------------------------------------------
+* Comparators on ramps across their taps
+* ---------------------------------------------------------------------------
+vhis  hi_src 0 pwl(0 {vdd * 1.4 / 1.8 - span} {ramp0} {vdd * 1.4 / 1.8 - span}
++                  {ramp1} {vdd * 1.4 / 1.8 + span})
+rhis  hi_src hi_in 1k
+chis  hi_in  0 2.5p
+vlos  lo_src 0 pwl(0 {vdd * 0.4 / 1.8 + span} {ramp0} {vdd * 0.4 / 1.8 + span}
++                  {ramp1} {vdd * 0.4 / 1.8 - span})
+rlos  lo_src lo_in 1k
+clos  lo_in  0 2.5p
+xhi   hi_in  vth_hi strb_a hi avdd avss comp_hi
+xlo   vth_lo lo_in  strb_a lo avdd avss comp_lo
+
+.tran 10n 81u 0 20n
+.save v(hi_in) v(lo_in) v(hi) v(lo) v(strb_a) v(vth_hi) v(vth_lo) v(vcm)
+
+.control
+run
+linearize hi_in lo_in hi lo strb_a vth_hi vth_lo vcm
+set wr_singlescale
+set wr_vecnames
+wrdata refs.dat hi_in lo_in hi lo strb_a vth_hi vth_lo vcm
+.endc
+.end

@@ -1,0 +1,39 @@
+# ============================================================================
+# test_datasheet.py  Specification table of the datasheet
+# ============================================================================
+
+import pytest
+
+from cruvet import datasheet
+from cruvet.measure import RecordError
+
+ROW = {"name": "hold", "figure": "hold.error_mv", "max": 2, "unit": "mV", "about": "Hold", "config": "cruvet"}
+
+
+def values(*pairs):
+    return [{"row": "hold", "where": where, "value": str(value), "unit": "mV", "config": "cruvet"}
+            for where, value in pairs]
+
+
+def test_table_takes_least_typical_and_greatest_in_any_order():
+    for pairs in ((("tt", 1.036), ("ss_cold", 0.635), ("ff_hot", 1.387)),
+                  (("ff_hot", 1.387), ("tt", 1.036), ("ss_cold", 0.635))):
+        text = datasheet.table([ROW], values(*pairs), "a run")
+        assert "| Hold | at most 2 | 0.635 | 1.036 | 1.387 | mV | transistors, extracted core | met |" in text
+
+
+def test_table_marks_a_miss_and_an_unmeasured_row():
+    assert "| missed |" in datasheet.table([ROW], values(("tt", 2.5)), "a run")
+    assert "not measured" in datasheet.table([ROW], [], "a run")
+
+
+def test_table_needs_a_known_bench():
+    with pytest.raises(RecordError):
+        datasheet.table([dict(ROW, figure="other.x")], values(("tt", 1.0)), "a run")
+
+
+def test_splice_needs_the_markers():
+    document = f"head\n{datasheet.BEGIN}\nold\n{datasheet.END}\ntail\n"
+    assert datasheet.splice(document, "new") == f"head\n{datasheet.BEGIN}\nnew\n{datasheet.END}\ntail\n"
+    with pytest.raises(RecordError):
+        datasheet.splice("no markers", "new")
