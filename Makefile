@@ -73,7 +73,7 @@ layout-png: layout
 # ----------------------------------------------------------------------------
 # Tests: measurement code, controller, then sign-off of every configuration
 # ----------------------------------------------------------------------------
-test: pytest rtl-test signoff
+test: pytest rtl-test logic-test signoff
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
