@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS    := build/.deps
 
-.PHONY: all deps gmid step layout simnet layout-png test pytest signoff clean
+.PHONY: all deps gmid step wake-plot layout simnet layout-png test pytest signoff clean
 
 all: rtl
 
@@ -39,8 +39,16 @@ STEP_RUN := build/signoff/cruvet.sim.step/spec/step/tt
 
 step: $(DEPS) rtl simnet
 	$(SIGNOFF) sim signoff/cruvet.toml step --corner tt --samples 0
-	$(PYTHON) -m cruvet.plot $(STEP_RUN)/step.dat doc/step_tt.png
+	$(PYTHON) -m cruvet.plot step $(STEP_RUN)/step.dat doc/step_tt.png
 	@echo "plot: doc/step_tt.png"
+
+# The wake bench at tt, for the datasheet's plot
+WAKE_RUN := build/signoff/cruvet.sim.wake/spec/wake/tt
+
+wake-plot: $(DEPS) rtl simnet
+	$(SIGNOFF) sim signoff/cruvet.toml wake --corner tt --samples 0
+	$(PYTHON) -m cruvet.plot wake $(WAKE_RUN)/wake.dat doc/wake_tt.png
+	@echo "plot: doc/wake_tt.png"
 
 # ----------------------------------------------------------------------------
 # Layout of the core

@@ -84,8 +84,31 @@ def transfer(tables, image_path):
     figure.savefig(image_path, dpi=90)
 
 
+def wake_plot(record_path, image_path, vdd=1.8):
+    """Sleep and wake at both current signs: current, we and vheld, power-down."""
+    plt = _pyplot()
+    record = measure.load_record(record_path, ("vheld", "we", "pd", "iel", "hold"))
+    time = record["time"] * 1e6
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(8, 6), height_ratios=(1, 3, 1))
+    axes[0].plot(time, record["iel"] * 1e9, color="black", linewidth=0.8)
+    axes[0].set_ylabel("I (nA)")
+    axes[1].plot(time, record["we"], linewidth=0.6, label="we")
+    axes[1].plot(time, record["vheld"], linewidth=0.8, label="vheld")
+    axes[1].set_ylabel("V")
+    axes[1].legend(loc="lower right", fontsize=8)
+    axes[2].plot(time, record["pd"] / vdd, color="tab:red", linewidth=0.8, label="pd")
+    axes[2].plot(time, record["hold"] / vdd, color="tab:green", linewidth=0.5, label="hold")
+    axes[2].set_ylabel("level")
+    axes[2].legend(loc="upper right", fontsize=8)
+    axes[2].set_xlabel("time (us)")
+    figure.suptitle("Wake bench, tt corner, extracted core")
+    figure.tight_layout()
+    figure.savefig(image_path, dpi=100)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) not in (3, 4):
-        print("usage: python3 -m cruvet.plot RECORD IMAGE [VDD]", file=sys.stderr)
+    plots = {"step": step_plot, "wake": wake_plot}
+    if len(sys.argv) not in (4, 5) or sys.argv[1] not in plots:
+        print("usage: python3 -m cruvet.plot step|wake RECORD IMAGE [VDD]", file=sys.stderr)
         sys.exit(2)
-    step_plot(sys.argv[1], sys.argv[2], *(float(value) for value in sys.argv[3:]))
+    plots[sys.argv[1]](sys.argv[2], sys.argv[3], *(float(value) for value in sys.argv[4:]))

@@ -37,3 +37,11 @@ def test_splice_needs_the_markers():
     assert datasheet.splice(document, "new") == f"head\n{datasheet.BEGIN}\nnew\n{datasheet.END}\ntail\n"
     with pytest.raises(RecordError):
         datasheet.splice("no markers", "new")
+
+
+def test_parameter_table_needs_every_parameter():
+    full = {name: 1.0 for name, _, _ in datasheet.PARAMETERS}
+    text = datasheet.parameter_table({"tt": full, "ff_hot": dict(full, cf5_pf=4.9)})
+    assert "| C_f of the 5 pF ranges | pF | 1 | 4.9 |" in text
+    with pytest.raises(RecordError):
+        datasheet.parameter_table({"tt": {"cf5_pf": 5.0}})

@@ -1,0 +1,293 @@
+# cruvet datasheet
+
+cruvet is a SKY130 hard macro that measures a bidirectional working-electrode
+current from 100 pA to 1 uA, and up to 4 uA on its widest range. The current
+is integrated on a folded-cascode OTA with MIM feedback capacitors around a
+virtual ground at avdd/2. The macro picks its own range, holds each result
+on vheld for the chip's ADC, and powers its analog part down between
+readings. Its reset and range switches are low-leakage T-switches, whose
+middle node is driven to a copy of vcm while they are open, so the open
+device sees only the OTA's offset. The equivalent input leakage is 0.057 pA
+at 70 C on the fast corner, against a limit of 5 pA.
+
+## 1 Block diagram
+
+The analog part and the controller are connected as shown below. Every
+switch phase reaches its switch through the static CMOS drivers.
+
+```
+             vcm (from vcm_buffer)                vth_hi  vth_lo
+                  |                                   |      |
+ electrode   +----+-----+    +------------------+   +-+------+-+
+ I || 1G ||  |  fbcap   |    | sample_hold      |   | comp_hi  |--+ hi
+ 100p ---we--+ 5p | 35p +-+  |  bottom plate,   |   | comp_lo  |--+ lo
+             | tswitch x2 | |  half dummies    +-->vheld      |  |
+             +--[ ota ]---+-+------------------+--->(on out)  |  |
+                 out --[ keeper ] (sleep)                     |  |
+ iref --[ bias ]--(OTA biases)   [ refgen ] vtap vs vth_hi vth_lo
+ clk rst_n en cds --[ cruvet_ctrl ]--[ drivers ]-- switch phases <-+
+                range valid zero hold over settled --> chip
+```
+
+## 2 Pins and supplies
+
+The macro's pins are listed in the following table. Analog levels are given
+for avdd = 1.8 V and scale with avdd.
+
+| Pin | Direction | Description |
+|---|---|---|
+| avdd, avss | supply | Analog supply, 1.71 to 1.89 V |
+| dvdd, dvss | supply | Controller supply, 1.71 to 1.89 V |
+| we | analog | Working electrode, held at vcm plus the OTA's offset |
+| vheld | analog out | Held integrator voltage, for a buffered ADC input of about 200 fF |
+| vcm | analog out | avdd/2 from a follower, for the potentiostat's reference and the ADC's negative input |
+| iref | analog in | 1 uA bias current sourced by the chip |
+| clk | in | 1 MHz clock |
+| rst_n | in | Asynchronous reset, active low |
+| en | in | 1 converts, 0 sleeps |
+| cds | in | 1 adds a zero frame after each signal frame (the normal mode) |
+| range[2:0] | out | Range of the held value |
+| valid | out | The held value belongs to a completed frame |
+| zero | out | The held value is a zero frame |
+| hold | out | vheld may be sampled by the ADC |
+| over | out | The input is beyond the full scale of range 0 |
+| settled | out | The last upward try failed, or a range 5 reading completed, and no upward try has succeeded since |
+
+### 2.1 Load on vcm
+
+vcm is the output of a single-stage follower with 1 uA in each branch. Its
+output impedance and its move under a static load are given in the
+following table (`signoff sim signoff/cruvet.toml vcm`, schematic follower,
+ladder and bias with the macro's 30 fF of wiring).
+
+| Corner | vcm (V) | Zout at 1 kHz (kOhm) | at 100 kHz (kOhm) | at 1 MHz (kOhm) | Move for 100 nA drawn (mV) |
+|---|---|---|---|---|---|
+| tt | 0.9049 | 39.6 | 37.1 | 9.7 | 3.96 |
+| ss_cold | 0.8574 | 36.9 | 34.4 | 8.7 | 3.69 |
+| ff_hot | 0.9531 | 43.9 | 41.2 | 11.0 | 4.39 |
+
+vcm must carry gate loads only. vcm is the OTA's reference and the
+electrode's potential, so any load current that changes within a frame
+reaches out multiplied by 21 on the 5 pF ranges. To keep the move of vcm
+within a frame under the 10 uV budget, a load must change its current by
+less than 0.25 nA within a frame, and a static load must stay under 2.5 nA
+for vcm to stay within 0.1 mV of its level. A capacitive load only slows
+the follower (40 kOhm with 10 pF settles in 0.4 us) and does not make it
+unstable. In sleep vcm is tied to out by the keeper.
+
+## 3 Operation
+
+### 3.1 Frames and ranges
+
+Every conversion is a frame: a reset release, N cycles of integration, a
+bottom-plate sample, a 12-cycle hold during which the integrator is reset,
+and five cycles of tracking before the next release. Full scale is the
+current that swings out by 0.5 V in N cycles. The six ranges are given in
+the following table.
+
+| Range | N (cycles) | Feedback | Full scale | Frame (cycles) |
+|---|---|---|---|---|
+| 0 | 5 | 40 pF | 4 uA | 22 |
+| 1 | 5 | 5 pF | 500 nA | 22 |
+| 2 | 40 | 5 pF | 62.5 nA | 57 |
+| 3 | 320 | 5 pF | 7.81 nA | 337 |
+| 4 | 2560 | 5 pF | 977 pA | 2577 |
+| 5 | 20480 | 5 pF | 122 pA | 20497 |
+
+With cds high each reading is a signal frame followed by a zero frame of two
+cycles on the same capacitor, and the current is
+
+    I = C_f (V_zero - V_signal) / ((N - 2) T_clk)
+
+where C_f is the feedback capacitance of the part (5 pF or 40 pF at nominal)
+and positive current flows into we. The pair removes the OTA's offset, the
+reset switch's injection and I R_on, and the sample-and-hold's pedestal,
+because both frames carry them alike. With cds low, a reading is taken
+against vcm over N cycles.
+
+### 3.2 Range choice
+
+A comparator strobe outside the window (out above vth_hi or below vth_lo,
+1.4/1.8 and 0.4/1.8 of avdd) aborts the frame, and the next frame runs on
+the next shorter range, or raises over on range 0. After a completed
+reading the next signal frame tries the next longer range, unless the
+back-off is running: a failed try returns to the range and waits four
+completed readings before the next try. The controller thus settles on the
+longest range whose swing stays inside the window. After rst_n the range is
+0. settled rises when an upward try fails or a range 5 reading completes,
+and falls when an upward try succeeds, at a wake-up and at rst_n.
+
+### 3.3 The ADC's window
+
+hold is high from k = N + 1 to N + 12 of each completed frame, counted from
+the frame's reset release, and vheld is isolated from the integrator
+throughout. The ADC samples vheld during hold, and reads range, valid and
+zero with it.
+
+### 3.4 Sleep and wake
+
+en low aborts any frame at the next edge and closes the reset switch. The
+analog part stays powered in reset for 100 cycles, then the power-down
+rises and valid falls, unless en rose again. valid stays high through the
+sleep only if en fell while hold was high. In sleep the keeper holds out,
+and through the closed reset switch we, within 0.27 V of avdd/2 at any
+electrode current from -1 uA to +1 uA, so the electrode stays polarized and
+a wake-up after any sleep is the same as after a short one. A wake-up
+resumes on the range of the last completed reading after a 12-cycle reset,
+and tries upward only after a reading has completed since. A chip that
+sleeps between readings must keep en high until settled is high.
+
+## 4 Timing
+
+A signal frame on range 1 (N = 5) and its zero frame are shown below, one
+character a clock cycle, with k counted from the signal frame's release. A
+dot marks an in-frame strobe and a caret the last strobe at the sample.
+
+```
+k         -5   0    5    10   15   20   25   30   35   40
+          |    |    |    |    |    |    |    |    |    |
+reset    ‾‾‾‾‾‾______‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾___‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_
+track    _‾‾‾‾‾‾‾‾‾‾____________‾‾‾‾‾‾‾____________‾‾‾‾‾_
+strobe         .... ^                . ^
+hold     ____________‾‾‾‾‾‾‾‾‾‾‾________‾‾‾‾‾‾‾‾‾‾‾______
+vheld            V_signal held           V_zero held
+```
+
+The reset opens at k = 0 and the in-frame strobes come on falling edges from
+k = 0.5 to N - 1.5. At k = N the bottom plate opens (the sample), the top
+plate opens, the bottom plate closes to avss again and the last strobe
+follows. The reset closes at N + 1, hold is high from N + 1 to N + 12,
+tracking starts at N + 12 and the zero frame's release comes at N + 17.
+The range switch may change only from N + 1 to k = -6 of the next frame.
+
+Sleep and wake are shown below, in cycles from the fall of en, for a sleep
+that ends at cycle W and a first signal frame of N cycles. valid stays
+high into the sleep only if en fell while hold was high, as drawn here.
+
+```
+cycle        0          100                   W           W+12       W+13+N
+en          ‾_________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+reset       _‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾___________‾‾‾‾‾‾‾
+power-down  ____________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾______________________________
+valid       ‾‾‾‾‾‾‾‾‾‾‾‾_____________________________________________‾‾‾‾‾‾‾
+```
+
+The wake bench measures 18 us from the power-down release to the first held
+value within 1 % at 250 nA on range 1, at every corner and both signs
+(limit 20 us). The plot below shows the bench at tt (`make wake-plot`): two
+sleeps of 200 us at +250 nA and at -250 nA, we held near avdd/2 by the
+keeper, and the held values before and after each sleep.
+
+![Wake bench at tt](wake_tt.png)
+
+## 5 Specification
+
+The specification table below is generated from the values of one CI run
+(build/signoff/*/spec/values.csv) by `python3 -m cruvet.datasheet`. Least, typical and greatest
+are taken over the corners of the locked limits file (tt; ss_cold: ss,
+1.71 V, 0 C; ff_hot: ff, 1.89 V, 70 C). Typical is the tt value where the
+row is run at tt. The source column says whether a figure comes from the
+transistors, with the integrator and the sample-and-hold simulated from
+their extracted layouts and the other blocks from their schematics, from
+the real-number model, or from the controller's RTL and routed netlist.
+
+<!-- specification table: generated by python3 -m cruvet.datasheet, do not edit -->
+<!-- end of specification table -->
+
+### 5.1 Unmet and stretch rows
+
+Every row that is not met, and every stretch row, is listed below with its
+best figure.
+
+| Row | Limit | Best figure | Reason |
+|---|---|---|---|
+| Absolute error of V_zero - V_signal on the step (project row) | 0.4 mV | 0.3651 mV at ss_cold, 0.6829 mV at ff_hot | Three recorded attempts in doc/notes/absolute-error.md; the error depends on the held level, which points at the sample-and-hold's pedestal or the OTA's gain low in the window |
+| The same on the negative step (project row) | 0.4 mV | 0.3688 mV at ss_cold, 1.0927 mV at ff_hot | As above |
+| Output noise on the 40 us range (stretch) | 150 uV | 772 uV at ss_cold | The reset noise frozen in each of two frames alone is about 182 uV at tt |
+| Current resolved on the 20.48 ms range (stretch, model) | 20 pA | met, see section 6 | |
+
+## 6 Real-number model
+
+model/cruvet_model.sv models the analog part frame by frame and runs with
+the same controller as the transistors (model/cruvet_macro.sv). Its
+equations are:
+
+- In reset, out = vcm + V_reset + I R_reset.
+- At the release, out starts at vcm + V_start + I R_start, plus a normal draw
+  of the release noise, which stays frozen for the frame.
+- While integrating, out = V_release - (Q + (I + I_leak) t) / C_eff, clamped
+  to the OTA's swing.
+- At the sample, vheld = out + P(out - vcm) plus a normal draw of the sample
+  noise, with the pedestal P a quadratic in the level, and vheld then
+  droops at a rate linear in the level.
+- Each comparator decides out against its trip point at the rising edge of
+  the strobe and holds its decision until the next strobe.
+
+The model bench (`model` in signoff/cruvet.toml) measures every parameter
+at the corner from short block runs through the corner's header and
+netlist: the references and both comparators on ramps with the load of out,
+the leakage into we with out at three levels, the feedback capacitors at
+10 kHz, the analog part on a fixed frame sequence at +-250 nA on 5 pF and
++-2 uA on 40 pF (which gives C_eff and the start and reset levels), the
+sample-and-hold at five levels, and the noise bench's .noise estimate of
+the integrator. It then runs the model and the transistor macro with
+its controller at 100 nA from rst_n, and compares the held value of every
+frame. The parameters of the three corners, as `make model-params` wrote
+them, are given in the following table.
+
+<!-- model parameters: generated by python3 -m cruvet.datasheet, do not edit -->
+<!-- end of model parameters -->
+
+The model is compared with the transistors on the held values of every
+signal and zero frame at 100 nA (row model_agree, at most 3 mV), and the
+frame sequence of both must be the same (project row model_frames). The
+resolution on range 5 is defined as three standard deviations of single
+readings at 100 pA on range 5, taken over 24 settled readings of the model
+with its noise. A step of that size moves the mean reading by three
+standard deviations of one reading. The noise terms are sized from the
+range 2 estimate of the noise bench, so the figure leaves out the OTA's
+flicker noise over the 20 ms of a range 5 frame and is an estimate.
+
+## 7 Records on the model
+
+### 7.1 Transfer
+
+`make transfer` runs the model from rst_n at about ten currents a decade
+from 100 pA to 4 uA, both signs, plus points 3 % above the full scale of
+ranges 1 to 5, at tt, ss_cold and ff_hot, and averages the settled readings
+at each point. doc/transfer.md lists every point, with the worst mean error
+and every point that misses 3 % or gives no settled reading.
+
+![Transfer on the model](transfer.png)
+
+### 7.2 Ramp
+
+`make ramp` runs the model at tt along a staircase from 1 uA down to 100 pA
+and back, 20 steps a decade, at both signs, once with the model's noise and
+once without it. doc/ramp.md gives the summary and build/records/ holds
+every reading with the range chosen.
+
+![Ramp on the model](ramp.png)
+
+## 8 Step response
+
+The step bench drives the electrode with 250 nA, 45.54 nA and 250 nA. The
+plot shows the current, out and vheld, and the range of the held value at
+tt, from the transistors with the extracted core (`make step`).
+
+![Step bench at tt](step_tt.png)
+
+## 9 Layout and controller
+
+The integrator and the sample-and-hold are drawn by layout/core.py. The
+integrator's OTA, its two T-switches and the 5 x 5 array of 5 pF MIM units
+occupy 115030 um2, the sample-and-hold 1348.5 um2.
+
+![Integrator layout](layout_integrator.png)
+
+![Sample-and-hold layout](layout_sample_hold.png)
+
+The controller is synthesised and routed on sky130hd by the stock
+OpenROAD flow (`make flow`).
+
+![Routed controller](controller_routed.png)
