@@ -14,6 +14,7 @@ all: rtl
 include rtl/Makefile.inc
 -include benches/review.mk
 -include benches/crossings.mk
+-include flow/flow.mk
 
 # ----------------------------------------------------------------------------
 # Python package
