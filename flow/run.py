@@ -15,10 +15,6 @@ FLOW = ROOT / "flow"
 DESIGN = "cruvet_ctrl"
 PLATFORM = "sky130hd"
 CORES = 2
-LIBRARIES = {
-    "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
-    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
-}
 
 
 def fail(message):
@@ -53,6 +49,18 @@ def last_match(path, pattern):
     return found[-1]
 
 
+def flow_variable(orfs, name):
+    try:
+        answer = subprocess.run(orfs + [f"print-{name}"], capture_output=True, text=True,
+                                timeout=120)
+    except subprocess.TimeoutExpired:
+        fail(f"the flow did not print {name}")
+    found = re.search(rf"^{name}: (.+)$", answer.stdout, re.MULTILINE)
+    if answer.returncode != 0 or not found:
+        fail(f"the flow did not print {name}")
+    return found.group(1).split()
+
+
 def metric(metrics, name):
     if name not in metrics:
         fail(f"no {name} in the final report's metrics")
@@ -63,7 +71,7 @@ def metric(metrics, name):
 # Tools and run folder
 # ----------------------------------------------------------------------------
 flow_home = environment("FLOW_HOME")
-pdk_root = environment("PDK_ROOT")
+environment("PDK_ROOT")
 for tool in ("make", "openroad", "yosys", "klayout"):
     if shutil.which(tool) is None:
         fail(f"missing tool: {tool}")
@@ -100,14 +108,25 @@ run(orfs + [f"KLAYOUT_DRC_FILE={work / 'drc_one_thread.lydrc'}", "drc"], work / 
 # Each corner timed on its own
 # ----------------------------------------------------------------------------
 # The flow's RCX rules hold one corner, so both corners read the final SPEF.
-library_dir = pdk_root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+corners = flow_variable(orfs, "CORNERS")
+if sorted(corners) != ["fast", "slow"]:
+    fail(f"the flow's corners are {corners}, not slow and fast")
 slacks = {}
-for corner, library in LIBRARIES.items():
+for corner in corners:
+    libraries = flow_variable(orfs, f"{corner.upper()}_LIB_FILES")
     log = work / f"timing_{corner}.log"
     run(["openroad", "-no_init", "-threads", str(CORES), "-exit", str(FLOW / "timing.tcl")],
-        log, 5, CRUVET_CORNER=corner, CRUVET_LIBS=str(library_dir / library),
+        log, 5, CRUVET_CORNER=corner, CRUVET_LIBS=" ".join(libraries),
         CRUVET_ODB=str(results / "6_final.odb"), CRUVET_SPEF=str(results / "6_final.spef"),
         CRUVET_SDC=str(FLOW / "cruvet_ctrl.sdc"))
+
+    # OpenSTA only warns of a name that matches nothing and of check_setup's
+    # findings, so any warning in this session fails the run.
+    warnings = re.findall(r"^(?:\[WARNING .*|Warning: .*)$", log.read_text(errors="replace"),
+                          re.MULTILINE)
+    if warnings:
+        fail(f"{len(warnings)} warnings at the {corner} corner, the first: {warnings[0]}")
+
     for check in ("setup", "hold"):
         name = f"{check}_{corner}_ns"
         slacks[name] = float(last_match(log, rf"^slack {name} = (-?[0-9.]+)$"))
@@ -128,6 +147,9 @@ if not (reports / "drt_antennas.log").is_file():
     fail("missing the router's antenna report")
 antenna_count = int(last_match(route_log, r"ANT-0002\] Found ([0-9]+) net violations\."))
 
+drc_database = reports / "6_drc.lyrdb"
+if not drc_database.is_file() or "</report-database>" not in drc_database.read_text():
+    fail(f"{drc_database} is missing or cut short")
 klayout_drc_count = int(last_match(reports / "6_drc_count.rpt", r"^([0-9]+)$"))
 
 final = logs / "6_report.json"
@@ -148,6 +170,7 @@ figures = {
     "violations": drc_count + antenna_count + klayout_drc_count + electrical_count,
     **slacks,
     "worst_slack_ns": min(slacks.values()),
+    # standard cells without fill, tap cells included
     "cell_count": int(metric(metrics, "finish__design__instance__count__stdcell")),
     "core_area_um2": float(metric(metrics, "finish__design__core__area")),
 }
