@@ -17,6 +17,7 @@ include model/model.mk
 -include flow/flow.mk
 -include benches/review.mk
 -include benches/crossings.mk
+-include flow/flow.mk
 
 # ----------------------------------------------------------------------------
 # Python package
