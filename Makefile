@@ -13,11 +13,10 @@ all: rtl
 
 include rtl/Makefile.inc
 include model/model.mk
--include tests/rtl/logic.mk
--include flow/flow.mk
+include tests/rtl/logic.mk
+include flow/flow.mk
 -include benches/review.mk
 -include benches/crossings.mk
--include flow/flow.mk
 
 # ----------------------------------------------------------------------------
 # Python package

@@ -15,9 +15,10 @@ from . import measure
 from .measure import CLOCK_PERIOD, RecordError
 
 
-# Characterisation currents: inside the window on each capacitor, both signs
-CURRENT_5PF = 250e-9
-CURRENT_40PF = 2e-6
+# Characterisation frames: (feedback is 40 pF, current, cycles), each at both
+# signs and inside the window. The 20-cycle frames give the slope away from
+# the release, where the 5-cycle frames still carry the OTA's settling.
+CHANNEL_RUNS = ((False, 250e-9, 5), (False, 100e-9, 20), (True, 2e-6, 5))
 
 # The agreement run
 AGREE_CURRENT = 100e-9
@@ -132,16 +133,16 @@ class Frame:
 
 
 def channel_frames(first_release=20):
-    """A signal frame then a zero frame at each current, both signs, on 5 pF
-    and then on 40 pF."""
+    """A signal frame then a zero frame for each characterisation run and
+    sign."""
     frames = []
     release = first_release
-    for wide, current in ((False, CURRENT_5PF), (False, -CURRENT_5PF),
-                          (True, CURRENT_40PF), (True, -CURRENT_40PF)):
-        for cycles in (5, 2):
-            frame = Frame(release, cycles, wide, current)
-            frames.append(frame)
-            release = frame.next_release
+    for wide, current, cycles in CHANNEL_RUNS:
+        for flowing in (current, -current):
+            for length in (cycles, 2):
+                frame = Frame(release, length, wide, flowing)
+                frames.append(frame)
+                release = frame.next_release
     return frames
 
 
@@ -233,32 +234,27 @@ def line_fit(currents, values):
 
 
 def fit_channel(record, frames, logic_high):
-    levels = {}
-    for frame in frames:
-        levels[(frame.wide, frame.current, frame.cycles)] = frame_levels(record, frame, logic_high)
-    vcm = float(np.mean([level[2] for level in levels.values()]))
-
-    resets = [(current, level[0]) for (wide, current, cycles), level in levels.items()]
+    """Least squares over every sample of each capacitor:
+    out - vcm = V_start + R_start I - I k T / C_eff, and in reset
+    out - vcm = V_reset + R_reset I."""
+    levels = [(frame, frame_levels(record, frame, logic_high)) for frame in frames]
+    vcm = float(np.mean([level[2] for _, level in levels]))
+    resets = [(frame.current, level[0]) for frame, level in levels]
     reset_offset, reset_slope = line_fit(*zip(*resets))
 
     fit = {}
-    for wide, current in ((False, CURRENT_5PF), (True, CURRENT_40PF)):
-        try:
-            signal = {sign: levels[(wide, sign * current, 5)][1] for sign in (1, -1)}
-            zero = {sign: levels[(wide, sign * current, 2)][1] for sign in (1, -1)}
-        except KeyError:
-            raise RecordError(f"the channel run lacks a frame at {current:g} A") from None
-        swing = {sign: zero[sign] - signal[sign] for sign in (1, -1)}
-        if swing[1] - swing[-1] <= 0:
+    for wide in (False, True):
+        rows, values = [], []
+        for frame, level in levels:
+            if frame.wide == wide:
+                rows.append((1.0, frame.current, -frame.current * frame.cycles * CLOCK_PERIOD))
+                values.append(level[1] - vcm)
+        if len({(row[1] > 0, row[2] != 0) for row in rows}) < 2 or len(rows) < 4:
+            raise RecordError(f"the channel run lacks frames on {'40' if wide else '5'} pF")
+        (offset, slope, inverse), *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+        if inverse <= 0:
             raise RecordError(f"out does not fall with positive current on {'40' if wide else '5'} pF")
-        ceff = 2 * current * 3 * CLOCK_PERIOD / (swing[1] - swing[-1])
-        starts = []
-        for sign in (1, -1):
-            flowing = sign * current
-            starts.append(0.5 * (zero[sign] + flowing * 2 * CLOCK_PERIOD / ceff +
-                                 signal[sign] + flowing * 5 * CLOCK_PERIOD / ceff))
-        offset, slope = line_fit((current, -current), starts)
-        fit[wide] = (ceff, offset - vcm, slope)
+        fit[wide] = (1 / inverse, offset, slope)
 
     return ChannelFit(vcm=vcm, reset_mv=(reset_offset - vcm) * 1e3, reset_kohm=reset_slope * 1e-3,
                       start5_mv=fit[False][1] * 1e3, start5_kohm=fit[False][2] * 1e-3,
@@ -369,21 +365,23 @@ def run_model(image, folder, name, parameters, events):
     return read_model_frames(frames_path)
 
 
-def compare_frames(transistor, model, tolerance=0.3 * CLOCK_PERIOD):
-    """Held differences of frames that start together, and the count of frames
-    found in one record only."""
-    differences, unmatched = [], 0
-    used = set()
-    for frame in transistor:
-        near = [index for index, other in enumerate(model)
-                if abs(other.start - frame.start) < tolerance and index not in used]
-        if len(near) != 1 or model[near[0]].zero != frame.zero or model[near[0]].range != frame.range:
+def compare_frames(transistor, model):
+    """Held differences of the frames of both records taken in order, and the
+    count of places where the two sequences differ in range or kind, or in
+    length. A frame may start a cycle apart in the two, where a comparator
+    decision falls within the model's error of its trip point."""
+    differences, unmatched = [], abs(len(transistor) - len(model))
+    for frame, other in zip(transistor, model):
+        if frame.zero != other.zero or frame.range != other.range:
             unmatched += 1
             continue
-        used.add(near[0])
-        differences.append((frame.zero, model[near[0]].held - frame.held))
-    unmatched += len(model) - len(used)
+        differences.append((frame.zero, other.held - frame.held))
     return differences, unmatched
+
+
+def start_shift(transistor, model):
+    """Largest difference of start time between frames taken in order."""
+    return max((abs(frame.start - other.start) for frame, other in zip(transistor, model)), default=0.0)
 
 
 def reading_currents(frames, feedback):
@@ -473,12 +471,15 @@ def main():
     title, body = split_title((benches / "model/macro.sp").read_text())
     run_deck(folder, "macro", compose(title, body, header, netlist, root, ("cells/cruvet.sp",)))
     macro = measure.load_record(folder / "macro.dat", ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "settled"))
-    transistor_frames = [frame for frame in measure.held_frames(macro, vdd) if frame.end < macro["time"][-1]]
+    # Frames that end within 20 us of the record's end are left out of both,
+    # so a frame a few cycles late in one record is not counted as missing.
+    cut = macro["time"][-1] - 20e-6
+    transistor_frames = [frame for frame in measure.held_frames(macro, vdd) if frame.end < cut]
 
     # model at 100 nA, and on range 5 with noise
     agree_events = ["0 current %.6e" % AGREE_CURRENT, f"{RESET_RELEASE_US} rst_n 1", f"{AGREE_STOP_US} stop"]
     model_frames = run_model(image, folder, "agree", folder / "quiet.params", agree_events)
-    model_frames = [frame for frame in model_frames if frame.end <= macro["time"][-1]]
+    model_frames = [frame for frame in model_frames if frame.end < cut]
     differences, unmatched = compare_frames(transistor_frames, model_frames)
     if not differences:
         raise RecordError("no frame of the model matches one of the transistors")
@@ -514,6 +515,7 @@ def main():
         "droop_mv_ms": hold["droop_mv_ms"], "droop_slope": hold["droop_slope"],
         "noise_release_uv": noise["noise_release_uv"], "noise_sample_uv": noise["noise_sample_uv"],
         "frames": len(differences), "frame_mismatches": unmatched,
+        "start_shift_us": start_shift(transistor_frames, model_frames) * 1e6,
         "held_diff_signal_mv": signal * 1e3, "held_diff_zero_mv": zero * 1e3,
         "held_diff_mv": max(signal, zero) * 1e3,
         "abs_error_mv": abs_error * 1e3, "resolution_pa": resolved * 1e12,

@@ -181,11 +181,22 @@ def test_compare_frames_in_both_orders():
     assert max(abs(diff) for _, diff in differences) == pytest.approx(2.1e-3)
 
 
-def test_compare_frames_counts_frames_in_one_record_only():
+def test_compare_frames_counts_differing_sequences():
     transistor = [transistor_frame(20.5e-6, 0.80), transistor_frame(39.5e-6, 0.86, zero=True)]
     model = [model_frame(20.5e-6, 0.80), model_frame(39.5e-6, 0.86, zero=False), model_frame(61.5e-6, 0.8)]
     _, unmatched = modelbench.compare_frames(transistor, model)
-    assert unmatched == 3
+    assert unmatched == 2
+    model = [model_frame(20.5e-6, 0.80), model_frame(39.5e-6, 0.86, zero=True, range_=2)]
+    _, unmatched = modelbench.compare_frames(transistor, model)
+    assert unmatched == 1
+
+
+def test_compare_frames_allows_a_frame_a_cycle_late():
+    transistor = [transistor_frame(140.5e-6, 0.80), transistor_frame(159.5e-6, 0.86, zero=True)]
+    model = [model_frame(141.5e-6, 0.8004), model_frame(160.5e-6, 0.8603, zero=True)]
+    differences, unmatched = modelbench.compare_frames(transistor, model)
+    assert unmatched == 0 and len(differences) == 2
+    assert modelbench.start_shift(transistor, model) == pytest.approx(1e-6)
 
 
 def test_reading_currents_sign_and_resolution():

@@ -3,9 +3,9 @@ model channel: analog part on a fixed frame sequence
 * channel.sp  Analog part of the macro on fixed switch phases
 * ============================================================================
 * The model bench appends the controller levels, the electrode current and
-* the transient: a signal and a zero frame at +250 nA and -250 nA on 5 pF,
-* then at +2 uA and -2 uA on 40 pF, placed on the clock edges as the
-* controller places them. The levels rise in 2 ns like the controller's
+* the transient: a signal and a zero frame at each sign of 250 nA over 5
+* cycles and 100 nA over 20 cycles on 5 pF, then of 2 uA over 5 cycles on
+* 40 pF, placed on the clock edges as the controller places them. The levels rise in 2 ns like the controller's
 * bridges. The record keeps the simulator's own time points, because the
 * bottom plate opens for only a few ns at each sample.
 
