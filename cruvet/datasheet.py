@@ -112,9 +112,12 @@ def read_parameters(path):
         if line.startswith("#") or not line.strip():
             continue
         words = line.split()
-        if len(words) != 2:
+        if words[0] == "range0" and len(words) == 4:
+            values.setdefault("range0", []).append(tuple(float(word) for word in words[1:]))
+        elif len(words) == 2:
+            values[words[0]] = float(words[1])
+        else:
             raise RecordError(f"{path}: unreadable line {line}")
-        values[words[0]] = float(words[1])
     return values
 
 
@@ -126,6 +129,21 @@ def parameter_table(sets):
         if missing:
             raise RecordError(f"no {name} in the parameters of {', '.join(missing)}")
         lines.append(f"| {words} | {unit} | " + " | ".join(f"{sets[corner][name]:.4g}" for corner in corners) + " |")
+    lines += ["", "Range 0 is modelled from its measured points, given in the following table as C_eff (pF) and",
+              "V_start less vcm (mV) at each current.", "",
+              "| Current (uA) | " + " | ".join(f"{corner} C_eff | {corner} V_start" for corner in corners) + " |",
+              "|---|" + "---|---|" * len(corners)]
+    currents = [point[0] for point in sets[corners[0]].get("range0", [])]
+    if not currents:
+        raise RecordError(f"no range0 points in the parameters of {corners[0]}")
+    for index, current in enumerate(currents):
+        cells = []
+        for corner in corners:
+            points = sets[corner].get("range0", [])
+            if len(points) != len(currents) or points[index][0] != current:
+                raise RecordError(f"the range0 points of {corner} differ from those of {corners[0]}")
+            cells.append(f"{points[index][1]:.4g} | {points[index][2]:.4g}")
+        lines.append(f"| {current:g} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

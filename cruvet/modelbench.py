@@ -17,8 +17,11 @@ from .measure import CLOCK_PERIOD, RecordError
 
 # Characterisation frames: (feedback is 40 pF, current, cycles), each at both
 # signs and inside the window. The 20-cycle frames give the slope away from
-# the release, where the 5-cycle frames still carry the OTA's settling.
-CHANNEL_RUNS = ((False, 250e-9, 5), (False, 100e-9, 20), (True, 2e-6, 5))
+# the release, where the 5-cycle frames still carry the OTA's settling. Range
+# 0 is run at three currents, because its range switch conducts less as out
+# falls and C_eff depends on the current there.
+CHANNEL_RUNS = ((False, 250e-9, 5), (False, 100e-9, 20),
+                (True, 0.5e-6, 5), (True, 2e-6, 5), (True, 3.5e-6, 5))
 
 # The agreement run
 AGREE_CURRENT = 100e-9
@@ -210,6 +213,7 @@ class ChannelFit:
     start40_kohm: float
     ceff5_pf: float
     ceff40_pf: float
+    range0: list          # (current, C_eff in pF, V_start in mV) by current
 
 
 def frame_levels(record, frame, logic_high):
@@ -242,11 +246,14 @@ def fit_channel(record, frames, logic_high):
     resets = [(frame.current, level[0]) for frame, level in levels]
     reset_offset, reset_slope = line_fit(*zip(*resets))
 
+    # Range 0 is fitted at its smallest current, where it is linear; its
+    # table of points carries the larger currents.
+    least = min(abs(frame.current) for frame in frames if frame.wide)
     fit = {}
     for wide in (False, True):
         rows, values = [], []
         for frame, level in levels:
-            if frame.wide == wide:
+            if frame.wide == wide and (not wide or abs(frame.current) == least):
                 rows.append((1.0, frame.current, -frame.current * frame.cycles * CLOCK_PERIOD))
                 values.append(level[1] - vcm)
         if len({(row[1] > 0, row[2] != 0) for row in rows}) < 2 or len(rows) < 4:
@@ -259,7 +266,28 @@ def fit_channel(record, frames, logic_high):
     return ChannelFit(vcm=vcm, reset_mv=(reset_offset - vcm) * 1e3, reset_kohm=reset_slope * 1e-3,
                       start5_mv=fit[False][1] * 1e3, start5_kohm=fit[False][2] * 1e-3,
                       start40_mv=fit[True][1] * 1e3, start40_kohm=fit[True][2] * 1e-3,
-                      ceff5_pf=fit[False][0] * 1e12, ceff40_pf=fit[True][0] * 1e12)
+                      ceff5_pf=fit[False][0] * 1e12, ceff40_pf=fit[True][0] * 1e12,
+                      range0=range0_points(levels, vcm))
+
+
+def range0_points(levels, vcm):
+    """C_eff and V_start of range 0 at each current, from its signal frame
+    (k = 5) and zero frame (k = 2)."""
+    samples = {}
+    for frame, level in levels:
+        if frame.wide:
+            samples[(frame.current, frame.cycles)] = level[1]
+    points = []
+    for current in sorted({current for current, _ in samples}):
+        try:
+            zero, signal = samples[(current, 2)], samples[(current, 5)]
+        except KeyError:
+            raise RecordError(f"range 0 lacks a signal or zero frame at {current:g} A") from None
+        if (zero - signal) * current <= 0:
+            raise RecordError(f"out does not move against the current at {current:g} A on 40 pF")
+        ceff = current * 3 * CLOCK_PERIOD / (zero - signal)
+        points.append((current, ceff * 1e12, (zero + current * 2 * CLOCK_PERIOD / ceff - vcm) * 1e3))
+    return points
 
 
 # ----------------------------------------------------------------------------
@@ -311,9 +339,12 @@ PARAMETER_ORDER = ("cf5_pf", "cf40_pf", "vcm_v", "vth_hi_v", "vth_lo_v", "reset_
                    "noise_release_uv", "noise_sample_uv", "out_min_v", "out_max_v")
 
 
-def write_parameters(path, parameters, comment):
+def write_parameters(path, parameters, comment, range0=()):
+    """name value lines, then one line of range 0 a current:
+    range0 I (uA) C_eff (pF) V_start (mV)."""
     lines = [f"# {comment}"]
     lines += [f"{name:<18} {parameters[name]:.8g}" for name in PARAMETER_ORDER]
+    lines += [f"range0 {current * 1e6:.6g} {ceff:.8g} {start:.8g}" for current, ceff, start in range0]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -463,9 +494,10 @@ def main():
         "pedestal_curve": hold["pedestal_curve"], "droop_mv_ms": hold["droop_mv_ms"],
         "droop_slope": hold["droop_slope"], "out_min_v": 0.15, "out_max_v": vdd - 0.15, **noise,
     }
-    write_parameters(folder / "cruvet.params", parameters, f"model parameters at {corner}, written by the model bench")
+    write_parameters(folder / "cruvet.params", parameters, f"model parameters at {corner}, written by the model bench",
+                     channel.range0)
     quiet = dict(parameters, noise_release_uv=0.0, noise_sample_uv=0.0)
-    write_parameters(folder / "quiet.params", quiet, f"model parameters at {corner} without noise")
+    write_parameters(folder / "quiet.params", quiet, f"model parameters at {corner} without noise", channel.range0)
 
     # transistor macro at 100 nA
     title, body = split_title((benches / "model/macro.sp").read_text())
@@ -509,6 +541,7 @@ def main():
         "reset_mv": channel.reset_mv, "reset_kohm": channel.reset_kohm,
         "start5_mv": channel.start5_mv, "start5_kohm": channel.start5_kohm,
         "start40_mv": channel.start40_mv, "start40_kohm": channel.start40_kohm,
+        "range0_gain_error_pct": max(abs(cf40 / ceff - 1) for _, ceff, _ in channel.range0) * 100,
         "leak_pa": leak_mid, "leak_max_pa": max(abs(leak_low), abs(leak_mid), abs(leak_high)),
         "pedestal_mv": hold["pedestal_mv"], "pedestal_slope": hold["pedestal_slope"],
         "pedestal_curve": hold["pedestal_curve"], "pedestal_max_mv": hold["pedestal_max_mv"],

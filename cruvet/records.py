@@ -192,9 +192,18 @@ def transfer(image, parameters, folder, jobs=2, seed=1):
 # Reports
 # ----------------------------------------------------------------------------
 
+def revision():
+    """The working tree's revision, for the record's first line."""
+    try:
+        answer = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    except OSError:
+        return "an unknown revision"
+    return answer.stdout.strip() if answer.returncode == 0 and answer.stdout.strip() else "an unknown revision"
+
+
 def ramp_report(results, systematic, command, parameters):
     lines = ["# Ramp on the real-number model", "",
-             f"Made by `{command}` with the model parameters in {parameters}, once with the model's",
+             f"Made by `{command}` on revision {revision()} with the model parameters in {parameters}, once with the model's",
              "seeded noise and once without it. Every valid reading of the noisy run is listed in",
              "build/records/ramp_*.csv. A reading is counted as settled when both of its frames are",
              "flagged settled, and a miss is a settled reading more than 3 % from the input.", "",
@@ -257,7 +266,8 @@ def main(argv=None):
 
 def transfer_report(tables, command, parameters):
     lines = ["# Transfer on the real-number model", "",
-             f"Made by `{command}` with the model parameters in {parameters.format(corner='CORNER')}.",
+             f"Made by `{command}` on revision {revision()} with the model parameters in "
+             f"{parameters.format(corner='CORNER')}.",
              "Each point starts from rst_n and averages the readings flagged settled; the spread is",
              "one standard deviation of single readings, from the model's seeded noise.", ""]
     for corner, table in tables.items():

@@ -52,6 +52,14 @@ module cruvet_model (
   real noise_release_uv = 0.0;      // frozen on out at each release
   real noise_sample_uv  = 0.0;      // on the held value at each sample
 
+  // Range 0 at measured currents, in place of ceff40 and start40 where
+  // given, because the range switch conducts less as out falls
+  localparam int RANGE0_MAX = 16;
+  int  range0_points = 0;
+  real range0_ua    [RANGE0_MAX];
+  real range0_ceff  [RANGE0_MAX];   // pF
+  real range0_start [RANGE0_MAX];   // mV, less vcm
+
   integer seed = 1;
 
   // ==========================================================================
@@ -61,7 +69,7 @@ module cruvet_model (
   task automatic read_parameters(input string path);
     integer file, count;
     string  name, line;
-    real    value;
+    real    value, ceff, start;
 
     file = $fopen(path, "r");
     if (file == 0) begin
@@ -73,7 +81,19 @@ module cruvet_model (
       count = $fgets(line, file);
       if (count == 0 || line.len() < 2 || line.substr(0, 0) == "#")
         continue;
-      count = $sscanf(line, "%s %f", name, value);
+      count = $sscanf(line, "%s %f %f %f", name, value, ceff, start);
+      if (name == "range0") begin
+        if (count != 4 || range0_points == RANGE0_MAX ||
+            (range0_points > 0 && value <= range0_ua[range0_points - 1])) begin
+          $display("cruvet_model: bad or unordered range0 line in %s: %s", path, line);
+          $fatal(1);
+        end
+        range0_ua[range0_points]    = value;
+        range0_ceff[range0_points]  = ceff;
+        range0_start[range0_points] = start;
+        range0_points++;
+        continue;
+      end
       if (count != 2) begin
         $display("cruvet_model: unreadable line in %s: %s", path, line);
         $fatal(1);
@@ -150,8 +170,23 @@ module cruvet_model (
     t_last = $realtime;
   end
 
+  // Straight lines between the measured currents, and beyond the end ones
+  function automatic real range0_at(input bit want_start, input real at_ua);
+    int  low;
+    real first, second;
+    low = 0;
+    while (low < range0_points - 2 && at_ua > range0_ua[low + 1])
+      low++;
+    first  = want_start ? range0_start[low]     : range0_ceff[low];
+    second = want_start ? range0_start[low + 1] : range0_ceff[low + 1];
+    return first + (second - first) * (at_ua - range0_ua[low]) / (range0_ua[low + 1] - range0_ua[low]);
+  endfunction
+
   always @(negedge rst) begin
-    if (wide) begin
+    if (wide && range0_points >= 2) begin
+      c_eff     = 1e-12 * range0_at(1'b0, 1e6 * current);
+      v_release = vcm_v + 1e-3 * range0_at(1'b1, 1e6 * current);
+    end else if (wide) begin
       c_eff     = 1e-12 * ceff40_pf;
       v_release = vcm_v + 1e-3 * start40_mv + 1e3 * start40_kohm * current;
     end else begin

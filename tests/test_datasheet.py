@@ -41,7 +41,21 @@ def test_splice_needs_the_markers():
 
 def test_parameter_table_needs_every_parameter():
     full = {name: 1.0 for name, _, _ in datasheet.PARAMETERS}
+    full["range0"] = [(-2.0, 40.5, 1.0), (2.0, 39.5, -1.0)]
     text = datasheet.parameter_table({"tt": full, "ff_hot": dict(full, cf5_pf=4.9)})
     assert "| C_f of the 5 pF ranges | pF | 1 | 4.9 |" in text
+    assert "| -2 | 40.5 | 1 | 40.5 | 1 |" in text
     with pytest.raises(RecordError):
         datasheet.parameter_table({"tt": {"cf5_pf": 5.0}})
+    with pytest.raises(RecordError):
+        datasheet.parameter_table({"tt": full, "ff_hot": dict(full, range0=[(-2.0, 40.5, 1.0)])})
+
+
+def test_read_parameters_takes_range0_lines(tmp_path):
+    path = tmp_path / "tt.params"
+    path.write_text("# made by a test\ncf5_pf 5.0\nrange0 -0.5 40.1 0.2\nrange0 0.5 39.9 -0.2\n")
+    values = datasheet.read_parameters(path)
+    assert values["cf5_pf"] == 5.0 and values["range0"] == [(-0.5, 40.1, 0.2), (0.5, 39.9, -0.2)]
+    path.write_text("cf5_pf 5.0 6.0\n")
+    with pytest.raises(RecordError):
+        datasheet.read_parameters(path)

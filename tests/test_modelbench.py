@@ -93,6 +93,26 @@ def test_fit_channel_recovers_the_model():
     assert fit.reset_kohm == pytest.approx(12, abs=0.2)
 
 
+def test_range0_points_follow_the_current():
+    frames = modelbench.channel_frames()
+    ceff = {True: 40.6e-12, False: 5.1e-12}
+    fit = modelbench.fit_channel(channel_record(frames, ceff=ceff), frames, VDD)
+    currents = [point[0] for point in fit.range0]
+    assert currents == sorted(currents) and len(currents) == 6
+    for current, capacitance, start in fit.range0:
+        assert capacitance == pytest.approx(40.6, rel=1e-3)
+        assert start == pytest.approx(1.3 - 2e3 * current * 1e3, abs=0.2)
+
+
+def test_write_parameters_lists_range0(tmp_path):
+    parameters = {name: 1.0 for name in modelbench.PARAMETER_ORDER}
+    path = tmp_path / "tt.params"
+    modelbench.write_parameters(path, parameters, "a test", [(-5e-7, 40.1, 0.2), (5e-7, 39.9, -0.2)])
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# a test"
+    assert lines[-2:] == ["range0 -0.5 40.1 0.2", "range0 0.5 39.9 -0.2"]
+
+
 def test_fit_channel_rejects_out_rising_with_positive_current():
     frames = modelbench.channel_frames()
     with pytest.raises(RecordError):

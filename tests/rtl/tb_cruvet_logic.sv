@@ -139,7 +139,8 @@ module tb_cruvet_logic;
       else if (name == "noise_release_uv") noise_release_uv = value;
       else if (name == "noise_sample_uv")  noise_sample_uv  = value;
       else if (name != "out_min_v" && name != "out_max_v" && name != "reset_mv" &&
-               name != "reset_kohm" && name != "seed" && name != "cf5_pf" && name != "cf40_pf")
+               name != "reset_kohm" && name != "seed" && name != "cf5_pf" && name != "cf40_pf" &&
+               name != "range0")
         $fatal(1, "tb_cruvet_logic: unknown parameter %s in %s", name, path);
     end
     $fclose(file);
