@@ -574,8 +574,9 @@ def integrator():
     s3n_r = ("xrst.xs3n", "n", 2, 0.15, 1, True, "vs", "xrst_m", "rst_onb")
     s2n_w = ("xrange.xs2n", "n", 6, 0.15, 1, True, "out", "xrange_m", "wide_on")
     s3n_w = ("xrange.xs3n", "n", 2, 0.15, 1, True, "vs", "xrange_m", "wide_onb")
-    nswitch = Row(cell, sx, 15.0, "n", [s2n_r, s3n_r, s2n_w, s3n_w],
-                  below=["out", "vs", "avss"] + phases, above=["xrst_m", "xrange_m"],
+    s1n_w = ("xrange.xs1n", "n", 3, 0.15, 1, True, "x35", "xrange_m", "wide_on")
+    nswitch = Row(cell, sx, 15.0, "n", [s2n_r, s3n_r, s2n_w, s3n_w, s1n_w],
+                  below=["out", "vs", "x35", "avss"] + phases, above=["xrst_m", "xrange_m"],
                   body="avss", gap=1.6)
 
     s2p_r = ("xrst.xs2p", "p", 12, 0.35, 1, True, "out", "xrst_m", "rst_onb")
