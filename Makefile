@@ -88,11 +88,13 @@ pytest: $(DEPS)
 
 # The configurations run side by side, because the drawn cells' own runs are
 # short and would otherwise wait for the whole macro. Each keeps its log, and
-# any run that fails fails the target.
+# any run that fails fails the target. The controller's and the model's
+# images are built first, because the model bench runs at every corner at
+# once and only reads them.
 CORES       ?= $(shell nproc)
 SIGNOFF_LOG := build/signoff-logs
 
-signoff: $(DEPS) rtl simnet
+signoff: $(DEPS) rtl model-run simnet
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p $(SIGNOFF_LOG)
 	@pids=""; \

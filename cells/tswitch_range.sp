@@ -14,7 +14,7 @@ xs1  a  onb m  m    sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48 as=3.48 pd
 * left the 35 pF behind (+13 % at 3 uA). While open both ends sit within the
 * offset of each other, but the junction on a holds we's 0.9 V to avss. W 3
 * keeps range 0 within 1 % at ss, 0 C and adds 0.23 pA at 70 C on the
-* extracted core, where W 6 added 0.55 pA on the schematic.
+* extracted core. With W 6 the schematic leaked 0.61 pA in all.
 xs1n a  on  m  avss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
 
 * S2 m to b, CMOS pair

@@ -55,7 +55,9 @@ the following table.
      - The last strobe comes on the sample edge after the bottom plate
        opens, none in the cycle before.
      - Controller testbench (470 nA completes on range 1, 3.8 uA on range 0
-       with over low): passed. benches/review_r4.sp at 480 nA, tt: five readings
+       with over low): passed. The logic bench around the model runs the same
+       two cases with the model's noise and pedestals (row logic_bench, 0
+       failures). benches/review_r4.sp at 480 nA, tt: five readings
        completed on range 1 and no range 1 frame aborted.
    * - R5
      - A long sleep drove out past a rail and the wake-up could not recover
@@ -71,8 +73,9 @@ the following table.
      - major
      - A wake-up resumes on the last completed range and tries upward only
        after a reading completed since the wake-up.
-     - Controller testbench (en dropped in a try and just after the
-       back-off expired): passed. benches/review_r6.sp at tt: en
+     - Controller testbench and the logic bench around the model (en
+       dropped in a try and just after the back-off expired): passed, row
+       logic_bench 0 failures. benches/review_r6.sp at tt: en
        dropped at k = 6.5 of a range 2 try, 200 us asleep, first reading
        after the wake-up on range 1, within 1 % after 18.0 us.
    * - R7
@@ -82,6 +85,11 @@ the following table.
        1.71 V.
      - benches/tswitch_ron.sp at ss_cold: S1 1.41 kOhm, S2 0.73 kOhm,
        S3 2.77 kOhm, the range switch's short 17.6 kOhm (limit 25 kOhm).
+       That bench holds both ends at vcm. On range 0 the range switch's S1
+       carries out's swing, and below about 0.7 V at ss, 0 C the PMOS let the
+       35 pF lag (+13.5 % at 3 uA). It has an NMOS leg since
+       (doc/notes/range0-switch.md), and the project row range0_reading holds
+       range 0 to 3 % at +-0.5, +-2 and +-3.5 uA at every corner.
    * - R8
      - Two independently reset frames freeze about 184 uV of kT/C at tt,
        above the 150 uV stretch row.
@@ -224,4 +232,6 @@ listed in the following table.
        clears it.
      - Directed controller testbench, row controller_cases (an abort on
        range 0 followed by a climb, a current that falls after settled
-       rose): 67 checks, 0 failures.
+       rose): 67 checks, 0 failures. The logic bench checks settled at every
+       half cycle against a reference controller written from the rules,
+       with seeded random currents, sleeps and resets: 0 failures.

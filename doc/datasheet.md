@@ -216,7 +216,9 @@ equations are:
 - At the release, out starts at vcm + V_start + I R_start, plus a normal draw
   of the release noise, which stays frozen for the frame.
 - While integrating, out = V_release - (Q + (I + I_leak) t) / C_eff, clamped
-  to the OTA's swing.
+  to the OTA's swing. On the 5 pF ranges V_start and C_eff are one fit; on
+  range 0 both are interpolated in I between measured currents, because the
+  range switch's resistance depends on where out swings.
 - At the sample, vheld = out + P(out - vcm) plus a normal draw of the sample
   noise, with the pedestal P a quadratic in the level, and vheld then
   droops at a rate linear in the level.
@@ -227,8 +229,10 @@ The model bench (`model` in signoff/cruvet.toml) measures every parameter
 at the corner from short block runs through the corner's header and
 netlist: the references and both comparators on ramps with the load of out,
 the leakage into we with out at three levels, the feedback capacitors at
-10 kHz, the analog part on a fixed frame sequence at +-250 nA on 5 pF and
-+-2 uA on 40 pF (which gives C_eff and the start and reset levels), the
+10 kHz, the analog part on a fixed frame sequence (5-cycle frames at
++-250 nA and 20-cycle frames at +-100 nA on 5 pF, and 5-cycle frames at
++-0.5, +-2 and +-3.5 uA on 40 pF, which give C_eff and the start and reset
+levels), the
 sample-and-hold at five levels, and the noise bench's .noise estimate of
 the integrator. It then runs the model and the transistor macro with
 its controller at 100 nA from rst_n, and compares the held value of every
