@@ -64,22 +64,29 @@ def ramp(results, image_path):
 
 
 def transfer(tables, image_path):
-    """Mean reading error against current, each corner and sign."""
+    """Reading error without noise, and the spread of single readings with
+    it, against current, each corner and sign."""
     import numpy as np
     plt = _pyplot()
-    figure, axis = plt.subplots(figsize=(8, 4.5))
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(8, 6), height_ratios=(3, 2))
     for corner, table in tables.items():
         for sign, style in ((1, "-"), (-1, "--")):
-            points = sorted((abs(current), np.mean([reading.error_pct for reading in found]))
-                            for current, found in table.items() if found and np.sign(current) == sign)
-            axis.semilogx(*zip(*points), style, marker=".", linewidth=0.8,
-                          label=f"{corner} {'+' if sign > 0 else '-'}")
-    axis.axhline(3, color="grey", linewidth=0.6)
-    axis.axhline(-3, color="grey", linewidth=0.6)
-    axis.set_xlabel("|I| (A)")
-    axis.set_ylabel("mean reading error (%)")
-    axis.legend(fontsize=7, ncol=3)
-    axis.set_title("Transfer, real-number model")
+            points = sorted((abs(current), np.mean([reading.error_pct for reading in quiet]),
+                             np.std([reading.error_pct for reading in noisy], ddof=1))
+                            for current, (quiet, noisy) in table.items()
+                            if len(quiet) and len(noisy) > 1 and np.sign(current) == sign)
+            label = f"{corner} {'+' if sign > 0 else '-'}"
+            axes[0].semilogx([p[0] for p in points], [p[1] for p in points], style, marker=".",
+                             linewidth=0.8, label=label)
+            axes[1].semilogx([p[0] for p in points], [p[2] for p in points], style, marker=".",
+                             linewidth=0.8, label=label)
+    for level in (3, -3):
+        axes[0].axhline(level, color="grey", linewidth=0.6)
+    axes[0].set_ylabel("reading error (%)")
+    axes[0].legend(fontsize=7, ncol=3)
+    axes[1].set_ylabel("spread of single readings (%)")
+    axes[1].set_xlabel("|I| (A)")
+    figure.suptitle("Transfer, real-number model")
     figure.tight_layout()
     figure.savefig(image_path, dpi=90)
 

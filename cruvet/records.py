@@ -26,12 +26,16 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # ----------------------------------------------------------------------------
 
 def read_parameters(path):
+    """name value lines of a model parameter file; range 0's points are left
+    to the model."""
     values = {}
     for line in Path(path).read_text().splitlines():
-        if line.startswith("#") or not line.strip():
+        words = line.split()
+        if not words or words[0].startswith("#") or words[0] == "range0":
             continue
-        name, value = line.split()
-        values[name] = float(value)
+        if len(words) != 2:
+            raise RecordError(f"{path}: unreadable line {line}")
+        values[words[0]] = float(words[1])
     if "cf5_pf" not in values or "cf40_pf" not in values:
         raise RecordError(f"{path}: no cf5_pf or cf40_pf")
     return values
@@ -64,7 +68,8 @@ class Reading:
 
     @property
     def error_pct(self):
-        return (self.measured - self.applied) / abs(self.applied) * 100
+        """Positive when the reading is larger in magnitude than the input."""
+        return (self.measured - self.applied) / self.applied * 100
 
 
 class Stimulus:
@@ -131,11 +136,15 @@ def ramp_steps(sign, start=1e-6, stop=100e-12, per_decade=20, readings_per_step=
 
 
 def quiet_copy(parameters, folder):
-    """The same parameters without the noise terms."""
-    values = read_parameters(parameters)
-    values.update(noise_release_uv=0.0, noise_sample_uv=0.0)
+    """The same parameter file with the noise terms at zero."""
+    lines = []
+    for line in Path(parameters).read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("noise_release_uv", "noise_sample_uv"):
+            line = f"{words[0]} 0"
+        lines.append(line)
     path = folder / "quiet.params"
-    path.write_text("".join(f"{name} {value:.8g}\n" for name, value in values.items()))
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
@@ -175,16 +184,26 @@ def transfer_point(image, parameters, folder, current, seed, settled_readings=8)
     climb = sum(reading_time(r) for r in range(target + 1)) + 3 * reading_time(min(target + 1, 5))
     stop = climb + (settled_readings + 2) * reading_time(target)
     events = [f"0 current {current:.6e}", f"{RESET_RELEASE_US} rst_n 1", f"{stop * 1e6:.4f} stop"]
-    name = f"transfer_{'p' if current > 0 else 'n'}{abs(current):.4e}"
+    name = f"transfer_{'p' if current > 0 else 'n'}{abs(current):.4e}_{Path(parameters).stem}"
     frames = run(image, folder, name, parameters, events, seed)
     feedback = tuple(1e-12 * read_parameters(parameters)[key] for key in ("cf40_pf", "cf5_pf"))
     return [reading for reading in readings(frames, Stimulus([(0.0, current)]), feedback) if reading.settled]
 
 
-def transfer(image, parameters, folder, jobs=2, seed=1):
+def transfer(image, parameters, folder, jobs=2):
+    """(readings without noise, readings with noise) at each current. Each
+    point draws its noise from a seed of its own."""
+    folder.mkdir(parents=True, exist_ok=True)
+    quiet = quiet_copy(parameters, folder)
     currents = [sign * value for sign in (1, -1) for value in transfer_currents()]
+
+    def point(indexed):
+        index, current = indexed
+        return (transfer_point(image, quiet, folder, current, 1),
+                transfer_point(image, parameters, folder, current, 1 + index))
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = list(pool.map(lambda current: transfer_point(image, parameters, folder, current, seed), currents))
+        found = list(pool.map(point, enumerate(currents)))
     return dict(zip(currents, found))
 
 
@@ -268,28 +287,29 @@ def transfer_report(tables, command, parameters):
     lines = ["# Transfer on the real-number model", "",
              f"Made by `{command}` on revision {revision()} with the model parameters in "
              f"{parameters.format(corner='CORNER')}.",
-             "Each point starts from rst_n and averages the readings flagged settled; the spread is",
-             "one standard deviation of single readings, from the model's seeded noise.", ""]
+             "Each point starts from rst_n and takes the readings flagged settled, once without the",
+             "model's noise, which gives the error, and once with it, from a seed of the point's own,",
+             "which gives the spread (one standard deviation of single readings). A miss is a point",
+             "whose error exceeds 3 % or that gives no settled reading.", ""]
     for corner, table in tables.items():
-        empty = [current for current, found in table.items() if not found]
-        means = {current: np.mean([reading.error_pct for reading in found])
-                 for current, found in table.items() if found}
-        worst = max(abs(value) for value in means.values())
-        misses = [current for current, value in means.items() if abs(value) > LIMIT_PCT] + empty
+        errors = {current: np.mean([reading.error_pct for reading in quiet])
+                  for current, (quiet, noisy) in table.items() if quiet and noisy}
+        empty = [current for current, (quiet, noisy) in table.items() if not quiet or not noisy]
+        misses = [current for current, value in errors.items() if abs(value) > LIMIT_PCT] + empty
+        worst = max(abs(value) for value in errors.values())
         lines += [f"## {corner}", "",
-                  f"Worst mean error {worst:.3f} %; points over 3 %: "
+                  f"Worst error {worst:.3f} %; misses: "
                   f"{', '.join(f'{current:.4g} A' for current in misses) if misses else 'none'}.", "",
-                  "| Current (A) | Range | Readings | Mean error (%) | Spread (%) |", "|---|---|---|---|---|"]
+                  "| Current (A) | Range | Readings | Error (%) | Spread (%) |", "|---|---|---|---|---|"]
         for current in sorted(table, key=lambda value: (value < 0, abs(value))):
-            found = table[current]
-            if not found:
+            quiet, noisy = table[current]
+            if not quiet or not noisy:
                 lines.append(f"| {current:.4g} | none | 0 | no settled reading | |")
                 continue
-            errors = [reading.error_pct for reading in found]
-            spread = np.std(errors, ddof=1) if len(errors) > 1 else float("nan")
-            ranges = sorted({reading.range for reading in found})
-            lines.append(f"| {current:.4g} | {', '.join(str(r) for r in ranges)} | {len(found)} | "
-                         f"{np.mean(errors):.3f} | {spread:.3f} |")
+            spread = np.std([reading.error_pct for reading in noisy], ddof=1) if len(noisy) > 1 else float("nan")
+            ranges = sorted({reading.range for reading in quiet + noisy})
+            lines.append(f"| {current:.4g} | {', '.join(str(r) for r in ranges)} | {len(noisy)} | "
+                         f"{errors[current]:.3f} | {spread:.3f} |")
         lines.append("")
     return "\n".join(lines)
 

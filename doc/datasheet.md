@@ -258,9 +258,10 @@ flicker noise over the 20 ms of a range 5 frame and is an estimate.
 
 `make transfer` runs the model from rst_n at about ten currents a decade
 from 100 pA to 4 uA, both signs, plus points 3 % above the full scale of
-ranges 1 to 5, at tt, ss_cold and ff_hot, and averages the settled readings
-at each point. doc/transfer.md lists every point, with the worst mean error
-and every point that misses 3 % or gives no settled reading.
+ranges 1 to 5, at tt, ss_cold and ff_hot. At each point the readings flagged
+settled give the reading error without the model's noise, and the spread of
+single readings with it. doc/transfer.md lists every point, with the worst
+error and every point that misses 3 % or gives no settled reading.
 
 ![Transfer on the model](transfer.png)
 
