@@ -8,6 +8,9 @@ T-switches, whose middle node is driven to vcm while they are open, so the
 open device sees only the OTA's offset. The design targets under 5 pA of
 equivalent input leakage at 70 C.
 
+The datasheet, doc/datasheet.md, gives the pins, modes, timing, the
+specification table over the corners, the real-number model and its records.
+
 ## 1 Block diagram
 
 ```
@@ -199,7 +202,33 @@ downward.
 
 ![Integrator layout](doc/layout_integrator.png)
 
-## 5 Use
+## 5 Model, controller bench and flow
+
+model/cruvet_model.sv is a real-number model of the analog part, frame by
+frame: the integrator with the corner's effective feedback capacitance,
+start and reset levels and leakage, the sample-and-hold's pedestal and
+droop, the comparators' trip points and seeded noise. It runs with the same
+controller as the transistors (model/cruvet_macro.sv). The bench `model`
+of signoff/cruvet.toml measures its parameters at each corner from short
+block runs of the extracted core, prints each one as a figure, and then
+compares the model with the transistor macro at 100 nA frame by frame. The
+planted fault refgen_tap_high (the upper window tap one unit too high) moves
+the model's upper trip point, and the project row window catches it.
+
+The controller has a self-checking testbench around the model
+(tests/rtl/tb_cruvet_logic.sv: directed and seeded random currents, steps,
+sleeps and resets, checked against a reference controller written from the
+frame and range rules) and a reset test in Icarus on the RTL and on the
+synthesised netlist (tests/rtl/tb_cruvet_reset.sv). The bench `logic` prints
+both counts, and the planted fault backoff_off_by_one must make the logic
+bench fail. flow/run.py takes the controller through the stock OpenROAD flow
+on sky130hd at a slow and a fast corner with a 5 % derate, and the bench
+`flow` prints its violations and worst slack. The routed controller is
+shown below (`make flow-png`).
+
+![Routed controller](doc/controller_routed.png)
+
+## 6 Use
 
 The project needs the machine's EDA tools (ngspice 45 with d_cosim and the
 Icarus bridge, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`) and the
@@ -226,13 +255,19 @@ testbench), `make rtl-smoke` (the controller in ngspice with stand-in
 comparators), `make review` (the design-review runs, outside CI),
 `make -j 2 crossings` (each block's shortest bench at the crossings of supply,
 temperature and process, outside CI, written to doc/crossings.md),
-`make layout` (the GDS of the drawn core) and `make simnet` (the
+`make layout` (the GDS of the drawn core), `make simnet` (the
 integrator's extracted netlist with its fingers merged, in
-build/extracted/). One
+build/extracted/), `make wake-plot` (the wake bench at tt and
+doc/wake_tt.png), `make model-params` (the model bench at tt, ss_cold and
+ff_hot, whose parameters it writes to model/params/), `make ramp` and
+`make transfer` (the model's long records, written to doc/ramp.md and
+doc/transfer.md with their plots), `make logic-test` (the controller's
+self-checking bench and reset test), `make flow` and `make flow-png` (the
+controller through the stock flow, and doc/controller_routed.png). One
 bench at one corner runs with
 `signoff sim signoff/cruvet.toml BENCH --corner tt --samples 0`.
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 | Folder | Contents |
 |---|---|
@@ -240,7 +275,9 @@ bench at one corner runs with
 | layout/ | Layout script of the drawn core and its picture generator |
 | benches/ | ngspice decks, one per bench of signoff/cruvet.toml |
 | rtl/ | Range controller and its d_cosim wrapper |
+| model/ | Real-number model of the analog part, its macro wrapper and testbench, and the parameter sets of the corners |
+| flow/ | Script, settings and constraints of the controller's stock flow |
 | cruvet/ | gm/ID tables, bench measurements and plots (Python) |
 | signoff/ | Locked limits, configuration and the list of open items |
-| tests/ | Python tests and the controller's testbench |
+| tests/ | Python tests, the controller's testbenches, planted faults and the logic bench's parameters |
 | doc/ | Design review table and notes on design failures |
