@@ -458,8 +458,11 @@ def main():
         title, body = split_title((benches / source).read_text())
         return run_deck(folder, name, compose(title, body, header, netlist, root, includes))
 
-    # references and comparators
-    block("refs", "model/refs.sp")
+    # references and comparators, the ramps centred on the taps
+    tap_hi, tap_lo = need(figures_of(block("taps", "model/taps.sp")), ("tap_hi", "tap_lo"), "taps")
+    title, body = split_title((benches / "model/refs.sp").read_text())
+    centres = f".param tap_hi = {tap_hi:.6f}\n.param tap_lo = {tap_lo:.6f}\n"
+    run_deck(folder, "refs", compose(title, centres + body, header, netlist, root))
     refs = measure.load_record(folder / "refs.dat", ("hi_in", "lo_in", "hi", "lo", "strb_a", "vth_hi", "vth_lo", "vcm"))
     vth_hi = trip_point(refs, "hi_in", "hi", "strb_a", vdd / 2, rising=True)
     vth_lo = trip_point(refs, "lo_in", "lo", "strb_a", vdd / 2, rising=False)

@@ -2,8 +2,10 @@ model refs: vcm, window taps and comparator trip points
 * ============================================================================
 * refs.sp  References and window comparator trip points
 * ============================================================================
-* Each comparator sees a ramp of 0.5 mV per strobe across its nominal tap,
-* against the ladder's own tap, from 1 kOhm and 2.5 pF as out would drive it.
+* Each comparator sees a ramp of 0.5 mV per strobe across its tap at the
+* operating point (tap_hi and tap_lo, which the model bench sets from
+* taps.sp), against the ladder's own tap, from 1 kOhm and 2.5 pF as out would
+* drive it.
 * Without the capacitor the kickback current through 1 kOhm moved both trip
 * points about 35 mV outside the window at tt. The model bench reads the ramp
 * at the strobes on either side of the decision's change.
@@ -47,12 +49,10 @@ cvcm  vcm   0 30f
 * ---------------------------------------------------------------------------
 * Comparators on ramps across their taps
 * ---------------------------------------------------------------------------
-vhis  hi_src 0 pwl(0 {vdd * 1.4 / 1.8 - span} {ramp0} {vdd * 1.4 / 1.8 - span}
-+                  {ramp1} {vdd * 1.4 / 1.8 + span})
+vhis  hi_src 0 pwl(0 {tap_hi - span} {ramp0} {tap_hi - span} {ramp1} {tap_hi + span})
 rhis  hi_src hi_in 1k
 chis  hi_in  0 2.5p
-vlos  lo_src 0 pwl(0 {vdd * 0.4 / 1.8 + span} {ramp0} {vdd * 0.4 / 1.8 + span}
-+                  {ramp1} {vdd * 0.4 / 1.8 - span})
+vlos  lo_src 0 pwl(0 {tap_lo + span} {ramp0} {tap_lo + span} {ramp1} {tap_lo - span})
 rlos  lo_src lo_in 1k
 clos  lo_in  0 2.5p
 xhi   hi_in  vth_hi strb_a hi avdd avss comp_hi
