@@ -87,7 +87,10 @@ module tb_cruvet_logic;
   // Model parameters
   // ==========================================================================
 
-  // The same file as the model's, so every tolerance follows the corner
+  // The model's own values, copied once it has read its file, so every
+  // tolerance follows the parameters that it runs with
+  real cf5_pf           = 5.0;
+  real cf40_pf          = 40.0;
   real vcm_v            = 0.9;
   real vth_hi_v         = 1.4;
   real vth_lo_v         = 0.4;
@@ -106,61 +109,45 @@ module tb_cruvet_logic;
   real noise_release_uv = 0.0;
   real noise_sample_uv  = 0.0;
 
-  task automatic read_parameters(input string path);
-    integer file, count;
-    string  line, name;
-    real    value;
-
-    file = $fopen(path, "r");
-    if (file == 0)
-      $fatal(1, "tb_cruvet_logic: cannot open %s", path);
-    while (!$feof(file)) begin
-      line  = "";
-      count = $fgets(line, file);
-      if (count == 0 || line.len() < 2 || line.substr(0, 0) == "#")
-        continue;
-      if ($sscanf(line, "%s %f", name, value) != 2)
-        $fatal(1, "tb_cruvet_logic: unreadable line in %s: %s", path, line);
-      if      (name == "vcm_v")            vcm_v            = value;
-      else if (name == "vth_hi_v")         vth_hi_v         = value;
-      else if (name == "vth_lo_v")         vth_lo_v         = value;
-      else if (name == "start5_mv")        start5_mv        = value;
-      else if (name == "start5_kohm")      start5_kohm      = value;
-      else if (name == "start40_mv")       start40_mv       = value;
-      else if (name == "start40_kohm")     start40_kohm     = value;
-      else if (name == "ceff5_pf")         ceff5_pf         = value;
-      else if (name == "ceff40_pf")        ceff40_pf        = value;
-      else if (name == "leak_pa")          leak_pa          = value;
-      else if (name == "pedestal_mv")      pedestal_mv      = value;
-      else if (name == "pedestal_slope")   pedestal_slope   = value;
-      else if (name == "pedestal_curve")   pedestal_curve   = value;
-      else if (name == "droop_mv_ms")      droop_mv_ms      = value;
-      else if (name == "droop_slope")      droop_slope      = value;
-      else if (name == "noise_release_uv") noise_release_uv = value;
-      else if (name == "noise_sample_uv")  noise_sample_uv  = value;
-      else if (name != "out_min_v" && name != "out_max_v" && name != "reset_mv" &&
-               name != "reset_kohm" && name != "seed" && name != "cf5_pf" && name != "cf40_pf" &&
-               name != "range0")
-        $fatal(1, "tb_cruvet_logic: unknown parameter %s in %s", name, path);
-    end
-    $fclose(file);
+  task automatic copy_parameters();
+    cf5_pf           = macro.analog.cf5_pf;
+    cf40_pf          = macro.analog.cf40_pf;
+    vcm_v            = macro.analog.vcm_v;
+    vth_hi_v         = macro.analog.vth_hi_v;
+    vth_lo_v         = macro.analog.vth_lo_v;
+    start5_mv        = macro.analog.start5_mv;
+    start5_kohm      = macro.analog.start5_kohm;
+    start40_mv       = macro.analog.start40_mv;
+    start40_kohm     = macro.analog.start40_kohm;
+    ceff5_pf         = macro.analog.ceff5_pf;
+    ceff40_pf        = macro.analog.ceff40_pf;
+    leak_pa          = macro.analog.leak_pa;
+    pedestal_mv      = macro.analog.pedestal_mv;
+    pedestal_slope   = macro.analog.pedestal_slope;
+    pedestal_curve   = macro.analog.pedestal_curve;
+    droop_mv_ms      = macro.analog.droop_mv_ms;
+    droop_slope      = macro.analog.droop_slope;
+    noise_release_uv = macro.analog.noise_release_uv;
+    noise_sample_uv  = macro.analog.noise_sample_uv;
   endtask
 
+  // Readings use the part's C_f, as the chip would
   function automatic real feedback(input logic wide_sel);
-    return wide_sel ? 40e-12 : 5e-12;
+    return wide_sel ? 1e-12 * cf40_pf : 1e-12 * cf5_pf;
   endfunction
 
-  function automatic real c_eff(input logic wide_sel);
+  // Range 0 follows the model's measured points where its file has them.
+  function automatic real c_eff(input logic wide_sel, input real level);
+    if (wide_sel && macro.analog.range0_points >= 2)
+      return 1e-12 * macro.analog.range0_at(1'b0, 1e6 * level);
     return wide_sel ? 1e-12 * ceff40_pf : 1e-12 * ceff5_pf;
   endfunction
 
   function automatic real start_offset(input logic wide_sel, input real level);
+    if (wide_sel && macro.analog.range0_points >= 2)
+      return 1e-3 * macro.analog.range0_at(1'b1, 1e6 * level);
     return wide_sel ? 1e-3 * start40_mv + 1e3 * start40_kohm * level
                     : 1e-3 * start5_mv + 1e3 * start5_kohm * level;
-  endfunction
-
-  function automatic real start_slope(input logic wide_sel);
-    return wide_sel ? 1e3 * start40_kohm : 1e3 * start5_kohm;
   endfunction
 
   function automatic real pedestal(input real level);
@@ -214,7 +201,7 @@ module tb_cruvet_logic;
     real  v_start, slope, v_first, v_end;
     wide_sel = range_sel == 0;
     v_start  = vcm_v + start_offset(wide_sel, level);
-    slope    = (level + 1e-12 * leak_pa) / c_eff(wide_sel);
+    slope    = (level + 1e-12 * leak_pa) / c_eff(wide_sel, level);
     v_first  = v_start - slope * 0.5 * T_CLK;
     v_end    = v_start - slope * cycles_of(range_sel, zero_frame) * T_CLK;
     return min2(min2(vth_hi_v - v_first, v_first - vth_lo_v), min2(vth_hi_v - v_end, v_end - vth_lo_v));
@@ -584,7 +571,7 @@ module tb_cruvet_logic;
   // out as the model should give it, noise aside
   function automatic real level_at(input realtime now);
     return vcm_v + start_offset(release_wide, release_level)
-           - (charge_at(now) + 1e-12 * leak_pa * (now - release_time) * 1e-9) / c_eff(release_wide);
+           - (charge_at(now) + 1e-12 * leak_pa * (now - release_time) * 1e-9) / c_eff(release_wide, release_level);
   endfunction
 
   always @(current) begin
@@ -691,8 +678,8 @@ module tb_cruvet_logic;
       age   = ($realtime - sample_time) * 1e-9;
       ideal = vcm_v - sample_charge / feedback(sample_wide);
       bound = abs(start_offset(sample_wide, sample_start))
-              + abs(sample_charge) * abs(1.0 / c_eff(sample_wide) - 1.0 / feedback(sample_wide))
-              + abs(1e-12 * leak_pa) * sample_integration / c_eff(sample_wide)
+              + abs(sample_charge) * abs(1.0 / c_eff(sample_wide, sample_start) - 1.0 / feedback(sample_wide))
+              + abs(1e-12 * leak_pa) * sample_integration / c_eff(sample_wide, sample_start)
               + abs(pedestal(sample_level)) + abs(droop_rate(sample_level)) * age
               + noise_bound(1) + refresh_bound(sample_level);
       judged_values++;
@@ -719,9 +706,9 @@ module tb_cruvet_logic;
     span     = (cycles_of(held_range, 1'b0) - 2) * T_CLK;
     measured = feedback(held_wide) * (held_value - signal_value) / span;
     ideal    = (signal_charge - held_charge) / span;
-    bound    = abs(start_slope(held_wide) * (signal_start - held_start))
-               + abs(signal_charge - held_charge) * abs(1.0 / c_eff(held_wide) - 1.0 / feedback(held_wide))
-               + abs(1e-12 * leak_pa) * (signal_integration - held_integration) / c_eff(held_wide)
+    bound    = abs(start_offset(held_wide, signal_start) - start_offset(held_wide, held_start))
+               + abs(signal_charge - held_charge) * abs(1.0 / c_eff(held_wide, held_start) - 1.0 / feedback(held_wide))
+               + abs(1e-12 * leak_pa) * (signal_integration - held_integration) / c_eff(held_wide, held_start)
                + abs(pedestal(held_level) - pedestal(signal_level))
                + abs(droop_rate(held_level) * held_age - droop_rate(signal_level) * signal_age)
                + noise_bound(2) + refresh_bound(held_level) + refresh_bound(signal_level);
@@ -1185,9 +1172,10 @@ module tb_cruvet_logic;
     string path;
     path = "nominal";
     if ($value$plusargs("model_params=%s", path))
-      read_parameters(path);
+      ;
     if ($value$plusargs("logic_seed=%d", seed))
       ;
+    #0 copy_parameters();
     $display("logic: seed %0d, parameters %s", seed, path);
 
     reference_reset();

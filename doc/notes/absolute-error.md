@@ -37,3 +37,14 @@ low in the window (0.54 to 0.66 V) and the zero sample near vcm (0.81 to
 depends on the held level, such as the sample-and-hold's pedestal or the
 OTA's gain low in its output range, fits this better than the zero frame's
 settling. A fourth attempt would start by separating those two.
+
+The model bench's block runs at tt separate part of it. The fit over the
+5 pF frames of the analog part on fixed phases puts C_eff 0.14 % above the
+corner's C_f (5.007 pF against 5.000 pF), which takes 0.48 mV from the
+346 mV that range 2 swings at 45.54 nA and 0.04 mV from range 1's 27 mV.
+The sample-and-hold's pedestal, fitted at five levels, differs by only
+0.07 mV between a signal sample at 0.6 V and a zero sample at 0.86 V. The
+error on range 2 is therefore a gain error of the integrator, and on range
+1 at 250 nA about half of it is, the rest being the OTA's settling after
+the release, which the 5-cycle frames still carry. These figures are from
+`make model-params`, not a fourth attempt.
