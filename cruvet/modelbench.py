@@ -91,23 +91,30 @@ def run_deck(folder, name, text):
 # Comparator trip points
 # ----------------------------------------------------------------------------
 
+FLICKER_STROBES = 6
+
+
 def trip_point(record, ramp, decision, strobe, level, rising):
     """Input level at which the decision changes, the mean of the ramp at the
-    strobes on either side. The ramp rises for a decision that goes high
-    above the trip, and falls for one that goes high below it."""
+    first strobe that decides high and the last that decides low. The ramp
+    rises for a decision that goes high above the trip, and falls for one that
+    goes high below it. A decision may flicker for a few strobes at the trip
+    point, where the comparator's kickback of the last strobe still counts."""
     time = record["time"]
     starts = measure.crossings(time, record[strobe], level, rising=True)
     if len(starts) < 3:
         raise RecordError(f"only {len(starts)} strobes of {strobe}")
     inputs = measure.sample(time, record[ramp], starts)
     outputs = measure.sample(time, record[decision], np.minimum(starts + 0.45 * CLOCK_PERIOD, time[-1])) > level
-    changes = np.nonzero(np.diff(outputs.astype(int)))[0]
-    if len(changes) != 1 or outputs[0] or not outputs[-1]:
-        raise RecordError(f"{decision} does not change once from low to high along the ramp")
+    if outputs[0] or not outputs[-1]:
+        raise RecordError(f"{decision} does not go from low to high along the ramp")
+    first_high = int(np.argmax(outputs))
+    last_low = int(len(outputs) - 1 - np.argmax(~outputs[::-1]))
+    if last_low - first_high >= FLICKER_STROBES:
+        raise RecordError(f"{decision} changes back and forth over {last_low - first_high + 1} strobes")
     if rising and inputs[-1] <= inputs[0] or not rising and inputs[-1] >= inputs[0]:
         raise RecordError(f"{ramp} does not move the way the decision needs")
-    index = changes[0]
-    return 0.5 * (inputs[index] + inputs[index + 1])
+    return 0.5 * (inputs[first_high] + inputs[last_low])
 
 
 def window_error(vth_hi, vth_lo, vdd):

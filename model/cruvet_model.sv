@@ -53,7 +53,8 @@ module cruvet_model (
   real noise_sample_uv  = 0.0;      // on the held value at each sample
 
   // Range 0 at measured currents, in place of ceff40 and start40 where
-  // given, because the range switch conducts less as out falls
+  // given, because its slope and start level follow the current through the
+  // range switch
   localparam int RANGE0_MAX = 16;
   int  range0_points = 0;
   real range0_ua    [RANGE0_MAX];

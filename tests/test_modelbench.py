@@ -47,6 +47,18 @@ def test_trip_point_needs_one_change():
         modelbench.trip_point(flipping, "ramp", "decision", "strobe", VDD / 2, True)
 
 
+def test_trip_point_takes_the_middle_of_a_flicker():
+    record = comparator_record(1.36, 1e-3, 1.4333, rising=True)
+    strobes = measure.crossings(record["time"], record["strobe"], VDD / 2, rising=True)
+    decided = measure.sample(record["time"], record["ramp"], strobes)
+    first = int(np.argmax(decided > 1.4333))
+    # one low decision two strobes after the first high one
+    flicker = (record["time"] >= strobes[first + 2]) & (record["time"] < strobes[first + 3])
+    record["decision"] = np.where(flicker, 0.0, record["decision"])
+    trip = modelbench.trip_point(record, "ramp", "decision", "strobe", VDD / 2, True)
+    assert trip == pytest.approx(0.5 * (decided[first] + decided[first + 2]), abs=1e-6)
+
+
 def test_trip_point_rejects_a_ramp_the_wrong_way():
     record = comparator_record(1.36, 1e-3, 1.40, rising=True)
     with pytest.raises(RecordError):
