@@ -129,13 +129,17 @@ bench.
 | Directed controller testbench: frames, hold window, range choice, sleep and settled (Icarus) | at most 0 | 0 | failures | tt | 0 | 0 | met |
 
 The run ends SIGNOFF OPEN for signoff/cruvet.toml and SIGNOFF PASS for
-signoff/integrator.toml and signoff/sample_hold.toml. Every failure stands in
-signoff/pending: the rows of the model, the controller's self-checking bench
-and its flow have no bench yet, and the project's two rows on the absolute
-error of V_zero - V_signal are missed on the extracted core at tt and ff_hot
-(doc/notes/absolute-error.md gives the three attempts and what remains). The
-stretch row on noise is missed: the reset noise alone (182 uV at tt) exceeds
-150 uV, as doc/design_review.rst explains.
+signoff/integrator.toml and signoff/sample_hold.toml. The only failures are
+the project's two rows on the absolute error of V_zero - V_signal, missed
+at tt and ff_hot on the extracted core after three recorded attempts
+(doc/notes/absolute-error.md), which stand in signoff/pending with their
+figures. The stretch row on noise is missed: the reset noise alone (182 uV
+at tt) exceeds 150 uV, as doc/design_review.rst explains. The stretch row
+on resolution is met by the model (section 5). All four planted faults are
+caught: S1's well strapped to avdd (LVS) and S3 returned to out (leak
+66.15 pA) in signoff/integrator.toml, the upper window tap one unit high
+(row window, 95 mV) and the back-off one reading long (row logic_bench) in
+signoff/cruvet.toml.
 
 The step bench settles on range 1 at 250 nA and on range 2 at 45.54 nA at
 every corner and at both signs. The plot below shows the electrode current,
@@ -165,8 +169,8 @@ The integrator's configuration also holds two planted faults, each a patch
 in tests/faults/ applied to a copy: S1's n-well strapped to avdd in the
 drawing, which LVS must catch, and S3 of both T-switches returned to out
 instead of vs in the schematics and the drawing alike, which the leak row
-must catch (65.99 pA against 0.0569 pA at ff_hot, `signoff run
-signoff/integrator.toml` on this revision).
+must catch (66.15 pA against 0.2919 pA at ff_hot, `signoff run
+signoff/integrator.toml` in the CI run).
 
 The drawn cells' sign-off results are given in the following table, from
 `signoff run` of each configuration.
@@ -174,7 +178,7 @@ The drawn cells' sign-off results are given in the following table, from
 | Cell | Configuration | Area (um2) | DRC, LVS, extraction | Row | Worst | Limit |
 |---|---|---|---|---|---|---|
 | sample_hold | signoff/sample_hold.toml | 1348.5 | pass | hold (error_mv) | 1.387 mV at ff_hot | 2 mV |
-| integrator | signoff/integrator.toml | 115030 | pass | leak (leak_pa) | 0.0569 pA at ff_hot | 5 pA |
+| integrator | signoff/integrator.toml | 115030 | pass | leak (leak_pa) | 0.2919 pA at ff_hot | 5 pA |
 
 In the sample-and-hold, each top-plate switch has its half-size dummy beside
 it on held, and the bottom-plate switch sits next to the 2 pF capacitor.
@@ -187,7 +191,9 @@ the 3:1 top mirrors are interleaved as A A B A A B A A, the PMOS cascodes as
 A B B A A B B A and the NMOS cascodes as A B B A, and every row ends in
 dummies whose terminals are all on the row's rail. Every row has a second
 tap under its diffusion. The T-switches are placed under the out exit of the
-feedback array. S1 of each has an n-well of its own tied to its node m, and
+feedback array. S1 of each has an n-well of its own tied to its node m, the
+range switch's S1 has an NMOS leg in the NMOS switch row (so the 35 pF
+follows out low in the window on range 0, doc/notes/range0-switch.md), and
 the range switch's short S4 is placed in a row of its own with its well at
 avdd. fbcap is a 5 x 5 array of 49.85 um
 units at a pitch of 54 um with the 5 pF unit in the centre, the seven 35 pF

@@ -7,8 +7,9 @@ virtual ground at avdd/2. The macro picks its own range, holds each result
 on vheld for the chip's ADC, and powers its analog part down between
 readings. Its reset and range switches are low-leakage T-switches, whose
 middle node is driven to a copy of vcm while they are open, so the open
-device sees only the OTA's offset. The equivalent input leakage is 0.057 pA
-at 70 C on the fast corner, against a limit of 5 pA.
+device sees only the OTA's offset. The equivalent input leakage is 0.29 pA
+at 70 C on the fast corner, against a limit of 5 pA (extracted core, CI
+run of section 5).
 
 ## 1 Block diagram
 
@@ -100,7 +101,13 @@ cycles on the same capacitor, and the current is
     I = C_f (V_zero - V_signal) / ((N - 2) T_clk)
 
 where C_f is the feedback capacitance of the part (5 pF or 40 pF at nominal)
-and positive current flows into we. The pair removes the OTA's offset, the
+and positive current flows into we. The MIM capacitance of the kit's
+corners spans 4.43 pF (ff_hot) to 5.60 pF (ss_cold) for the 5 pF unit, so
+the full scales move by -11 % to +12 % with it: range 0 ends at 3.55 uA on
+a fast part and at 4.48 uA on a slow one. Every reading in this datasheet
+uses the C_f of its corner. A chip that needs the absolute current to better
+than the capacitor's spread must calibrate C_f, for example with a known
+current on range 1. The pair removes the OTA's offset, the
 reset switch's injection and I R_on, and the sample-and-hold's pedestal,
 because both frames carry them alike. With cds low, a reading is taken
 against vcm over N cycles.
@@ -183,11 +190,12 @@ keeper, and the held values before and after each sleep.
 ## 5 Specification
 
 The specification table below is generated from the values of one CI run
-(build/signoff/*/spec/values.csv) by `python3 -m cruvet.datasheet`. Least, typical and greatest
-are taken over the corners of the locked limits file (tt; ss_cold: ss,
-1.71 V, 0 C; ff_hot: ff, 1.89 V, 70 C). Typical is the tt value where the
-row is run at tt. The source column says whether a figure comes from the
-transistors, with the integrator and the sample-and-hold simulated from
+(build/signoff/*/spec/values.csv) by `python3 -m cruvet.datasheet`. Least,
+typical and greatest are taken over the corners of the locked limits file
+(tt; ss_cold: ss, 1.71 V, 0 C; ff_hot: ff, 1.89 V, 70 C), and over the
+mismatch samples of a row that has them. Typical is the tt value where the
+row is run at tt alone. The source column says whether a figure comes from
+the transistors, with the integrator and the sample-and-hold simulated from
 their extracted layouts and the other blocks from their schematics, from
 the real-number model, or from the controller's RTL and routed netlist.
 
@@ -201,10 +209,14 @@ best figure.
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| Absolute error of V_zero - V_signal on the step (project row) | 0.4 mV | 0.3651 mV at ss_cold, 0.6829 mV at ff_hot | Three recorded attempts in doc/notes/absolute-error.md; the error depends on the held level, which points at the sample-and-hold's pedestal or the OTA's gain low in the window |
-| The same on the negative step (project row) | 0.4 mV | 0.3688 mV at ss_cold, 1.0927 mV at ff_hot | As above |
-| Output noise on the 40 us range (stretch) | 150 uV | 772 uV at ss_cold | The reset noise frozen in each of two frames alone is about 182 uV at tt |
-| Current resolved on the 20.48 ms range (stretch, model) | 20 pA | met, see section 6 | |
+| Worst error of V_zero - V_signal on the step (project row step_abs_error) | 0.4 mV | 0.3694 mV at ss_cold, 0.481 mV at tt, 0.673 mV at ff_hot | Missed after three recorded attempts (doc/notes/absolute-error.md). On range 2 it is a gain error of the integrator, C_eff 0.14 % above C_f at tt. The step's reading rows (3 %) are met with a wide margin |
+| The same on the negative step (project row step_neg_abs_error) | 0.4 mV | 0.3791 mV at ss_cold, 0.6901 mV at tt, 1.111 mV at ff_hot | As above |
+| Output noise on the 40 us range (stretch, .noise estimate) | 150 uV | 767.5 uV at ss_cold, 1049.8 uV at ff_hot | The integrating OTA's noise, weighted by the zero-signal difference, dominates, and the reset noise frozen in each of two frames alone is about 182 uV at tt |
+| Current resolved on the 20.48 ms range (stretch, model) | 20 pA | met, 0.77 pA at ff_hot | |
+
+The model's transfer (section 7) adds one known limit. Range 0 ends at
+3.55 uA at ff_hot, where C_f is 11 % low, so 3.98 uA raises over there and
+gives no reading.
 
 ## 6 Real-number model
 
@@ -227,17 +239,17 @@ equations are:
 
 The model bench (`model` in signoff/cruvet.toml) measures every parameter
 at the corner from short block runs through the corner's header and
-netlist: the references and both comparators on ramps with the load of out,
-the leakage into we with out at three levels, the feedback capacitors at
-10 kHz, the analog part on a fixed frame sequence (5-cycle frames at
-+-250 nA and 20-cycle frames at +-100 nA on 5 pF, and 5-cycle frames at
-+-0.5, +-2 and +-3.5 uA on 40 pF, which give C_eff and the start and reset
-levels), the
-sample-and-hold at five levels, and the noise bench's .noise estimate of
-the integrator. It then runs the model and the transistor macro with
-its controller at 100 nA from rst_n, and compares the held value of every
-frame. The parameters of the three corners, as `make model-params` wrote
-them, are given in the following table.
+netlist. The references and both comparators are run on ramps with the load
+of out, the leakage into we with out at three levels, and the feedback
+capacitors at 10 kHz. The analog part runs a fixed frame sequence, which
+gives C_eff and the start and reset levels: 5-cycle frames at +-250 nA and
+20-cycle frames at +-100 nA on 5 pF, and 5-cycle frames at +-0.5, +-2 and
++-3.5 uA on 40 pF. The sample-and-hold is sampled at five levels, and the
+noise terms come from the noise bench's .noise estimate of the integrator.
+The bench then runs the model and the transistor macro with its controller
+at 100 nA from rst_n, and compares the held value of every frame. The
+parameters of the three corners, as `make model-params` wrote them, are
+given in the following table.
 
 <!-- model parameters: generated by python3 -m cruvet.datasheet, do not edit -->
 <!-- end of model parameters -->
@@ -265,6 +277,15 @@ error and every point that misses 3 % or gives no settled reading.
 
 ![Transfer on the model](transfer.png)
 
+On `make transfer` of revision 4d1da99, the worst reading error without
+noise is 0.32 % at tt, 0.96 % at ss_cold and 0.43 % at ff_hot. The only
+misses are the points at +-3.98 uA at ff_hot, beyond that corner's full
+scale. With the model's noise, the spread of single readings is largest
+just above each range boundary, where the chosen range swings an eighth of
+the window: up to 3.2 % at 501 nA on range 0 and 3.1 % at 64 nA on range
+1. Averaging readings reduces it
+as the square root of their number.
+
 ### 7.2 Ramp
 
 `make ramp` runs the model at tt along a staircase from 1 uA down to 100 pA
@@ -273,6 +294,12 @@ once without it. doc/ramp.md gives the summary and build/records/ holds
 every reading with the range chosen.
 
 ![Ramp on the model](ramp.png)
+
+On `make ramp` of revision 4d1da99, the model without noise reads every
+settled reading within 0.94 % and uses every range at both signs. With its
+noise, 12 of 476 settled readings at positive current and 14 of 477 at
+negative current lie more than 3 % from the input, all of them within a
+few steps above a range boundary, where single readings spread most.
 
 ## 8 Step response
 
@@ -293,6 +320,10 @@ occupy 115030 um2, the sample-and-hold 1348.5 um2.
 ![Sample-and-hold layout](layout_sample_hold.png)
 
 The controller is synthesised and routed on sky130hd by the stock
-OpenROAD flow (`make flow`).
+OpenROAD flow (`make flow`, bench flow of the CI run). It takes 549 cells,
+tap cells included, on 8721 um2 of core. Routing, DRC, antenna and
+electrical checks report no violation. With a 5 % derate the worst setup
+slack is 187.5 ns at the slow corner (ss, -40 C, 1.60 V) and the worst hold
+slack 0.20 ns at the fast corner (ff, -40 C, 1.95 V).
 
 ![Routed controller](controller_routed.png)
