@@ -1,6 +1,6 @@
 # Ramp on the real-number model
 
-Made by `make ramp` on revision bf01662-dirty with the model parameters in model/params/tt.params, once with the model's
+Made by `make ramp` on revision 35098e7 with the model parameters in model/params/tt.params, once with the model's
 seeded noise and once without it. Every valid reading of the noisy run is listed in
 build/records/ramp_*.csv. A reading is counted as settled when both of its frames are
 flagged settled, and a miss is a settled reading more than 3 % from the input.
