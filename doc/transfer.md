@@ -1,6 +1,6 @@
 # Transfer on the real-number model
 
-Made by `make transfer` on revision 4d1da99 with the model parameters in model/params/CORNER.params.
+Made by `make transfer` on revision a8fa2d7 with the model parameters in model/params/CORNER.params.
 Each point starts from rst_n and takes the readings flagged settled, once without the
 model's noise, which gives the error, and once with it, from a seed of the point's own,
 which gives the spread (one standard deviation of single readings). A miss is a point
@@ -106,7 +106,7 @@ Worst error 0.323 %; misses: none.
 | -3.162e-07 | 1 | 13 | 0.015 | 0.373 |
 | -3.981e-07 | 1 | 13 | 0.034 | 0.261 |
 | -5.012e-07 | 1 | 10 | 0.058 | 0.283 |
-| -5.15e-07 | 0, 1 | 10 | 0.062 | 2.321 |
+| -5.15e-07 | 0 | 10 | 0.081 | 2.321 |
 | -6.31e-07 | 0 | 11 | 0.085 | 1.431 |
 | -7.943e-07 | 0 | 11 | 0.092 | 1.818 |
 | -1e-06 | 0 | 11 | 0.100 | 1.279 |
@@ -290,7 +290,7 @@ Worst error 0.431 %; misses: 3.981e-06 A, -3.981e-06 A.
 | -1.257e-10 | 4 | 12 | 0.183 | 1.478 |
 | -1.259e-10 | 4 | 12 | 0.183 | 1.369 |
 | -1.585e-10 | 4 | 12 | 0.138 | 0.814 |
-| -1.995e-10 | 4 | 16 | 0.105 | 0.975 |
+| -1.995e-10 | 4 | 15 | 0.105 | 0.870 |
 | -2.512e-10 | 4 | 16 | 0.080 | 0.676 |
 | -3.162e-10 | 4 | 19 | 0.062 | 0.437 |
 | -3.981e-10 | 4 | 20 | 0.051 | 0.567 |
@@ -307,7 +307,7 @@ Worst error 0.431 %; misses: 3.981e-06 A, -3.981e-06 A.
 | -3.981e-09 | 3 | 21 | -0.005 | 0.441 |
 | -5.012e-09 | 3 | 23 | 0.006 | 0.258 |
 | -6.31e-09 | 3 | 24 | 0.021 | 0.286 |
-| -7.943e-09 | 2 | 12 | -0.045 | 1.394 |
+| -7.943e-09 | 2 | 11 | -0.045 | 1.414 |
 | -8.047e-09 | 2 | 12 | -0.045 | 1.634 |
 | -1e-08 | 2 | 12 | -0.042 | 1.130 |
 | -1.259e-08 | 2 | 13 | -0.039 | 1.268 |
