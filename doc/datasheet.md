@@ -277,14 +277,13 @@ error and every point that misses 3 % or gives no settled reading.
 
 ![Transfer on the model](transfer.png)
 
-On `make transfer` of revision 4d1da99, the worst reading error without
+On `make transfer` of revision a8fa2d7, the worst reading error without
 noise is 0.32 % at tt, 0.96 % at ss_cold and 0.43 % at ff_hot. The only
 misses are the points at +-3.98 uA at ff_hot, beyond that corner's full
 scale. With the model's noise, the spread of single readings is largest
 just above each range boundary, where the chosen range swings an eighth of
 the window: up to 3.2 % at 501 nA on range 0 and 3.1 % at 64 nA on range
-1. Averaging readings reduces it
-as the square root of their number.
+1. Averaging readings reduces it as the square root of their number.
 
 ### 7.2 Ramp
 
@@ -295,9 +294,9 @@ every reading with the range chosen.
 
 ![Ramp on the model](ramp.png)
 
-On `make ramp` of revision 4d1da99, the model without noise reads every
-settled reading within 0.94 % and uses every range at both signs. With its
-noise, 12 of 476 settled readings at positive current and 14 of 477 at
+On `make ramp` of revision 35098e7, the model without noise reads every
+settled reading within 0.93 % and uses every range at both signs. With its
+noise, 11 of 475 settled readings at positive current and 14 of 477 at
 negative current lie more than 3 % from the input, all of them within a
 few steps above a range boundary, where single readings spread most.
 
