@@ -83,8 +83,8 @@ high, because upward tries happen only between completed readings.
 ## 3 Results
 
 The results are given in the following table, copied from
-build/signoff/cruvet/spec/table.md of the CI run (`bash .ci/run` on a clean
-clone of this revision, which runs `signoff run` on every configuration in
+build/signoff/cruvet/spec/table.md of the CI run of revision 09cf328
+(`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on every configuration in
 signoff/ through `make test`). The integrator and the sample-and-hold are
 drawn, and every bench of the macro simulates them from their extracted
 layout. The macro's benches take the integrator's netlist from Magic with
@@ -99,33 +99,36 @@ bench.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Range choice on the step, typical (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| Current reading on the step, typical (transistors) | at most 3 | 0.325 | % | tt | 0.325 | 0.325 | met on the schematic |
+| Current reading on the step, typical (transistors) | at most 3 | 0.3207 | % | tt | 0.3207 | 0.3207 | met on the schematic |
 | Range choice on the step, every corner (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| Current reading on the step, every corner (transistors) | at most 3 | 0.4036 | % | ff_hot | 0.2616 | 0.4036 | met on the schematic |
-| Current reading on the step with mismatch, untrimmed offsets (transistors) | at most 3 | 0.324 | % | tt sample 3 | 0.2781 | 0.324 | met on the schematic |
-| Equivalent input leakage, input open, 20.48 ms range (extracted core) | at most 5 | 0.056929 | pA | ff_hot | 0.056929 | 0.056929 | met on the schematic |
-| Equivalent input leakage with mismatch, 20.48 ms range (extracted core) | at most 5 | 0.080098 | pA | ff_hot sample 4 | 0.060542 | 0.080098 | met on the schematic |
+| Current reading on the step, every corner (transistors) | at most 3 | 0.3978 | % | ff_hot | 0.2579 | 0.3978 | met on the schematic |
+| Current reading on the step with mismatch, untrimmed offsets (transistors) | at most 3 | 0.3255 | % | tt sample 4 | 0.2488 | 0.3255 | met on the schematic |
+| Equivalent input leakage, input open, 20.48 ms range (extracted core) | at most 5 | 0.29185 | pA | ff_hot | 0.29185 | 0.29185 | met on the schematic |
+| Equivalent input leakage with mismatch, 20.48 ms range (extracted core) | at most 5 | 0.31273 | pA | ff_hot sample 1 | 0.29996 | 0.31273 | met on the schematic |
 | Hold pedestal plus droop over 100 us (extracted core) | at most 2 | 1.387 | mV | ff_hot | 0.635 | 1.387 | met on the schematic |
 | Power-down release to first held value within 1%, 250 nA, 5 us range (transistors) | at most 20 | 18 | us | tt | 18 | 18 | met on the schematic |
-| Active supply current, 5 us range (transistors) | at most 40 | 33.553 | uA | tt | 33.553 | 33.553 | met on the schematic |
+| Active supply current, 5 us range (transistors) | at most 40 | 33.561 | uA | tt | 33.561 | 33.561 | met on the schematic |
 | Analog power-down current (transistors) | at most 250 | 124.94 | nA | ff_hot | 124.94 | 124.94 | met on the schematic |
-| Integrator loop phase margin, worst of reset and both feedback capacitors, with the electrode (transistors) | at least 60 | 84.322 | deg | ss_cold | 84.322 | 85.112 | met on the schematic |
-| Held voltage of the model against the transistors at 100 nA | at most 3 |  | mV |  |  |  | not measured |
-| Current resolved on the 20.48 ms range (model) | at most 20 |  | pA |  |  |  | not measured (stretch) |
-| Output noise on the 40 us range, an estimate from .noise | at most 150 | 1056.4 | uV | ff_hot | 772.01 | 1056.4 | missed on the schematic (stretch) |
-| Self-checking bench of the controller around the model | at most 0 |  | failures |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Routing, DRC and antenna violations of the controller in the stock flow | at most 0 |  | violations |  |  |  | not measured |
-| Worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Integrator loop phase margin with the input open, worst of reset and both capacitors (transistors) | at least 60 | 62.426 | deg | ff_hot cel=1f | 62.426 | 63.974 | met on the schematic |
+| Integrator loop phase margin, worst of reset and both feedback capacitors, with the electrode (transistors) | at least 60 | 84.322 | deg | ss_cold | 84.322 | 85.109 | met on the schematic |
+| Held voltage of the model against the transistors at 100 nA | at most 3 | 0.47658 | mV | ff_hot | 0.40973 | 0.47658 | met on the schematic |
+| Current resolved on the 20.48 ms range (model) | at most 20 | 0.76894 | pA | ff_hot | 0.70896 | 0.76894 | met on the schematic (stretch) |
+| Output noise on the 40 us range, an estimate from .noise | at most 150 | 1049.8 | uV | ff_hot | 767.54 | 1049.8 | missed on the schematic (stretch) |
+| Self-checking bench of the controller around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Routing, DRC and antenna violations of the controller in the stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.2025 | ns | tt | 0.2025 | 0.2025 | met |
+| Frames of the model and of the transistor macro at 100 nA that do not start together on the same range | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
+| Reading on range 0 at 0.5, 2 and 3.5 uA of each sign, fixed phases (transistors, block run) | at most 3 | 0.95522 | % | ss_cold | 0.20538 | 0.95522 | met on the schematic |
+| Comparator trip points against 0.4/1.8 and 1.4/1.8 of avdd, without mismatch (block run) | at most 10 | 5.6963 | mV | ff_hot | 3.9668 | 5.6963 | met on the schematic |
+| Integrator loop phase margin with the input open, worst of reset and both capacitors (transistors) | at least 60 | 62.442 | deg | ff_hot cel=1f | 62.442 | 63.983 | met on the schematic |
 | Wake-up after a stationary sleep at +250 nA and -250 nA, 5 us range (transistors) | at most 20 | 18 | us | tt | 18 | 18 | met on the schematic |
 | Move of we, out and vcm over the last millisecond of the sleep (transistors) | at most 1 | 0.0001 | mV | ss_cold | 0 | 0.0001 | met on the schematic |
-| we beyond either rail during the sleep bench, forward bias of its junctions (transistors) | at most 300 | 66.261 | mV | ss_cold | 0 | 66.261 | met on the schematic |
-| First valid reading after rst_n at +250 nA and -250 nA, range 0 (transistors) | at most 1 | 0.2166 | % | ff_hot | 0.1161 | 0.2166 | met on the schematic |
+| we beyond either rail during the sleep bench, forward bias of its junctions (transistors) | at most 300 | 66.259 | mV | ss_cold | 0 | 66.259 | met on the schematic |
+| First valid reading after rst_n at +250 nA and -250 nA, range 0 (transistors) | at most 1 | 0.192 | % | ff_hot | 0.1124 | 0.192 | met on the schematic |
 | Range choice on the negative step, every corner (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| Current reading on the negative step, every corner (transistors) | at most 3 | 1.1641 | % | ff_hot | 0.4273 | 1.1641 | met on the schematic |
-| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the step (transistors) | at most 0.4 | 0.6829 | mV | ff_hot | 0.3651 | 0.6829 | missed on the schematic |
-| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the negative step (transistors) | at most 0.4 | 1.0927 | mV | ff_hot | 0.3688 | 1.0927 | missed on the schematic |
+| Current reading on the negative step, every corner (transistors) | at most 3 | 1.2101 | % | ff_hot | 0.4604 | 1.2101 | met on the schematic |
+| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the step (transistors) | at most 0.4 | 0.673 | mV | ff_hot | 0.3694 | 0.673 | missed on the schematic |
+| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the negative step (transistors) | at most 0.4 | 1.111 | mV | ff_hot | 0.3791 | 1.111 | missed on the schematic |
 | Directed controller testbench: frames, hold window, range choice, sleep and settled (Icarus) | at most 0 | 0 | failures | tt | 0 | 0 | met |
 
 The run ends SIGNOFF OPEN for signoff/cruvet.toml and SIGNOFF PASS for
@@ -148,13 +151,11 @@ the integrator output and vheld, and the range of the held value at tt
 
 ![Step bench at tt](doc/step_tt.png)
 
-The step and step_neg runs are the longest, 6.6 to 7.1 minutes of wall time
-each in the CI run, under the 10 CPU minutes that the plan allows a single
-run. The keeper's 20-device reference stack and the merged integrator netlist
-brought them there from 13 to 16 minutes (doc/notes/run-time.md). The whole
-CI run, set-up included, took 16.3 minutes of wall time on 8 cores (07:25:26
-to 07:41:45 by the machine's clock). The step plot above is drawn by
-cruvet.plot from that run's tt record.
+The whole CI run of revision 09cf328, set-up included, took 18.8 minutes of
+wall time on 8 cores (12:05:17 to 12:24:03 by the machine's clock), with the
+model, logic and flow benches and the four planted faults. The step and
+step_neg runs remain the longest (doc/notes/run-time.md). The step plot
+above is drawn by cruvet.plot from that run's tt record.
 
 ## 4 Layout
 
@@ -170,7 +171,7 @@ in tests/faults/ applied to a copy: S1's n-well strapped to avdd in the
 drawing, which LVS must catch, and S3 of both T-switches returned to out
 instead of vs in the schematics and the drawing alike, which the leak row
 must catch (66.15 pA against 0.2919 pA at ff_hot, `signoff run
-signoff/integrator.toml` in the CI run).
+signoff/integrator.toml` in the CI run of 09cf328).
 
 The drawn cells' sign-off results are given in the following table, from
 `signoff run` of each configuration.
