@@ -44,6 +44,13 @@ SOURCES = {
 }
 
 
+# Figures of the model bench that come from its transistor block runs
+FIGURE_SOURCES = {
+    "model.range0_gain_error_pct": "transistors, extracted core, block run",
+    "model.window_error_mv": "transistors, block run",
+}
+
+
 def rows_of(config):
     """Every [[spec]] row of a configuration and the files it includes."""
     rows = []
@@ -77,7 +84,7 @@ def table(rows, values, run):
     for row in rows:
         found = [entry for entry in values if entry["row"] == row["name"] and entry.get("config") == row.get("config")]
         bench = row["figure"].split(".")[0]
-        source = SOURCES.get(bench)
+        source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench))
         if source is None:
             raise RecordError(f"no source is known for bench {bench}")
         if not found:

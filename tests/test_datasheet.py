@@ -59,3 +59,9 @@ def test_read_parameters_takes_range0_lines(tmp_path):
     path.write_text("cf5_pf 5.0 6.0\n")
     with pytest.raises(RecordError):
         datasheet.read_parameters(path)
+
+
+def test_block_run_figures_of_the_model_bench_name_the_transistors():
+    row = dict(ROW, name="window", figure="model.window_error_mv", max=10)
+    entries = [dict(entry, row="window") for entry in values(("tt", 4.9))]
+    assert "| transistors, block run | met |" in datasheet.table([row], entries, "a run")

@@ -224,8 +224,8 @@ The figures below are from the CI run of revision 09cf328 (bash .ci/run on a cle
 | Routing, DRC and antenna violations of the controller in the stock flow | at most 0 | 0 | 0 | 0 | violations | routed controller, OpenROAD | met |
 | Worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.2025 | 0.2025 | 0.2025 | ns | routed controller, OpenROAD | met |
 | Frames of the model and of the transistor macro at 100 nA that do not start together on the same range | at most 0 | 0 | 0 | 0 | frames | model, parameters from block runs of the extracted core | met |
-| Reading on range 0 at 0.5, 2 and 3.5 uA of each sign, fixed phases (transistors, block run) | at most 3 | 0.2054 | 0.3982 | 0.9552 | % | model, parameters from block runs of the extracted core | met |
-| Comparator trip points against 0.4/1.8 and 1.4/1.8 of avdd, without mismatch (block run) | at most 10 | 3.967 | 4.883 | 5.696 | mV | model, parameters from block runs of the extracted core | met |
+| Reading on range 0 at 0.5, 2 and 3.5 uA of each sign, fixed phases (transistors, block run) | at most 3 | 0.2054 | 0.3982 | 0.9552 | % | transistors, extracted core, block run | met |
+| Comparator trip points against 0.4/1.8 and 1.4/1.8 of avdd, without mismatch (block run) | at most 10 | 3.967 | 4.883 | 5.696 | mV | transistors, block run | met |
 | Integrator loop phase margin with the input open, worst of reset and both capacitors (transistors) | at least 60 | 62.44 |  | 63.98 | deg | transistors, extracted core | met |
 | Wake-up after a stationary sleep at +250 nA and -250 nA, 5 us range (transistors) | at most 20 | 18 | 18 | 18 | us | transistors, extracted core | met |
 | Move of we, out and vcm over the last millisecond of the sleep (transistors) | at most 1 | 0 | 0 | 0.0001 | mV | transistors, extracted core | met |
