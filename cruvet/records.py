@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import datasheet, measure
 from .measure import CLOCK_PERIOD, CYCLES, ZERO_CYCLES, RecordError
 from .modelbench import read_model_frames
 
@@ -28,14 +28,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 def read_parameters(path):
     """name value lines of a model parameter file; range 0's points are left
     to the model."""
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("#") or words[0] == "range0":
-            continue
-        if len(words) != 2:
-            raise RecordError(f"{path}: unreadable line {line}")
-        values[words[0]] = float(words[1])
+    values = {name: value for name, value in datasheet.read_parameters(path).items() if name != "range0"}
     if "cf5_pf" not in values or "cf40_pf" not in values:
         raise RecordError(f"{path}: no cf5_pf or cf40_pf")
     return values
