@@ -38,6 +38,7 @@ module cruvet_ctrl #(
   localparam int HOLD_GAP     = 16;
   localparam int SHORT_GAP    = 12;
   localparam int TRACK_LEAD   = 5;
+  localparam int GUARD        = 1;
   localparam int ZERO_CYCLES  = 2;
   localparam int POWERED_WAIT = 100;
   localparam int TOP_RANGE    = 5;
@@ -149,11 +150,15 @@ module cruvet_ctrl #(
     // reset between frames
     end else if (phase == GAP) begin
       count_next = count_step;
-      if (count_step == (long_gap ? count_t'(HOLD_GAP - TRACK_LEAD) : count_t'(SHORT_GAP - TRACK_LEAD))) begin
-        trk_next   = 1'b1;
+
+      // hold falls one guard cycle before tracking starts, to end the ADC's
+      // window before vheld can move
+      if (long_gap && count_step == count_t'(HOLD_GAP - TRACK_LEAD - GUARD)) begin
         hold_next  = 1'b0;
         valid_next = 1'b0;
       end
+      if (count_step == (long_gap ? count_t'(HOLD_GAP - TRACK_LEAD) : count_t'(SHORT_GAP - TRACK_LEAD)))
+        trk_next = 1'b1;
       if (count_step == (long_gap ? count_t'(HOLD_GAP) : count_t'(SHORT_GAP))) begin
         phase_next = RUN;
         count_next = '0;
@@ -252,7 +257,7 @@ module cruvet_ctrl #(
       rst        <= 1'b1;
       trk        <= 1'b0;
       wide       <= 1'b0;
-      pd         <= 1'b0;
+      pd         <= 1'b1;
       hold       <= 1'b0;
       valid      <= 1'b0;
       zero       <= 1'b0;

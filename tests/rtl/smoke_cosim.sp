@@ -159,7 +159,7 @@ if abs(k_reset - 6) > 0.02 | abs(k_hold - 6) > 0.02 | range0_bit < 0.9
   echo "FAIL  completed range 1 frame"
   let ok = 0
 end
-if abs(k_unhold - 17) > 0.02 | abs(k_track - 17) > 0.02 | abs(k_next - 22) > 0.02
+if abs(k_unhold - 16) > 0.02 | abs(k_track - 17) > 0.02 | abs(k_next - 22) > 0.02
   echo "FAIL  hold window and next release"
   let ok = 0
 end

@@ -130,11 +130,17 @@ module tb_cruvet_ctrl;
   real frame_next    [MAXFRAME];
   bit  frame_broken   [MAXFRAME];
 
+  int  window_frames [6][2];
+  int  window_misses [6][2];
+
   bit   open_frame = 1'b0;
   int   current_frame = -1;
   logic en_was, rst_was, trk_was, strb_was, hold_was, wide_was;
   real  strobe_start;
   int   last_reset_half = 0;
+  int   reset_halves_en_high = 0;
+  int   reset_halves_en_low  = 0;
+  int   reset_pd_fails       = 0;
 
   function automatic real since_release();
     return (half - frame_release[current_frame]) / 2.0;
@@ -154,12 +160,20 @@ module tb_cruvet_ctrl;
         rule_fail($sformatf("frame %0d has %0d strobes, last %0d", f, frame_strobes[f], frame_last[f]));
       if (frame_reset[f] != frame_sample[f] + 1)
         rule_fail($sformatf("frame %0d reset at k = %0.1f", f, frame_reset[f]));
-      if (frame_unhold[f] != frame_sample[f] + 12 || frame_track[f] != frame_sample[f] + 12)
+      if (frame_unhold[f] != frame_sample[f] + 11 || frame_track[f] != frame_sample[f] + 12)
         rule_fail($sformatf("frame %0d hold ends %0.1f, tracking %0.1f", f, frame_unhold[f], frame_track[f]));
       if (frame_next[f] != frame_sample[f] + 17)
         rule_fail($sformatf("frame %0d next release at k = %0.1f", f, frame_next[f]));
       if (frame_wide[f] != (frame_range[f] == 0))
         rule_fail($sformatf("frame %0d wide %0d on range %0d", f, frame_wide[f], frame_range[f]));
+
+      // hold window: N + 1 to N + 11, guard cycle, tracking from N + 12
+      if (frame_range[f] >= 0 && frame_range[f] <= 5) begin
+        window_frames[frame_range[f]][frame_zero[f]]++;
+        if (frame_reset[f] != frame_sample[f] + 1 || frame_unhold[f] != frame_sample[f] + 11 ||
+            frame_track[f] != frame_sample[f] + 12 || frame_next[f] != frame_sample[f] + 17)
+          window_misses[frame_range[f]][frame_zero[f]]++;
+      end
     end else begin
       if (frame_strobes[f] != int'(frame_reset[f]) && !(frame_last[f] && frame_reset[f] == frame_sample[f] + 1))
         rule_fail($sformatf("frame %0d aborted at %0.1f after %0d strobes", f, frame_reset[f], frame_strobes[f]));
@@ -243,6 +257,19 @@ module tb_cruvet_ctrl;
     if (wide_was !== wide && rst_n === 1'b1 && wide_was !== 1'bx) begin
       if (rst !== 1'b1 || trk !== 1'b0 || half - last_reset_half < 2)
         rule_fail("wide changed outside the reset");
+    end
+
+    // power-down while rst_n is low
+    if (rst_n === 1'b0) begin
+      if (en === 1'b1)
+        reset_halves_en_high++;
+      else
+        reset_halves_en_low++;
+      if (pd !== 1'b1) begin
+        reset_pd_fails++;
+        if (reset_pd_fails <= 10)
+          $display("FAIL  pd low while rst_n is low  (t = %0.1f us)", $realtime / 1000.0);
+      end
     end
 
     // valid follows hold while awake
@@ -421,22 +448,28 @@ module tb_cruvet_ctrl;
     // reset values
     current = 250e-9;
     #2200;
-    check(rst === 1 && trk === 0 && strb === 0 && pd === 0 && wide === 0 && range === 0 &&
+    check(rst === 1 && trk === 0 && strb === 0 && pd === 1 && wide === 0 && range === 0 &&
           valid === 0 && zero === 0 && hold === 0 && over === 0 && settled === 0,
           "reset values with rst_n low");
+    check(reset_halves_en_low >= 4 && reset_pd_fails == 0, "pd high while rst_n is low with en low");
 
-    // power-down after reset with en low
+    // power-down kept after the release with en low
     rst_n = 1'b1;
     edges(1);
-    check(pd === 1 && rst === 1 && valid === 0, "pd follows en low from the first edge");
-    edges(20);
-    check(pd === 1 && rst === 1 && trk === 0, "asleep while en is low");
+    check(pd === 1 && rst === 1 && valid === 0, "pd stays high at the first edge after the release with en low");
+    ok = 1'b1;
+    for (int i = 0; i < 20; i++) begin
+      edges(1);
+      if (pd !== 1 || rst !== 1 || trk !== 0 || strb !== 0)
+        ok = 1'b0;
+    end
+    check(ok, "asleep while en is low, pd high at every edge");
 
     // start-up and climb at 250 nA
     to_negedge();
     en = 1'b1;
     edges(1);
-    check(pd === 0 && rst === 1 && trk === 0, "wake: pd falls at the next edge");
+    check(pd === 0 && rst === 1 && trk === 0, "wake: pd falls at the first edge after en rises");
     edges(6);
     check(trk === 0, "wake: no tracking before 7 cycles");
     edges(1);
@@ -482,8 +515,8 @@ module tb_cruvet_ctrl;
           "range 1 frame: strobes at k = 0.5 to 3.5, sample and last strobe at k = 5");
     check(f >= 0 && frame_reset[f] == 6 && frame_done[f] && frame_range[f] == 1 && frame_zero[f] == 0,
           "range 1 frame: reset, hold and valid at k = 6");
-    check(f >= 0 && frame_unhold[f] == 17 && frame_track[f] == 17 && frame_next[f] == 22,
-          "range 1 frame: hold ends and tracking starts at k = 17, next release at k = 22");
+    check(f >= 0 && frame_unhold[f] == 16 && frame_track[f] == 17 && frame_next[f] == 22,
+          "range 1 frame: hold ends at k = 16, tracking starts at k = 17, next release at k = 22");
     check(f >= 1 && frame_next[f - 1] - frame_track[f - 1] == 5,
           "range 1 frame: tracking starts 5 cycles before the release");
     check(f >= 0 && frame_done[f + 1] && frame_zero[f + 1] && frame_sample[f + 1] == 2 &&
@@ -654,22 +687,75 @@ module tb_cruvet_ctrl;
     check(!frame_done[mark + 2] && frame_reset[mark + 2] == 11,
           "upward try follows the first completed reading");
 
+    // sleep seen on the edge where hold falls
+    wait_hold_of(1, 0);
+    edges(9);
+    to_negedge();
+    check(hold === 1 && valid === 1 && rst === 1 && trk === 0, "hold still high after edge N + 10");
+    en = 1'b0;
+    edges(1);
+    check(rst === 1 && trk === 0 && hold === 0 && valid === 1 && pd === 0,
+          "sleep seen at N + 11, as hold falls: valid stays");
+    ok = 1'b1;
+    for (int i = 0; i < 20; i++) begin
+      edges(1);
+      if (valid !== 1 || hold !== 0 || trk !== 0 || pd !== 0)
+        ok = 1'b0;
+    end
+    check(ok, "sleep seen at N + 11: valid kept in the powered wait");
+    to_negedge();
+    en = 1'b1;
+
+    // sleep seen in the guard cycle
+    wait_hold_of(1, 0);
+    edges(10);
+    check(hold === 0 && valid === 0 && rst === 1 && trk === 0,
+          "guard cycle: hold and valid low after edge N + 11, tracking not started");
+    to_negedge();
+    en = 1'b0;
+    edges(1);
+    check(rst === 1 && trk === 0 && hold === 0 && valid === 0 && pd === 0,
+          "sleep seen at N + 12, in the guard cycle: valid stays low, tracking does not start");
+    edges(5);
+    to_negedge();
+    en = 1'b1;
+    wait_frames(2);
+
     // asynchronous reset during integration
     wait_release();
     edges(2);
     to_negedge();
     rst_n = 1'b0;
     #1;
-    check(rst === 1 && trk === 0 && strb === 0 && pd === 0 && wide === 0 && range === 0 &&
+    check(rst === 1 && trk === 0 && strb === 0 && pd === 1 && wide === 0 && range === 0 &&
           valid === 0 && zero === 0 && hold === 0 && over === 0 && settled === 0,
           "asynchronous reset during integration");
-
-    // climb to range 5 at 100 pA
     current = 100e-12;
-    #3000;
+    ok = 1'b1;
+    for (int i = 0; i < 3; i++) begin
+      edges(1);
+      if (pd !== 1 || rst !== 1 || trk !== 0 || strb !== 0)
+        ok = 1'b0;
+    end
+    check(ok && en === 1, "pd high while rst_n is low with en high");
+
+    // release with en high, then the climb to range 5 at 100 pA
+    to_negedge();
     rst_n = 1'b1;
     mark = frames;
     sleep_edge = cycle;
+    edges(1);
+    check(pd === 0 && rst === 1 && trk === 0 && range === 0 && valid === 0,
+          "release with en high: pd falls at the first edge");
+    edges(6);
+    check(pd === 0 && rst === 1 && trk === 0, "release with en high: no tracking before 7 cycles");
+    edges(1);
+    check(rst === 1 && trk === 1, "release with en high: tracking 7 cycles after the first edge");
+    edges(4);
+    check(rst === 1, "release with en high: reset held for 11 cycles");
+    edges(1);
+    check(rst === 0 && trk === 1 && wide === 1 && frames == mark + 1,
+          "release with en high: first release 12 cycles after the first edge, on range 0");
     ok = 1'b1;
     seen = 1'b0;
     while (!seen) begin
@@ -689,6 +775,9 @@ module tb_cruvet_ctrl;
     for (int i = 0; i < 12; i++)
       if (!(frame_done[mark + i] && frame_range[mark + i] == i / 2 && frame_zero[mark + i] == i % 2))
         ok = 1'b0;
+    check(frame_done[mark] && frame_range[mark] == 0 && !frame_zero[mark] && frame_sample[mark] == 5 &&
+          frame_reset[mark] == 6,
+          "release with en high: the first frame is a completed range 0 signal frame");
     check(ok, "100 pA climbs through ranges 0 to 5 without an abort");
     check(frame_sample[mark + 4] == 40 && frame_sample[mark + 6] == 320 &&
           frame_sample[mark + 8] == 2560 && frame_sample[mark + 10] == 20480,
@@ -701,6 +790,7 @@ module tb_cruvet_ctrl;
     rst_n = 1'b0;
     current = -20e-6;
     #3000;
+    check(pd === 1 && rst === 1 && trk === 0, "pd high at the end of a 3 us rst_n pulse with en high");
     rst_n = 1'b1;
     mark = frames;
     @(posedge over);
@@ -746,6 +836,20 @@ module tb_cruvet_ctrl;
     check(ok, "settled stays high through an abort that is not a try");
 
     // summary checks
+    for (int r = 0; r <= 5; r++)
+      for (int z = 0; z <= 1; z++) begin
+        string kind;
+        if (z)
+          kind = "zero";
+        else
+          kind = "signal";
+        check(window_frames[r][z] > 0 && window_misses[r][z] == 0,
+              $sformatf("hold window of range %0d %s frames: hold N + 1 to N + 11, tracking N + 12, release N + 17 (%0d frames, %0d off)",
+                        r, kind, window_frames[r][z], window_misses[r][z]));
+      end
+    check(reset_halves_en_high >= 4 && reset_halves_en_low >= 4 && reset_pd_fails == 0,
+          $sformatf("pd high in every half cycle with rst_n low (%0d with en high, %0d with en low)",
+                    reset_halves_en_high, reset_halves_en_low));
     check(rule_fails == 0, $sformatf("frame rules held over %0d frames", frames));
     check(unknown_checks > 1000 && unknown_fails == 0,
           $sformatf("no unknown output bit in %0d samples", unknown_checks));
