@@ -123,6 +123,12 @@ let t_level4 = t_release4 + 2.5u
 meas tran range0_bit find v(range0_a) at = t_read3
 meas tran level4   find v(out) at = t_level4
 
+* pd while rst_n is low, and after the first edge of the release
+let pd_reset = unset
+let pd_awake = unset
+meas tran pd_reset find v(pd_a) at = 1.5u
+meas tran pd_awake find v(pd_a) at = 3u
+
 let ok = 1
 if t_release1 < 0 | t_release3 < 0 | t_release4 < 0 | t_release5 < 0 | t_release6 < 0
   echo "FAIL  fewer than six releases"
@@ -169,6 +175,10 @@ if t_zero4 < 0 | t_zero4 > t_release5
 end
 if abs(k_abort - 11) > 0.02 | abs(k_gap - 12) > 0.02 | abs(k_settle - 11) > 0.02
   echo "FAIL  aborted try on range 2"
+  let ok = 0
+end
+if pd_reset < 1.7 | pd_awake > 0.1 | pd_awake < 0
+  echo "FAIL  pd high in reset, low from the first edge after the release"
   let ok = 0
 end
 if abs(level4 - 0.8) > 0.01
