@@ -291,7 +291,7 @@ module tb_cruvet_logic;
     e_rst        = 1'b1;
     e_trk        = 1'b0;
     e_strb       = 1'b0;
-    e_pd         = 1'b0;
+    e_pd         = 1'b1;
     e_valid      = 1'b0;
     e_zero       = 1'b0;
     e_hold       = 1'b0;
@@ -442,11 +442,15 @@ module tb_cruvet_logic;
     // reset between frames
     if (mode == RESETTING) begin
       edge_count++;
-      if (edge_count == reset_length - 5) begin
-        e_trk   = 1'b1;
+
+      // Edge 0 of the reset is N + 1, and the hold window ends on N + 11,
+      // one guard cycle before tracking.
+      if (reset_cause == COMPLETED && edge_count == 10) begin
         e_hold  = 1'b0;
         e_valid = 1'b0;
       end
+      if (edge_count == reset_length - 5)
+        e_trk = 1'b1;
       if (edge_count == reset_length) begin
         mode        = RUNNING;
         edge_count  = 0;
@@ -839,6 +843,8 @@ module tb_cruvet_logic;
   task automatic pulse_reset(input real width);
     rst_n = 1'b0;
     #(width);
+    judge(pd === 1'b1 && rst === 1'b1 && trk === 1'b0, "powered down while rst_n is low",
+          "pd 1, rst 1, trk 0", $sformatf("pd %b, rst %b, trk %b with en %b", pd, rst, trk, en));
     rst_n = 1'b1;
   endtask
 
@@ -858,6 +864,8 @@ module tb_cruvet_logic;
   task automatic case_power_up();
     start_case("power-up with en low");
     #2200;
+    judge(pd === 1'b1 && rst === 1'b1, "powered down while rst_n is low",
+          "pd 1, rst 1", $sformatf("pd %b, rst %b", pd, rst));
     rst_n = 1'b1;
     cycles(30);
     judge(pd === 1'b1 && rst === 1'b1 && valid === 1'b0, "asleep after rst_n with en low",
@@ -990,8 +998,9 @@ module tb_cruvet_logic;
     wait_settled(20000);
     drop_en_at("en low in the hold, N + 2",              RESETTING, 1,  1, -1, COMPLETED, 20);
     drop_en_at("en low in the hold, N + 8",              RESETTING, 7,  1, -1, COMPLETED, 3);
-    drop_en_at("en low on the last hold edge, N + 11",   RESETTING, 10, 1, -1, COMPLETED, 99);
-    drop_en_at("en low as tracking starts, N + 12",      RESETTING, 11, 1, -1, COMPLETED, 100);
+    drop_en_at("en low on the last hold edge, N + 10",   RESETTING, 9,  1, -1, COMPLETED, 98);
+    drop_en_at("en low as hold falls, N + 11",           RESETTING, 10, 1, -1, COMPLETED, 99);
+    drop_en_at("en low in the guard cycle, N + 12",      RESETTING, 11, 1, -1, COMPLETED, 100);
     drop_en_at("en low in the tracking lead, N + 14",    RESETTING, 13, 1, -1, COMPLETED, 101);
     drop_en_at("en low at the release edge",             RUNNING,   0,  0, 0,  -1,        7);
     drop_en_at("en low at k = 1",                        RUNNING,   1,  0, 0,  -1,        20);
