@@ -45,10 +45,14 @@ rsrc4 src4  in4 10k
 * ---------------------------------------------------------------------------
 * Drivers and sample-and-hold copies
 * ---------------------------------------------------------------------------
-xdrv1 rst wide trk strb pd ro1 rob1 wo1 wob1 ton1 tonb1 bot1 stb1 pda1 pdb1 avdd_drv avss drivers
-xdrv2 rst wide trk strb pd ro2 rob2 wo2 wob2 ton2 tonb2 bot2 stb2 pda2 pdb2 avdd_drv avss drivers
-xdrv3 rst wide trk strb pd ro3 rob3 wo3 wob3 ton3 tonb3 bot3 stb3 pda3 pdb3 avdd_drv avss drivers
-xdrv4 rst wide trk strb pd ro4 rob4 wo4 wob4 ton4 tonb4 bot4 stb4 pda4 pdb4 avdd_drv avss drivers
+xdrv1 rst wide trk strb pd ro1 rob1 fo1 fob1 wo1 wob1 ton1 tonb1 bot1 stb1 pda1
++     pdb1 avdd_drv avss drivers
+xdrv2 rst wide trk strb pd ro2 rob2 fo2 fob2 wo2 wob2 ton2 tonb2 bot2 stb2 pda2
++     pdb2 avdd_drv avss drivers
+xdrv3 rst wide trk strb pd ro3 rob3 fo3 fob3 wo3 wob3 ton3 tonb3 bot3 stb3 pda3
++     pdb3 avdd_drv avss drivers
+xdrv4 rst wide trk strb pd ro4 rob4 fo4 fob4 wo4 wob4 ton4 tonb4 bot4 stb4 pda4
++     pdb4 avdd_drv avss drivers
 
 xsh1  in1 held1 ton1 tonb1 bot1 avdd avss sample_hold
 xsh2  in2 held2 ton2 tonb2 bot2 avdd avss sample_hold
@@ -58,21 +62,29 @@ xsh4  in4 held4 ton4 tonb4 bot4 avdd avss sample_hold
 * switch gate and comparator clock loads
 cro1  ro1 0 25f
 crob1 rob1 0 80f
+cfo1  fo1 0 25f
+cfob1 fob1 0 80f
 cwo1  wo1 0 30f
 cwob1 wob1 0 80f
 cstb1 stb1 0 40f
 cro2  ro2 0 25f
 crob2 rob2 0 80f
+cfo2  fo2 0 25f
+cfob2 fob2 0 80f
 cwo2  wo2 0 30f
 cwob2 wob2 0 80f
 cstb2 stb2 0 40f
 cro3  ro3 0 25f
 crob3 rob3 0 80f
+cfo3  fo3 0 25f
+cfob3 fob3 0 80f
 cwo3  wo3 0 30f
 cwob3 wob3 0 80f
 cstb3 stb3 0 40f
 cro4  ro4 0 25f
 crob4 rob4 0 80f
+cfo4  fo4 0 25f
+cfob4 fob4 0 80f
 cwo4  wo4 0 30f
 cwob4 wob4 0 80f
 cstb4 stb4 0 40f

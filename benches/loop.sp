@@ -2,10 +2,19 @@ loop: integrator loop gain in reset and on each feedback capacitor
 * ============================================================================
 * loop.sp  Integrator loop gain and phase margin
 * ============================================================================
-* The loop is not cut. An AC source on vcm drives the OTA's inp, and with
-* H = v(we)/v(vcm) the loop gain is T = H/(1 - H), because the integrator is a
-* follower from inp to we. This keeps every DC point, and the error is the
-* OTA's common-mode gain against its differential gain.
+* The loop is not cut. An AC source on vcm drives the OTA's inp (vref), and
+* with H = v(we)/v(vref) the loop gain is T = H/(1 - H), because the
+* integrator is a follower from inp to we. This keeps every DC point, and the
+* error is the OTA's common-mode gain against its differential gain. While
+* the reference switch is open, vref takes the source only through the
+* switch's own capacitance, which the ratio H does not mind.
+*
+* The open reference switch holds S1's gate 0.1 V above vcm instead of at
+* avdd. With the gate at avdd, vref's only DC path was 1e-12 S of gmin, and
+* the operating point of the integrating states failed at tt and ff_hot (out
+* at avss, no unity-gain crossing). Near Vgs = 0 the off current anchors
+* vref, and its pole with C_ref stays far below the crossing. vref against
+* vcm at the crossing (ref_iso_*_db) and at DC (ref_dc_*_mv) are printed.
 
 .include $ROOT/cells/integrator.sp
 
@@ -40,11 +49,13 @@ vvs       vs      0      {vcm_dc}
 
 vrst      rst_on   0     {vdd}
 vrstb     rst_onb  0     0
+vrefon    ref_on   0     {vdd}
+vrefonb   ref_onb  0     0
 vwide     wide_on  0     0
 vwideb    wide_onb 0     {vdd}
 
-xint      we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
-+         avdd avss integrator
+xint      we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_on ref_onb wide_on
++         wide_onb avdd avss integrator
 
 * Electrode to a counter node held at vcm. The counter node is stiff here:
 * the 1 kOhm source of the step bench would add a zero at 1.6 MHz and about
@@ -76,12 +87,14 @@ set num_threads=1
 op
 let vdd_v = v(avdd_s)
 set vdd_v = $&vdd_v
+let vcm_v = v(vcm_s) + 0.1
+set vcm_v = $&vcm_v
 
 * ----------------------------------------------------------------------------
 * Reset on 5 pF
 * ----------------------------------------------------------------------------
 ac dec 20 1 100meg
-let h = v(we) / v(vcm)
+let h = v(we) / v(xint.vref)
 let loop = h / (1 - h)
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)
@@ -99,7 +112,7 @@ echo "ugf_rst_khz = $&f_khz"
 alter vwide dc = $vdd_v
 alter vwideb dc = 0
 ac dec 20 1 100meg
-let h = v(we) / v(vcm)
+let h = v(we) / v(xint.vref)
 let loop = h / (1 - h)
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)
@@ -116,13 +129,21 @@ echo "ugf_rst40_khz = $&f_khz"
 * ----------------------------------------------------------------------------
 alter vrst dc = 0
 alter vrstb dc = $vdd_v
+alter vrefon dc = 0
+alter vrefonb dc = $vcm_v
+op
+let ref_dc = (v(xint.vref) - v(vcm)) * 1000
+echo "ref_dc_int40_mv = $&ref_dc"
 ac dec 20 1 100meg
-let h = v(we) / v(vcm)
+let h = v(we) / v(xint.vref)
 let loop = h / (1 - h)
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)
 meas ac f_int40 when loop_db=0 fall=last
 meas ac ph_int40 find loop_ph at=f_int40
+let iso = db(v(xint.vref) / v(vcm))
+meas ac iso_int40 find iso at=f_int40
+echo "ref_iso_int40_db = $&iso_int40"
 let pm = 180 + ph_int40 - 360 * floor((ph_int40 + 360) / 360)
 let f_khz = f_int40 / 1e3
 set pm_int40 = $&pm
@@ -134,13 +155,19 @@ echo "ugf_int40_khz = $&f_khz"
 * ----------------------------------------------------------------------------
 alter vwide dc = 0
 alter vwideb dc = $vdd_v
+op
+let ref_dc = (v(xint.vref) - v(vcm)) * 1000
+echo "ref_dc_int5_mv = $&ref_dc"
 ac dec 20 1 100meg
-let h = v(we) / v(vcm)
+let h = v(we) / v(xint.vref)
 let loop = h / (1 - h)
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)
 meas ac f_int5 when loop_db=0 fall=last
 meas ac ph_int5 find loop_ph at=f_int5
+let iso = db(v(xint.vref) / v(vcm))
+meas ac iso_int5 find iso at=f_int5
+echo "ref_iso_int5_db = $&iso_int5"
 let pm = 180 + ph_int5 - 360 * floor((ph_int5 + 360) / 360)
 let f_khz = f_int5 / 1e3
 set pm_int5 = $&pm

@@ -23,13 +23,13 @@ iref   avdd iref 1u
 xbias  iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss                  bias
 xref   pd_a pdb_a vtap vcm vs vth_hi vth_lo avdd avss             refgen
 xbufm  vtap vcm vbn pdb_a avdd avss                               vcm_buffer
-xint   we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
-+      avdd avss                                                    integrator
+xint   we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_on ref_onb
++      wide_on wide_onb avdd avss                                   integrator
 xsh    out held trk_on trk_onb bot_on avdd avss                     sample_hold
 xhi    out vth_hi strb_a hi avdd avss                               comp_hi
 xlo    vth_lo out strb_a lo avdd avss                               comp_lo
-xdrv   rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb
-+      bot_on strb_a pd_a pdb_a avdd avss                           drivers
+xdrv   rst wide trk strb pd rst_on rst_onb ref_on ref_onb wide_on wide_onb
++      trk_on trk_onb bot_on strb_a pd_a pdb_a avdd avss            drivers
 
 * ADC input
 cadc   held 0 200f

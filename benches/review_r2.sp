@@ -58,14 +58,14 @@ vstrb strb 0 pwl(0 0
 +       {tz + 0.5u}  0 {tz + 0.5u + edge}  {dvdd} {tz + 1u} {dvdd} {tz + 1u + edge} 0
 +       {tz + 2u}    0 {tz + 2u + edge}    {dvdd} {tz + 2.5u} {dvdd} {tz + 2.5u + edge} 0)
 
-xdrv  rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb
-+     bot_on strb_a pd_a pdb_a avdd avss                           drivers
+xdrv  rst wide trk strb pd rst_on rst_onb ref_on ref_onb wide_on wide_onb
++     trk_on trk_onb bot_on strb_a pd_a pdb_a avdd avss            drivers
 
 * ---------------------------------------------------------------------------
 * Integrator, hold and comparators
 * ---------------------------------------------------------------------------
-xint  we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
-+     avdd avss                                                    integrator
+xint  we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_on ref_onb
++     wide_on wide_onb avdd avss                                   integrator
 xsh   out held trk_on trk_onb bot_on avdd avss                     sample_hold
 xhi   out vth_hi strb_a hi avdd avss                               comp_hi
 xlo   vth_lo out strb_a lo avdd avss                               comp_lo

@@ -5,22 +5,46 @@
 * PMOS at L = 0.15 leaks about 27 nA/um at ff and 70 C. Delay stages use
 * L = 2 devices, about 1.9 ns a stage at tt and 1.6 to 2.3 ns over corners.
 
-.subckt drivers rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb
-+ bot_on strb_a pd_a pdb_a avdd avss
+.subckt drivers rst wide trk strb pd rst_on rst_onb ref_on ref_onb wide_on wide_onb
++ trk_on trk_onb bot_on strb_a pd_a pdb_a avdd avss
 
 * ---------------------------------------------------------------------------
-* Reset T-switch phases
+* Reference and reset T-switch phases
 * ---------------------------------------------------------------------------
 xrn1  rst_n   rst     avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrp1  rst_n   rst     avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xrn2  rst_b   rst_n   avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrp2  rst_b   rst_n   avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* reference switch, same load as the reset switch
+xfn3  ref_on  rst_n   avss avss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp3  ref_on  rst_n   avdd avdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn4  ref_onb rst_b   avss avss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp4  ref_onb rst_b   avdd avdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The reset switch opens three delay stages after the reference switch, so
+* vref is frozen before the reset's charge reaches we. It closes with the
+* reference switch at N + 1.
+xqn1  rst_d1  rst_n   avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqp1  rst_d1  rst_n   avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26
+xqn2  rst_d2  rst_d1  avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqp2  rst_d2  rst_d1  avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26
+xqn3  rst_d3  rst_d2  avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqp3  rst_d3  rst_d2  avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* rst_nx = nor(rst, rst_d3), low while either says closed
+xxn1  rst_nx  rst     avss   avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xxn2  rst_nx  rst_d3  avss   avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xxp1  rst_xs  rst     avdd   avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xxp2  rst_nx  rst_d3  rst_xs avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xxn4  rst_bx  rst_nx  avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xxp4  rst_bx  rst_nx  avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 * rst_on drives about 25 fF (S2n, S3p), rst_onb about 80 fF (S1, S2p, S3n)
-xrn3  rst_on  rst_n   avss avss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrp3  rst_on  rst_n   avdd avdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrn4  rst_onb rst_b   avss avss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrp4  rst_onb rst_b   avdd avdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn3  rst_on  rst_nx  avss avss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp3  rst_on  rst_nx  avdd avdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn4  rst_onb rst_bx  avss avss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp4  rst_onb rst_bx  avdd avdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------------------
 * Range T-switch phases

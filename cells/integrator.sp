@@ -2,15 +2,41 @@
 * integrator.sp  Integrator with feedback capacitors and T-switches
 * ============================================================================
 
-.subckt integrator we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
-+ avdd avss
+.subckt integrator we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_on ref_onb
++ wide_on wide_onb avdd avss
 
 * Amplifier and feedback
-xota   vcm we out vbn vbnc vbp vbpc avdd avss                ota
+xota   vref we out vbn vbnc vbp vbpc avdd avss               ota
 xcap   we  out x35 avss                                       fbcap
 
 * Reset and range switches
 xrst   we  out vs  rst_on rst_onb avdd avss                   tswitch
 xrange x35 out we  vs  wide_on wide_onb avdd avss             tswitch_range
+
+* ----------------------------------------------------------------------------
+* Held reference
+* ----------------------------------------------------------------------------
+* The reference switch samples vcm onto vref through the reset and opens
+* just before the reset switch, so vcm's noise and supply moves enter a
+* reading once instead of x(1 + C_we/C_f). S3 returns to vcm itself: vcm no longer enters the
+* frame, and S1's channel and junctions then see only vref - vcm.
+xref   vref vcm vcm ref_on ref_onb avdd avss                  tswitch
+
+* C_ref, three 5 pF units in the feedback array's lower left dummy places.
+* The OTA's inp gates (about 0.3 pF to the tail) move vref by 5.6 uV at
+* ff_hot within a range 1 frame at 250 nA, where 10 pF would leave little
+* of the 10 uV allowed. kT/C is 17 uV rms a sample, and a leak onto vref
+* counts x(C_f + C_we)/C_ref, about x9 with an electrode.
+xcref1 vref avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xcref2 vref avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xcref3 vref avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+
+* ----------------------------------------------------------------------------
+* we clamp
+* ----------------------------------------------------------------------------
+* n+ in the substrate, the smallest contacted diffusion (0.29 x 0.25). It
+* holds we within 0.8 V below avss when up to 1 uA flows out of we before
+* the loop runs, and leaks 0.1 pA at 0.9 V reverse at ff_hot.
+xclamp avss we sky130_fd_pr__diode_pw2nd_05v5 area=0.0725 perim=1.08
 
 .ends integrator

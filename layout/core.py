@@ -11,7 +11,7 @@ LAYER = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "diode": (81, 23),
 }
 TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
@@ -182,6 +182,23 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True):
     for xc in [centres[0] - 0.165 + c for c in cuts(centres[-1] - centres[0] + 0.33, 0.17, 0.19, 0.0)]:
         square(cell, "mcon", xc, yc, 0.085)
     box(cell, "m1", centres[0] - 0.195, yc - 0.145, centres[-1] + 0.195, yc + 0.145)
+
+
+def clamp_diode(cell, x, y):
+    """n+ diode in the substrate (diode_pw2nd_05v5), the smallest contacted
+    diffusion: 0.29 x 0.25 round one licon, p-tap strips in li above and
+    below. Returns the met1 contact point."""
+    box(cell, "diff", x - 0.145, y - 0.125, x + 0.145, y + 0.125)
+    box(cell, "diode", x - 0.145, y - 0.125, x + 0.145, y + 0.125)
+    box(cell, "nsdm", x - 0.27, y - 0.25, x + 0.27, y + 0.25)
+    square(cell, "licon", x, y, 0.085)
+    square(cell, "li", x, y, 0.165)
+    square(cell, "mcon", x, y, 0.085)
+    square(cell, "m1", x, y, 0.175)
+    for side in (-1, 1):
+        ytap = y + side * 0.7
+        tap(cell, "p", x - 0.6, ytap - 0.205, x + 0.6, ytap + 0.205, metal=False)
+    return (x, y)
 
 
 # ----------------------------------------------------------------------------
@@ -392,19 +409,24 @@ GUARD = 1.2     # met3 guard round the 5 pF unit
 
 def fbcap(cell, ax, ay):
     """5 x 5 units: the 5 pF unit in the centre, seven 35 pF units round it,
-    four units from we to avss at the edge centres, and dummies with both
-    plates on avss in the rest. Returns the exits."""
-    plan = ["ddwdd",
-            "ddxxd",
+    four units from we to avss at the edge centres, three units of C_ref from
+    vref to avss in the lower left corner, and dummies with both plates on
+    avss in the rest. Returns the exits."""
+    plan = ["rrwdd",
+            "drxxd",
             "wxoxw",
             "dxxxd",
             "ddwdd"]          # row 0 at the bottom
     kind = {(r, c): plan[r][c] for r in range(5) for c in range(5)}
     origin = {(r, c): (ax + c * STEP, ay + r * STEP) for (r, c) in kind}
     centre = (2, 2)
+    # C_ref units carry pads only where their bridges and exit land
+    pads = {(0, 0): "lr", (0, 1): "lt", (1, 1): "b"}
     for key, (x, y) in origin.items():
         if key == centre:
             mim(cell, x, y, UNIT, edges="t", half=0.6)
+        elif key in pads:
+            mim(cell, x, y, UNIT, edges=pads[key])
         else:
             mim(cell, x, y, UNIT)
 
@@ -441,7 +463,7 @@ def fbcap(cell, ax, ay):
     # dummies: plates shorted on each bridge, all on avss. The we units share
     # the dummies' met3 bottom plates but not their met4.
     dummies = [k for k in kind if kind[k] == "d"]
-    grounded = [k for k in kind if kind[k] in "dw"]
+    grounded = [k for k in kind if kind[k] in "dwr"]
     we_gap = ((2, 0), (3, 0))
     for (r, c) in grounded:
         for nb in ((r, c + 1), (r + 1, c)):
@@ -454,6 +476,11 @@ def fbcap(cell, ax, ay):
                             square(cell, "via3", xc, yc + k, 0.1)
                         else:
                             square(cell, "via3", xc + k, yc, 0.1)
+
+    # C_ref: top plates joined in met4 without vias, bottom plates on the
+    # grounded met3 bridges above
+    bridge((0, 0), (0, 1), "m4")
+    bridge((0, 1), (1, 1), "m4")
 
     # Guard round the 5 pF unit. It takes the field between the out plate and
     # the x35 plates beside it, which would otherwise add to the 5 pF. The
@@ -486,8 +513,15 @@ def fbcap(cell, ax, ay):
     wire(cell, "m4", [(xx, yx), (left, yx)], 0.8)
     xs, ys = origin[(1, 0)]
     wire(cell, "m4", [(xs + 0.6, ys + UNIT / 2), (left, ys + UNIT / 2)], 1.0)
+
+    # The avss exit also takes the met3 bottom plates down by via3 outside the
+    # plate, since no dummy beside the exit's unit ties its plates together.
+    box(cell, "m3", left + 0.5, ys + UNIT / 2 - 0.5, xs, ys + UNIT / 2 + 0.5)
+    for k in (-0.25, 0.25):
+        square(cell, "via3", left + 1.3, ys + UNIT / 2 + k, 0.1)
+    xr, yr = origin[(0, 0)]
     return {"out": (left, yout - 1.0), "x35": (left, yx), "we": (left, yx),
-            "avss": (left, ys + UNIT / 2)}
+            "avss": (left, ys + UNIT / 2), "vref": (xr + 0.6, yr + UNIT / 2)}
 
 
 def integrator():
@@ -526,11 +560,11 @@ def integrator():
 
     n1 = dummy("n", 14, 1, 2, True, "avss")
     qa = ("xm1a", "n", 14, 1, 2, True, "tail", "fold_r", "we")
-    qb = ("xm2a", "n", 14, 1, 2, True, "tail", "fold_l", "vcm")
+    qb = ("xm2a", "n", 14, 1, 2, True, "tail", "fold_l", "vref")
     qc = ("xm1b", "n", 14, 1, 2, True, "tail", "dio_l", "we")
-    qd = ("xm2b", "n", 14, 1, 2, True, "tail", "dio_r", "vcm")
+    qd = ("xm2b", "n", 14, 1, 2, True, "tail", "dio_r", "vref")
     pair = row(tail.top + 4.8, "n", [n1, qa, qb, qc, qd, qd, qc, qb, qa, n1],
-               below=["tail", "avss"], above=["fold_r", "fold_l", "dio_l", "dio_r", "vcm", "we"],
+               below=["tail", "avss"], above=["fold_r", "fold_l", "dio_l", "dio_r", "vref", "we"],
                body="avss")
 
     # fingers of 21 um keep every p+ within 15 um of one of the two n-taps (LU.3)
@@ -558,7 +592,7 @@ def integrator():
 
     # risers between the OTA and the switches
     column = {}
-    nets = ["vbn", "vbnc", "vbpc", "vcm", "tail", "bot_l", "bot_r", "mir",
+    nets = ["vbn", "vbnc", "vbpc", "vref", "tail", "bot_l", "bot_r", "mir",
             "fold_l", "fold_r", "dio_l", "dio_r", "out", "avss", "avdd", "we"]
     for k, net in enumerate(nets):
         x = ota_right + 2.0 + 1.0 * k
@@ -611,7 +645,43 @@ def integrator():
         ys = [row.riser(net, x) for row in switches if net in row.points]
         column[net] = (x, ys)
 
-    for row in ota + switches:
+    # ------------------------------------------------------------------------
+    # Reference T-switch, below the OTA and left of the vref riser
+    # ------------------------------------------------------------------------
+    # Its own rows and columns keep vref's wiring away from out and from the
+    # reset and range phases. S2 and S3 both return m to vcm.
+    rx = ota_right - 24.0
+    s2n_f = ("xref.xs2n", "n", 6, 0.15, 1, True, "vcm", "xref_m", "ref_on")
+    s3n_f = ("xref.xs3n", "n", 2, 0.15, 1, True, "vcm", "xref_m", "ref_onb")
+    ref_n = Row(cell, rx, 40.0, "n", [s2n_f, s3n_f],
+                below=["vcm", "avss", "ref_on", "ref_onb"], above=["xref_m"],
+                body="avss", gap=1.6)
+
+    s2p_f = ("xref.xs2p", "p", 12, 0.35, 1, True, "vcm", "xref_m", "ref_onb")
+    s3p_f = ("xref.xs3p", "p", 4, 0.35, 1, True, "vcm", "xref_m", "ref_on")
+    ref_p = Row(cell, rx, ref_n.top + 9.0, "p", [s2p_f, s3p_f],
+                below=["vcm", "avdd", "ref_onb", "ref_on"], above=["xref_m"],
+                body="avdd", gap=1.6)
+
+    s1_f = ("xref.xs1", "p", 12, 0.35, 1, True, "xref_m", "vref", "ref_onb")
+    ref_s1 = Row(cell, rx, ref_p.top + 5.0, "p", [s1_f],
+                 below=["xref_m", "ref_onb"], above=["vref"], body="xref_m")
+
+    reference = [ref_n, ref_p, ref_s1]
+    ref_nets = ["xref_m", "vcm", "ref_on", "ref_onb"]
+    for k, net in enumerate(ref_nets):
+        x = rx - 2.5 - 1.0 * k
+        ys = [row.riser(net, x) for row in reference if net in row.points]
+        column["ref_" + net] = (x, ys)
+    column["vref"][1].append(ref_s1.riser("vref", column["vref"][0]))
+    column["avss"][1].append(ref_n.riser("avss", column["avss"][0]))
+    column["avdd"][1].append(ref_p.riser("avdd", column["avdd"][0]))
+
+    # we clamp beside the reset S1, its cathode on that row's we track
+    reset_s1.drop(clamp_diode(cell, reset_s1.x1 + 3.9, reset_s1.track("xrst_m") + 7.55),
+                  reset_s1.track("we"), "we")
+
+    for row in ota + switches + reference:
         row.finish()
 
     # ------------------------------------------------------------------------
@@ -650,11 +720,24 @@ def integrator():
     riser(cell, x, ys + [y_ss], top=y_ss)
     wire(cell, "m4", [(x, y_ss), (x_ss, y_ss)], 1.0)
 
+    # vref: the OTA's riser down past the switches' ends, then in met4 under
+    # them to C_ref's exit
+    x, ys = column["vref"]
+    y_ref = bottom - 1.9
+    x_ref, y_cref = exits["vref"]
+    riser(cell, x, ys + [y_ref], top=y_ref)
+    wire(cell, "m4", [(x, y_ref), (x_ref - 1.6, y_ref), (x_ref - 1.6, y_cref), (x_ref, y_cref)], 0.5)
+
     # remaining risers, ports at the ends
-    for net in ("vbn", "vbnc", "vbpc", "vcm"):
+    for net in ("vbn", "vbnc", "vbpc"):
         x, ys = column[net]
         riser(cell, x, ys + [min(ys) - 3.0])
         label(cell, "m3", net, x, min(ys) - 2.8)
+    for net in ("vcm", "ref_on", "ref_onb"):
+        x, ys = column["ref_" + net]
+        riser(cell, x, ys + [bottom])
+        label(cell, "m3", net, x, bottom + 0.2)
+    riser(cell, *column["ref_xref_m"])
     for net in ("tail", "bot_l", "bot_r", "mir", "fold_l", "fold_r", "dio_l", "dio_r",
                 "sw_xrst_m", "sw_xrange_m"):
         x, ys = column[net]
@@ -679,6 +762,8 @@ def integrator():
     label(cell, "m4", "avss", column["avss"][0], y_supply - 2.0)
     label(cell, "m3", "xrst_m", column["sw_xrst_m"][0], column["sw_xrst_m"][1][0])
     label(cell, "m3", "xrange_m", column["sw_xrange_m"][0], column["sw_xrange_m"][1][0])
+    label(cell, "m3", "xref_m", column["ref_xref_m"][0], column["ref_xref_m"][1][0])
+    label(cell, "m3", "vref", column["vref"][0], y_ref + 2.0)
     return cell
 
 

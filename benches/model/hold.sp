@@ -21,11 +21,14 @@ vstrb strb  0 pulse(0 {dvdd} {tsamp} {edge} {edge} 499n 1)
 .subckt held_level avdd avss rst wide trk strb pd level = 0.9
 vsrc src  0 pwl(0 {level} {tsamp + 1u} {level} {tsamp + 1.1u} {vdd / 2})
 rsrc src  in 10k
-xdrv rst wide trk strb pd ro rob wo wob ton tonb bot stb pda pdb avdd avss drivers
+xdrv rst wide trk strb pd ro rob fo fob wo wob ton tonb bot stb pda pdb avdd avss
++    drivers
 xsh  in   held ton tonb bot avdd avss sample_hold
 * switch gate and comparator clock loads, ADC input
 cro  ro   0 25f
 crob rob  0 80f
+cfo  fo   0 25f
+cfob fob  0 80f
 cwo  wo   0 30f
 cwob wob  0 80f
 cstb stb  0 40f

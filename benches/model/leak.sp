@@ -19,28 +19,28 @@ vwide wide  0 0
 vtrk  trk   0 {dvdd}
 vstrb strb  0 0
 vpd   pd    0 0
-xdrv  rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb bot_on
-+     strb_a pd_a pdb_a avdd avss drivers
+xdrv  rst wide trk strb pd rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
++     trk_onb bot_on strb_a pd_a pdb_a avdd avss drivers
 
 * ---------------------------------------------------------------------------
 * Integrators with we and out held
 * ---------------------------------------------------------------------------
-.subckt held_integrator vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
-+                       trk_on trk_onb bot_on avdd avss level = 0.9
+.subckt held_integrator vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_on ref_onb
++                       wide_on wide_onb trk_on trk_onb bot_on avdd avss level = 0.9
 vwe   we  0 {vdd/2}
 vout  out 0 {level}
-xint  we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb avdd avss
-+     integrator
+xint  we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_on ref_onb wide_on wide_onb
++     avdd avss integrator
 xsh   out held trk_on trk_onb bot_on avdd avss sample_hold
 cadc  held 0 200f
 .ends held_integrator
 
-xlow  vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb trk_on trk_onb bot_on
-+     avdd avss held_integrator level = {vdd * 0.5 / 1.8}
-xmid  vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb trk_on trk_onb bot_on
-+     avdd avss held_integrator level = {vdd * 0.9 / 1.8}
-xhigh vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb trk_on trk_onb bot_on
-+     avdd avss held_integrator level = {vdd * 1.3 / 1.8}
+xlow  vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
++     trk_onb bot_on avdd avss held_integrator level = {vdd * 0.5 / 1.8}
+xmid  vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
++     trk_onb bot_on avdd avss held_integrator level = {vdd * 0.9 / 1.8}
+xhigh vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
++     trk_onb bot_on avdd avss held_integrator level = {vdd * 1.3 / 1.8}
 
 * ---------------------------------------------------------------------------
 * Feedback capacitors of the corner

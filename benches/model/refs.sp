@@ -35,8 +35,8 @@ vwide wide  0 0
 vtrk  trk   0 0
 vpd   pd    0 0
 vstrb strb  0 pulse(0 {dvdd} 20.5u {edge} {edge} {0.5u - edge} 1u)
-xdrv  rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb bot_on
-+     strb_a pd_a pdb_a avdd avss drivers
+xdrv  rst wide trk strb pd rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
++     trk_onb bot_on strb_a pd_a pdb_a avdd avss drivers
 
 * ---------------------------------------------------------------------------
 * Bias, ladder and vcm follower
