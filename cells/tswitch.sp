@@ -2,8 +2,8 @@
 * tswitch.sp  Low-leakage T-switch for the integrator reset
 * ============================================================================
 * S1 sits in its own n-well tied to m. While the switch is open S3 holds m at
-* vs, a copy of vcm, so S1's channel, drain junction and well see only the
-* OTA offset. S3 returns its charge to vs, never to vcm.
+* vs, so S1's channel, drain junction and well see only the offset across it.
+* The reset switch's vs is a copy of vcm, and the reference switch's is vcm.
 
 .subckt tswitch a b vs on onb avdd avss
 
