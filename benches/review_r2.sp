@@ -29,8 +29,8 @@ vss   avss 0 0
 iref  avdd iref 1u
 
 xbias iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss                  bias
-xref  pd_a pdb_a vtap vcm vs vth_hi vth_lo avdd avss             refgen
-xbufm vtap vcm vbn pdb_a avdd avss                               vcm_buffer
+xref  pd_a pdb_a vs vth_hi vth_lo avdd avss                       refgen
+xvcm  vcm avdd avss                                                vcm_gen
 
 * ---------------------------------------------------------------------------
 * Controller levels

@@ -1,15 +1,13 @@
 * ============================================================================
-* refgen.sp  Ratiometric poly ladder for vcm and the window
+* refgen.sp  Gated poly ladders for the window taps and vs
 * ============================================================================
-* Power-down opens every string at both ends. vtap, the reference of the vcm
-* follower, has a string of its own, because the comparators' kickback on the
-* window taps reached the ladder's mid tap (31 uV at the first strobe). vs
-* takes the T-switches' S3 charge and has a string of its own too.
+* Power-down opens both strings at both ends. vs takes the T-switches' S3
+* charge and has a string of its own, away from the window taps.
 
-.subckt refgen pd_a pdb_a vtap vcm vs vth_hi vth_lo avdd avss
+.subckt refgen pd_a pdb_a vs vth_hi vth_lo avdd avss
 
 * ladder gates
-XSP  top pd_a  avdd avdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58  $ long channel against sleep leakage; W matches the NMOS's drop, so vcm stays at avdd/2
+XSP  top pd_a  avdd avdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58  $ long channel against sleep leakage; W matches the NMOS's drop, so the taps stay ratiometric
 XSN  bot pdb_a avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ about 10 kOhm, 0.5 % of the ladder
 
 * 18 units of 1/18 avdd, 100 kOhm each: 1 uA at 1.8 V
@@ -32,12 +30,6 @@ XR16  n15     n16     avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR17  n16     n17     avss sky130_fd_pr__res_high_po w=0.35 l=107
 XR18  n17     bot     avss sky130_fd_pr__res_high_po w=0.35 l=107
 
-* vtap string, 0.5 uA
-XTP  topt   pd_a  avdd avdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XTN  bott   pdb_a avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRT1 topt   vtap    avss sky130_fd_pr__res_high_po w=0.35 l=1926
-XRT2 vtap   bott    avss sky130_fd_pr__res_high_po w=0.35 l=1926
-
 * vs string, 0.5 uA
 XVP  tops   pd_a  avdd avdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XVN  bots   pdb_a avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -45,15 +37,8 @@ XRV1 tops   vs      avss sky130_fd_pr__res_high_po w=0.35 l=1926
 XRV2 vs     bots    avss sky130_fd_pr__res_high_po w=0.35 l=1926
 
 * tap decoupling
-* vtap sees only the follower's gate, so it can stay small: 1 pF on the
-* 0.9 MOhm tap is 0.9 us, and vtap is back from any sleep level within the
-* 12-cycle reset
-XCT  vtap   avss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCH  vth_hi avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF against the comparators' kickback
 XCL  vth_lo avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF against the comparators' kickback
-
-* vcm follower load
-XCM  vcm    avss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  $ 16 pF: halves the kick from the OTA's input gates at each release
 
 * vs decoupling
 * Each release returns about 20 fC from the two S3 legs: 2.5 mV on 8 pF,

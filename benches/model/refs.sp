@@ -42,8 +42,8 @@ xdrv  rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb bot_on
 * Bias, ladder and vcm follower
 * ---------------------------------------------------------------------------
 xbias iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss bias
-xref  pd_a pdb_a vtap vcm vs vth_hi vth_lo avdd avss refgen
-xbuf  vtap vcm vbn pdb_a avdd avss vcm_buffer
+xref  pd_a pdb_a vs vth_hi vth_lo avdd avss refgen
+xvcm  vcm avdd avss vcm_gen
 cvcm  vcm   0 30f
 
 * ---------------------------------------------------------------------------

@@ -17,8 +17,8 @@ xmr1  iref      ref_diode ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=4 l=2
 vpd   pd_a  0 0
 vpdb  pdb_a 0 {vdd}
 xbias iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss bias
-xref  pd_a pdb_a vtap vcm vs vth_hi vth_lo avdd avss refgen
-xbuf  vtap vcm vbn pdb_a avdd avss vcm_buffer
+xref  pd_a pdb_a vs vth_hi vth_lo avdd avss refgen
+xvcm  vcm avdd avss vcm_gen
 
 .control
 op
