@@ -8,18 +8,20 @@
 .subckt cruvet we vheld vcm iref rst wide trk strb pd hi lo avdd avss
 
 * Bias and references
+* vcm_gen runs awake and asleep, so the pin and the electrode keep one level
 xbias  iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss                bias
-xref   pd_a pdb_a vtap vcm vs vth_hi vth_lo avdd avss             refgen
-xbufm  vtap vcm vbn pdb_a avdd avss                               vcm_buffer
+xref   pd_a pdb_a vs vth_hi vth_lo avdd avss                      refgen
+xcm    vcm avdd avss                                              vcm_gen
 
 * Integrator and hold
-xint   we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb wide_on wide_onb
-+      avdd avss                                                  integrator
+* The OTA's reference is sampled from vcm inside the integrator and frozen
+* at every release
+xint   we out vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_on ref_onb
++      wide_on wide_onb avdd avss                                 integrator
 xsh    out vheld trk_on trk_onb bot_on avdd avss                  sample_hold
 
 * Sleep keeper
-* The reset switch is closed in sleep, so holding out holds we, and vcm and
-* vs are tied to out
+* The reset switch is closed in sleep, so servoing out to vcm holds we
 xkeep  out vcm vs pd_a pdb_a avdd avss                            keeper
 
 * Window comparators
@@ -27,15 +29,16 @@ xhi    out vth_hi strb_a hi avdd avss                             comp_hi
 xlo    vth_lo out strb_a lo avdd avss                             comp_lo
 
 * Switch phases
-xdrv   rst wide trk strb pd rst_on rst_onb wide_on wide_onb trk_on trk_onb
-+      bot_on strb_a pd_a pdb_a avdd avss                         drivers
+xdrv   rst wide trk strb pd rst_on rst_onb ref_on ref_onb wide_on wide_onb
++      trk_on trk_onb bot_on strb_a pd_a pdb_a avdd avss           drivers
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
-* vcm: about 300 um of met2 from its follower to the OTA and the pin
+* vcm: about 300 um of met2 from its generator to the integrator, the keeper
+* and the pin
 Cw_vcm   vcm    avss 30f
-* vs: about 300 um of met2 from its follower to both switches
+* vs: about 300 um of met2 from its string to both switches
 Cw_vs    vs     avss 30f
 * strb_a: about 300 um of met1 to both comparators
 Cw_strb  strb_a avss 30f
