@@ -6,10 +6,10 @@ step_neg: whole macro on -250 nA, -45.54 nA and -250 nA
 .include $ROOT/benches/step.inc
 
 * Electrode current: -250 nA, -45.54 nA, -250 nA with 1 us edges
-* The current starts at zero and is in place before rst_n rises. Started at
-* -250 nA, the operating point put we at -249 V, held only by the electrode's
-* 1 GOhm, and the run spent 850 us bringing it back.
-Iel counter el_source PWL(0 0 1u -250n 330u -250n 331u -45.54n 860u -45.54n 861u -250n)
+* The current flows from power-on, as in the step bench, so the operating
+* point holds we on the clamp below avss until the keeper and then the reset
+* loop bring it back.
+Iel counter el_source PWL(0 -250n 330u -250n 331u -45.54n 860u -45.54n 861u -250n)
 
 .control
 run

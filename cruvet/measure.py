@@ -303,20 +303,32 @@ def first_readings(frames, releases, resets):
     return found
 
 
-def sleep_drift(record, names, gate, level, window=1e-3):
-    """Worst peak-to-peak of the named vectors over the last window of each
-    interval in which gate is high. Every such interval must last window."""
+def sleep_intervals(record, gate, level, enable=None):
+    """(start, end) of every interval in which gate is high. With enable, an
+    interval counts only if that vector is high where it starts, so a
+    power-down held by the reset is not a sleep."""
     time = record["time"]
     starts = crossings(time, record[gate], level, rising=True)
     ends = crossings(time, record[gate], level, rising=False)
+    if enable is not None:
+        starts = [start for start in starts if sample(time, record[enable], start) > level]
     if not len(starts):
         raise RecordError(f"{gate} never rises in the record")
-    worst = 0.0
+    intervals = []
     for start in starts:
         later = ends[ends > start]
         if not len(later):
             raise RecordError(f"{gate} rises at {start * 1e6:.1f} us and never falls")
-        end = later[0]
+        intervals.append((start, later[0]))
+    return intervals
+
+
+def sleep_drift(record, names, gate, level, window=1e-3, enable=None):
+    """Worst peak-to-peak of the named vectors over the last window of each
+    interval in which gate is high. Every such interval must last window."""
+    time = record["time"]
+    worst = 0.0
+    for start, end in sleep_intervals(record, gate, level, enable):
         if end - start < window:
             raise RecordError(f"the interval at {start * 1e6:.1f} us lasts {(end - start) * 1e6:.1f} us, "
                               f"less than {window * 1e6:.0f} us")
@@ -345,3 +357,75 @@ def wake_time(frames, released, reference, baseline, tolerance=0.01):
         if abs(frame.held - reference) <= tolerance * abs(swing):
             return frame.start - released
     return None
+
+
+# ----------------------------------------------------------------------------
+# Supply step, power-on and sleep levels
+# ----------------------------------------------------------------------------
+
+def supply_steps(time, supply, least=1e-3):
+    """Times at which a stepped supply crosses halfway between its two levels."""
+    base = supply[0]
+    delta = float(np.max(np.abs(supply - base)))
+    if delta < least:
+        raise RecordError(f"the supply moves by {delta * 1e3:.3f} mV, no step")
+    level = base + np.sign(supply[np.argmax(np.abs(supply - base))] - base) * delta / 2
+    steps = np.concatenate([crossings(time, supply, level, rising=True),
+                            crossings(time, supply, level, rising=False)])
+    return np.sort(steps)
+
+
+def supply_step_moves(steady, stepped, steps, ranges):
+    """Move of V_zero - V_signal of the stepped copy against the steady one.
+
+    Returns the worst move over every reading flagged valid, and the move of
+    the reading whose signal frame holds each step, by range. Every range in
+    ranges must hold a step.
+    """
+    if len(steady) != len(stepped):
+        raise RecordError(f"{len(steady)} readings of the steady copy, {len(stepped)} of the stepped one")
+    pairs = []
+    for first, second in zip(steady, stepped):
+        if abs(first.start - second.start) > 0.1 * CLOCK_PERIOD or first.range != second.range:
+            raise RecordError(f"the copies' readings differ at {first.start * 1e6:.2f} us")
+        if first.flagged("valid"):
+            pairs.append((first, second))
+    if not pairs:
+        raise RecordError("no reading flagged valid")
+    worst = max(abs(second.swing - first.swing) for first, second in pairs)
+
+    by_range = {}
+    for step in steps:
+        holders = [(first, second) for first, second in pairs
+                   if first.signal.release < step < first.signal.release + first.signal.cycles * CLOCK_PERIOD]
+        if not holders:
+            raise RecordError(f"the step at {step * 1e6:.2f} us lies in no signal frame of a valid reading")
+        first, second = holders[0]
+        by_range[first.range] = max(by_range.get(first.range, 0.0), abs(second.swing - first.swing))
+    missing = [str(range_) for range_ in ranges if range_ not in by_range]
+    if missing:
+        raise RecordError(f"no step in a signal frame on range {', '.join(missing)}")
+    return worst, by_range
+
+
+def first_good_reading(frames, released, current, feedback, tolerance=1.0):
+    """The first reading flagged valid after a reset release, and the first
+    one within tolerance (in %) of current, or None for the second."""
+    after = [pair for pair in readings(frames) if pair.start > released and pair.flagged("valid")]
+    if not after:
+        raise RecordError(f"no valid reading after the reset release at {released * 1e6:.2f} us")
+    good = [pair for pair in after if reading_errors(pair, current, feedback)[0] <= tolerance]
+    return after[0], (good[0] if good else None)
+
+
+def sleep_levels(record, names, gate, level, awake=(50e-6, 5e-6), asleep=(100e-6, 5e-6), enable=None):
+    """Per interval in which gate is high: (start, end, moves), where moves
+    holds each vector's mean over the end of the interval less its mean over
+    the stretch just before it began. awake and asleep give each stretch as
+    (from, to) before the rise and before the fall."""
+    intervals = []
+    for start, end in sleep_intervals(record, gate, level, enable):
+        moves = {name: average(record, name, end - asleep[0], end - asleep[1])
+                 - average(record, name, start - awake[0], start - awake[1]) for name in names}
+        intervals.append((start, end, moves))
+    return intervals

@@ -14,6 +14,17 @@ RAMP_WINDOW = (100e-6, 1100e-6)
 # Expected range of each span of constant current on the step
 STEP_RANGES = (1, 2, 1)
 
+# Ranges whose signal frames take a step of avdd in the supply_step bench
+SUPPLY_STEP_RANGES = (0, 1, 2)
+
+# Feedback-copy window of the power-on bench (s)
+POWER_ON_WINDOW = (10e-6, 70e-6)
+
+# Electrode current below which a sleep counts as at 0 A, and the end of
+# each sleep over which its supply current is averaged
+IDLE_CURRENT = 1e-9
+SUPPLY_SPAN = 0.5e-3
+
 
 def corner_voltage():
     try:
@@ -64,31 +75,39 @@ def supply(folder):
     print(f"idd_ua = {measure.average(record, 'idd', start, stop) * 1e6:.4f}")
 
 
-def power_down(folder):
-    record = measure.load_record(os.path.join(folder, "pd.dat"), ("idd", "pd"))
-    high = corner_voltage() / 2
-    rises = measure.crossings(record["time"], record["pd"], high, rising=True)
+def power_down(folder, settle=1e-3, span=0.5e-3):
+    """Supply current at 0 A over the end of the reset, and from settle to
+    settle + span after pd rises."""
+    record = measure.load_record(os.path.join(folder, "pd.dat"), ("idd", "pd", "rst_n_level"))
+    time = record["time"]
+    half = corner_voltage() / 2
+    releases = measure.crossings(time, record["rst_n_level"], half, rising=True)
+    if not len(releases):
+        raise measure.RecordError("rst_n is never released")
+    released = releases[0]
+    if released < span:
+        raise measure.RecordError(f"rst_n is low for less than {span * 1e6:.0f} us")
+    rises = measure.crossings(time, record["pd"], half, rising=True)
+    rises = rises[rises > released]
     if not len(rises):
-        raise measure.RecordError("the power-down never rose")
-    start = rises[0] + 20e-6
-    stop = record["time"][-1]
-    if stop - start < 20e-6:
-        raise measure.RecordError("less than 20 us of power-down in the record")
-    print(f"ipd_na = {measure.average(record, 'idd', start, stop) * 1e9:.4f}")
+        raise measure.RecordError("the power-down never rises after the reset")
+    start = rises[0] + settle
+    if time[-1] < start + span:
+        raise measure.RecordError(f"less than {(settle + span) * 1e6:.0f} us of power-down in the record")
+    print(f"ipd_rstn_na = {measure.average(record, 'idd', released - span, released) * 1e9:.4f}")
+    print(f"ipd_na = {measure.average(record, 'idd', start, start + span) * 1e9:.4f}")
 
 
 def wake_delays(record, level, frames):
     """Power-down release to the first held value within 1 %, by current sign."""
     time = record["time"]
-    sleeps = measure.crossings(time, record["pd"], level / 2, rising=True)
-    releases = measure.crossings(time, record["pd"], level / 2, rising=False)
-    if len(sleeps) != 2:
-        raise measure.RecordError(f"{len(sleeps)} sleeps in the record, 2 expected")
+    sleeps = measure.sleep_intervals(record, "pd", level / 2, enable="rst_n_level")
+    signed = [(asleep, released) for asleep, released in sleeps
+              if abs(measure.sample(time, record["iel"], asleep)) > IDLE_CURRENT]
+    if len(signed) != 2:
+        raise measure.RecordError(f"{len(signed)} sleeps with current in the record, 2 expected")
     delays = {}
-    for asleep in sleeps:
-        later = releases[releases > asleep]
-        if not len(later):
-            raise measure.RecordError(f"no release after the sleep at {asleep * 1e6:.1f} us")
+    for asleep, released in signed:
         before = [frame for frame in frames if frame.start < asleep and not frame.zero and frame.range == 1]
         if not before:
             raise measure.RecordError(f"no range 1 signal frame before the sleep at {asleep * 1e6:.1f} us")
@@ -96,7 +115,7 @@ def wake_delays(record, level, frames):
         if sign in delays:
             raise measure.RecordError("both sleeps have the same current sign")
         baseline = measure.sample(time, record["vcm"], before[-1].start)
-        delay = measure.wake_time(frames, later[0], before[-1].held, baseline)
+        delay = measure.wake_time(frames, released, before[-1].held, baseline)
         if delay is None:
             raise measure.RecordError(f"no held value within 1% after the {sign} wake-up")
         delays[sign] = delay
@@ -150,21 +169,86 @@ def wake(folder):
     print(f"first_error_pct = {max(errors.values()):.4f}")
 
 
+def current_sign(current):
+    if abs(current) <= IDLE_CURRENT:
+        return "zero"
+    return "pos" if current > 0 else "neg"
+
+
 def long_sleep(folder):
     record = measure.load_record(os.path.join(folder, "sleep.dat"),
                                  ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "we",
-                                  "out", "iel"))
+                                  "out", "iel", "idd", "rst_n_level"))
     level = corner_voltage()
     delays = wake_delays(record, level, measure.held_frames(record, level))
-    drift = measure.sleep_drift(record, ("we", "out", "vcm"), "pd", level / 2)
+    drift = measure.sleep_drift(record, ("we", "out", "vcm"), "pd", level / 2, enable="rst_n_level")
     beyond = measure.beyond_rails(record, "we", 0.0, level)
+
+    # bias against the powered wait, and the supply less what the electrode draws
+    bias, supply = {}, {}
+    for start, end, moves in measure.sleep_levels(record, ("we", "vcm"), "pd", level / 2, enable="rst_n_level"):
+        current = measure.average(record, "iel", end - SUPPLY_SPAN, end)
+        sign = current_sign(current)
+        if sign in bias:
+            raise measure.RecordError(f"two sleeps at {sign} current")
+        bias[sign] = max(abs(move) for move in moves.values())
+        drawn = measure.average(record, "idd", end - SUPPLY_SPAN, end)
+        supply[sign] = drawn - max(0.0, -current)
+    missing = [sign for sign in ("pos", "neg", "zero") if sign not in bias]
+    if missing:
+        raise measure.RecordError(f"no sleep at {', '.join(missing)} current")
+
     print_delays(delays)
     print(f"drift_mv = {drift * 1e3:.4f}")
     print(f"we_beyond_mv = {beyond * 1e3:.4f}")
+    for sign in ("pos", "neg", "zero"):
+        print(f"bias_{sign}_mv = {bias[sign] * 1e3:.4f}")
+    print(f"bias_mv = {max(bias.values()) * 1e3:.4f}")
+    for sign in ("pos", "neg", "zero"):
+        print(f"ipd_{sign}_na = {supply[sign] * 1e9:.4f}")
+
+
+def supply_step(folder):
+    record = measure.load_record(os.path.join(folder, "supply_step.dat"),
+                                 ("vheld", "vheld_s", "hold", "valid", "zero", "r0", "r1", "r2", "rst",
+                                  "supply"))
+    level = corner_voltage()
+    steady = measure.readings(measure.held_frames(record, level))
+    stepped = measure.readings(measure.held_frames(dict(record, vheld=record["vheld_s"]), level))
+    steps = measure.supply_steps(record["time"], record["supply"])
+    worst, by_range = measure.supply_step_moves(steady, stepped, steps, SUPPLY_STEP_RANGES)
+    print(f"readings = {sum(pair.flagged('valid') for pair in steady)}")
+    for range_ in SUPPLY_STEP_RANGES:
+        print(f"move_r{range_}_mv = {by_range[range_] * 1e3:.4f}")
+    print(f"move_mv = {worst * 1e3:.4f}")
+
+
+def power_on(folder):
+    record = measure.load_record(os.path.join(folder, "power_on.dat"),
+                                 ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "iel",
+                                  "rst_n_level", "ic5", "ic40"))
+    level = corner_voltage()
+    time = record["time"]
+    releases = measure.crossings(time, record["rst_n_level"], level / 2, rising=True)
+    if len(releases) != 1:
+        raise measure.RecordError(f"{len(releases)} rst_n releases in the record, 1 expected")
+    released = releases[0]
+    spans = measure.segments(record, "iel")
+    if len(spans) != 1:
+        raise measure.RecordError(f"{len(spans)} spans of constant current, 1 expected")
+    current = spans[0][2]
+    capacitors = feedback(record, (POWER_ON_WINDOW[0], min(POWER_ON_WINDOW[1], time[-1])))
+    first, good = measure.first_good_reading(measure.held_frames(record, level), released, current, capacitors)
+    relative, _ = measure.reading_errors(first, current, capacitors)
+    print(f"first_error_pct = {relative:.4f}")
+    print(f"first_pair_us = {(first.zero.start - released) * 1e6:.4f}")
+    if good is None:
+        raise measure.RecordError("no valid reading within 1 % in the record")
+    print(f"first_us = {(good.signal.start - released) * 1e6:.4f}")
 
 
 BENCHES = {"step": step, "step_neg": step_negative, "supply": supply, "pd": power_down,
-           "wake": wake, "sleep": long_sleep}
+           "wake": wake, "sleep": long_sleep, "supply_step": supply_step, "power_on": power_on}
 
 
 def main(argv=None):

@@ -101,14 +101,23 @@ def r4():
         print(f"sample_margin_mv = {margin * 1000:.3f}")
 
 
+def entered_sleeps(record, falls, half):
+    """Rises and falls of the power-down after the first fall of en. The
+    power-down that rst_n holds from the start is no sleep."""
+    time = record["time"]
+    first = falls[0] if len(falls) else time[-1]
+    sleeps = measure.crossings(time, record["pd"], half, rising=True)
+    wakes = measure.crossings(time, record["pd"], half, rising=False)
+    return sleeps[sleeps > first], wakes[wakes > first]
+
+
 def r6():
     high = corner_voltage()
     record = load("review_r6", ("pd", "vcm", "en_level"))
     time = record["time"]
     half = high / 2
     falls = measure.crossings(time, record["en_level"], half, rising=False)
-    sleeps = measure.crossings(time, record["pd"], half, rising=True)
-    wakes = measure.crossings(time, record["pd"], half, rising=False)
+    sleeps, wakes = entered_sleeps(record, falls, half)
     if len(falls) != 1 or len(sleeps) != 1 or len(wakes) != 1 or not falls[0] < sleeps[0] < wakes[0]:
         raise measure.RecordError("en and the power-down do not show one sleep")
     asleep, released = falls[0], wakes[0]
@@ -173,10 +182,9 @@ def c2():
     time = record["time"]
     half = high / 2
     falls = measure.crossings(time, record["en_level"], half, rising=False)
-    sleeps = measure.crossings(time, record["pd"], half, rising=True)
-    wakes = measure.crossings(time, record["pd"], half, rising=False)
-    if not len(falls) == len(sleeps) == len(wakes) == 2:
-        raise measure.RecordError("en and the power-down do not show two sleeps")
+    sleeps, wakes = entered_sleeps(record, falls, half)
+    if not len(falls) == len(sleeps) == len(wakes) >= 2:
+        raise measure.RecordError("en and the power-down do not show a sleep for each fall of en")
     bounds = list(falls[1:]) + [time[-1]]
     for fall, asleep, released, bound in zip(falls, sleeps, wakes, bounds):
         if not fall < asleep < released < bound:

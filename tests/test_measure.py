@@ -45,7 +45,7 @@ def synthesize(plan, currents=None, ramp_current=True, offset=0.004, pauses=None
     for index, (release, sampled, range_, zero, held) in enumerate(frames):
         reset = (time >= release) & (time < sampled + T)
         record["rst"][reset] = 0
-        hold = (time >= sampled + T) & (time < sampled + 12 * T)
+        hold = (time >= sampled + T) & (time < sampled + 11 * T)
         record["hold"][hold] = VDD
         record["valid"][hold] = 0 if index in invalid else VDD
         record["zero"][hold] = VDD * zero
@@ -103,7 +103,7 @@ def test_held_value_is_taken_before_the_hold_falls():
     record = synthesize(reading_plan(1, 250e-9, 1))
     frame = measure.held_frames(record, VDD)[0]
     assert frame.held == pytest.approx(VCM + 0.004 - 250e-9 * 5 * T / C5, abs=1e-6)
-    assert frame.end - frame.start == pytest.approx(11 * T, abs=2 * STEP)
+    assert frame.end - frame.start == pytest.approx(10 * T, abs=2 * STEP)
     assert frame.start - frame.release == pytest.approx(6 * T, abs=2 * STEP)
 
 
@@ -455,17 +455,36 @@ def add_sleeps(record, frames, indices):
     return releases
 
 
+SLEEP_IDD = {"pos": 120e-9, "neg": 380e-9, "zero": 110e-9}
+
+
 def sleep_record(first_sign, pause=1300):
-    """Two sleeps, each after range 1 readings and followed by more."""
+    """Three sleeps, each after range 1 readings and followed by more, the
+    last at 0 A. The supply carries SLEEP_IDD in each sleep and 30 uA awake."""
     current = 250e-9
     plan = (reading_plan(1, first_sign * current, 2) + reading_plan(1, first_sign * current, 2)
-            + reading_plan(1, -first_sign * current, 2) + reading_plan(1, -first_sign * current, 2))
-    pauses = {4: pause, 12: pause}
+            + reading_plan(1, -first_sign * current, 2) + reading_plan(1, -first_sign * current, 2)
+            + reading_plan(1, 0.0, 2))
+    pauses = {4: pause, 12: pause, 18: pause}
     frames, _ = schedule(plan, pauses=pauses)
-    record = synthesize(plan, lambda t: np.where(t < frames[8][0], first_sign * current, -first_sign * current),
-                        pauses=pauses)
-    # a sleep between reading 2 and 3, and between reading 6 and 7
-    return record, frames, add_sleeps(record, frames, (4, 12))
+
+    def electrode(time):
+        signed = np.where(time < frames[8][0], first_sign * current, -first_sign * current)
+        return np.where(time < frames[14][0], signed, 0.0)
+
+    record = synthesize(plan, electrode, pauses=pauses)
+    # sleeps between readings 2 and 3, 6 and 7, 9 and 10, and the power-down
+    # that rst_n holds before its release, which is no sleep
+    sleeps = add_sleeps(record, frames, (4, 12, 18))
+    time = record["time"]
+    record["rst_n_level"] = np.where(time >= 10 * T, VDD, 0.0)
+    record["pd"][time < 11 * T] = VDD
+    record["idd"] = np.full_like(time, 30e-6)
+    for index, sign in zip((4, 12, 18), ("pos" if first_sign > 0 else "neg", "neg" if first_sign > 0 else "pos",
+                                         "zero")):
+        asleep = (time >= frames[index - 1][1] + 13 * T) & (time < frames[index][0] - 12 * T)
+        record["idd"][asleep] = SLEEP_IDD[sign] + (current if sign == "neg" else 0.0)
+    return record, frames, sleeps
 
 
 WAKE_NAMES = ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "we", "iel",
@@ -496,6 +515,10 @@ def wake_record(first_sign, errors=(0.0, 0.0), flip_frame=10, late_release=False
     record["rst_n_level"][(time >= frames[11][1] + 20 * T) & (time < frames[12][0] - 30 * T)] = 0
     if late_release:
         record["rst_n_level"][(time >= frames[-1][1] + 14 * T) & (time < frames[-1][1] + 18 * T)] = 0
+    # rst_n powers the analog part down a few ns after it falls, and holds it
+    # down until the first edge after its release
+    held = np.roll(record["rst_n_level"] < VDD / 2, 2)
+    record["pd"][held | (time < 11 * T)] = VDD
     return record, frames, sleeps
 
 
@@ -550,24 +573,167 @@ def test_wake_post_needs_the_rst_n_level(tmp_path, monkeypatch, capsys):
     assert "rst_n_level" in error
 
 
-def test_power_down_post_averages_after_the_sleep(tmp_path, monkeypatch, capsys):
-    time = np.arange(0, 150e-6, STEP)
-    record = {"time": time, "pd": np.where(time > 5e-6, VDD, 0.0),
-              "idd": np.where(time > 5e-6, 120e-9, 30e-6)}
-    write(tmp_path / "pd.dat", record, ("pd", "idd"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert post.main(["pd"]) == 0
-    assert capsys.readouterr().out.strip() == "ipd_na = 120.0000"
+def pd_record(stop=2.9e-3):
+    """rst_n low to 1.2 ms at 90 nA, awake to 1.36 ms, then asleep: 300 nA
+    for the first 1.1 ms of the sleep and 120 nA after."""
+    time = np.arange(0, stop, 1e-6)
+    asleep = 1.36e-3
+    record = {"time": time, "rst_n_level": np.where(time >= 1.2e-3, VDD, 0.0),
+              "pd": np.where((time < 1.2e-3) | (time >= asleep), VDD, 0.0),
+              "idd": np.where(time < 1.2e-3, 90e-9, 30e-6)}
+    record["idd"][time >= asleep] = 300e-9
+    record["idd"][time >= asleep + 1.1e-3] = 120e-9
+    return record
 
 
-SLEEP_NAMES = ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "we", "out", "iel")
+def test_power_down_post_averages_a_stationary_sleep(tmp_path, monkeypatch, capsys):
+    record = pd_record()
+    write(tmp_path / "pd.dat", record, ("pd", "rst_n_level", "idd"))
+    status, printed, _ = run_post(tmp_path, monkeypatch, capsys, "pd")
+    assert status == 0
+    assert list(printed) == ["ipd_rstn_na", "ipd_na"]
+    assert float(printed["ipd_rstn_na"]) == pytest.approx(90, rel=1e-3)
+    # 1 to 1.1 ms at 300 nA, 1.1 to 1.5 ms at 120 nA
+    assert float(printed["ipd_na"]) == pytest.approx((0.1 * 300 + 0.4 * 120) / 0.5, rel=1e-2)
+
+
+def test_power_down_post_needs_a_long_sleep(tmp_path, monkeypatch, capsys):
+    record = {name: values[record_cut(values)] for name, values in pd_record().items()}
+    write(tmp_path / "pd.dat", record, ("pd", "rst_n_level", "idd"))
+    status, printed, error = run_post(tmp_path, monkeypatch, capsys, "pd")
+    assert status == 1
+    assert printed == {}
+    assert "of power-down in the record" in error
+
+
+def record_cut(values, points=2700):
+    return slice(0, points)
+
+
+def test_power_down_post_needs_the_reset_level(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "pd.dat", pd_record(), ("pd", "idd"))
+    status, _, error = run_post(tmp_path, monkeypatch, capsys, "pd")
+    assert status == 1
+    assert "rst_n_level" in error
+
+
+# ----------------------------------------------------------------------------
+# Supply step and power-on
+# ----------------------------------------------------------------------------
+
+def supply_step_record(moves=None, step_frames=(0, 2, 4), delta=0.01):
+    """The climb through ranges 0, 1 and 2 at 45.54 nA, with avdd of the
+    stepped copy moved in the middle of the given frames. moves shifts the
+    stepped copy's held value of a frame."""
+    current = 45.54e-9
+    plan = reading_plan(0, current, 1) + reading_plan(1, current, 1) + reading_plan(2, current, 2)
+    frames, _ = schedule(plan)
+    record = synthesize(plan, ramp_current=False)
+    stepped = synthesize(plan, ramp_current=False, shifts=moves)
+    record["vheld_s"] = stepped["vheld"]
+    time = record["time"]
+    record["supply"] = np.full_like(time, VDD)
+    level = VDD
+    for index in step_frames:
+        release, sampled = frames[index][:2]
+        level = VDD + delta if level == VDD else VDD
+        record["supply"][time >= (release + sampled) / 2] = level
+    return record, frames
+
+
+SUPPLY_NAMES = ("vheld", "vheld_s", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "supply")
+
+
+def test_supply_steps_are_found_in_both_directions():
+    record, frames = supply_step_record()
+    steps = measure.supply_steps(record["time"], record["supply"])
+    expected = [(frames[index][0] + frames[index][1]) / 2 for index in (0, 2, 4)]
+    assert steps == pytest.approx(expected, abs=STEP)
+
+
+def test_supply_steps_need_a_step():
+    record, _ = supply_step_record(step_frames=())
+    with pytest.raises(measure.RecordError, match="no step"):
+        measure.supply_steps(record["time"], record["supply"])
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-3, -0.5e-3), (-0.5e-3, 0.3e-3)])
+def test_supply_step_post_prints_the_worst_move(tmp_path, monkeypatch, capsys, first, second):
+    # range 1's zero frame moves by first, range 2's second signal frame by second
+    record, _ = supply_step_record(moves={3: first, 6: second})
+    write(tmp_path / "supply_step.dat", record, SUPPLY_NAMES)
+    status, printed, _ = run_post(tmp_path, monkeypatch, capsys, "supply_step")
+    assert status == 0
+    assert int(printed["readings"]) == 4
+    assert float(printed["move_r0_mv"]) == pytest.approx(0, abs=1e-9)
+    assert float(printed["move_r1_mv"]) == pytest.approx(abs(first) * 1e3, rel=1e-6)
+    assert float(printed["move_r2_mv"]) == pytest.approx(0, abs=1e-9)
+    assert float(printed["move_mv"]) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_supply_step_post_needs_a_step_on_every_range(tmp_path, monkeypatch, capsys):
+    record, _ = supply_step_record(step_frames=(0, 2))
+    write(tmp_path / "supply_step.dat", record, SUPPLY_NAMES)
+    status, printed, error = run_post(tmp_path, monkeypatch, capsys, "supply_step")
+    assert status == 1
+    assert printed == {}
+    assert "no step in a signal frame on range 2" in error
+
+
+def test_supply_step_post_rejects_a_step_outside_the_frames(tmp_path, monkeypatch, capsys):
+    record, frames = supply_step_record(step_frames=(0, 2))
+    time = record["time"]
+    record["supply"][time >= frames[4][1] + 3 * T] = VDD + 0.01
+    write(tmp_path / "supply_step.dat", record, SUPPLY_NAMES)
+    status, _, error = run_post(tmp_path, monkeypatch, capsys, "supply_step")
+    assert status == 1
+    assert "lies in no signal frame" in error
+
+
+POWER_ON_NAMES = ("vheld", "hold", "valid", "zero", "r0", "r1", "r2", "rst", "iel", "rst_n_level", "ic5", "ic40")
+
+
+def power_on_record(error=0.0):
+    """rst_n released 5 cycles before the first frame, then range 0 readings
+    at -1 uA; the first reading is off by error."""
+    current = -1e-6
+    plan = reading_plan(0, current, 3)
+    record = synthesize(plan, shifts={0: -error * swing(current, 0)})
+    time = record["time"]
+    record["rst_n_level"] = np.where(time >= 15 * T, VDD, 0.0)
+    return record, schedule(plan)[0]
+
+
+@pytest.mark.parametrize("error, good", [(0.005, 0), (0.02, 2)])
+def test_power_on_post_times_the_first_good_reading(tmp_path, monkeypatch, capsys, error, good):
+    record, frames = power_on_record(error)
+    monkeypatch.setattr(post, "POWER_ON_WINDOW", (20e-6, record["time"][-1] - 20e-6))
+    write(tmp_path / "power_on.dat", record, POWER_ON_NAMES)
+    status, printed, _ = run_post(tmp_path, monkeypatch, capsys, "power_on")
+    assert status == 0
+    assert float(printed["first_error_pct"]) == pytest.approx(error * 100, rel=1e-3)
+    assert float(printed["first_pair_us"]) == pytest.approx((frames[1][1] + T - 15 * T) * 1e6, abs=0.1)
+    assert float(printed["first_us"]) == pytest.approx((frames[good][1] + T - 15 * T) * 1e6, abs=0.1)
+
+
+def test_power_on_post_fails_without_a_good_reading(tmp_path, monkeypatch, capsys):
+    record, _ = power_on_record()
+    record["vheld"] = record["vheld"] * 1.0 + np.where(record["zero"] > VDD / 2, 0.01, 0.0)
+    monkeypatch.setattr(post, "POWER_ON_WINDOW", (20e-6, record["time"][-1] - 20e-6))
+    write(tmp_path / "power_on.dat", record, POWER_ON_NAMES)
+    status, _, error = run_post(tmp_path, monkeypatch, capsys, "power_on")
+    assert status == 1
+    assert "no valid reading within 1 %" in error
+
+
+SLEEP_NAMES = ("vheld", "hold", "zero", "r0", "r1", "r2", "rst", "pd", "vcm", "we", "out", "iel", "idd",
+               "rst_n_level")
 
 
 def sleep_windows(record):
     """The last millisecond of each sleep in the record."""
     time = record["time"]
-    ends = measure.crossings(time, record["pd"], VDD / 2, rising=False)
+    ends = [end for _, end in measure.sleep_intervals(record, "pd", VDD / 2, enable="rst_n_level")]
     return [(time >= end - 1e-3) & (time <= end) for end in ends]
 
 
@@ -581,7 +747,51 @@ def test_sleep_post_reads_its_own_record(tmp_path, monkeypatch, capsys):
     assert float(printed["wake_pos_us"]) == pytest.approx((frames[4][1] + T - sleeps[0]) * 1e6, abs=0.1)
     assert float(printed["drift_mv"]) == pytest.approx(0, abs=1e-9)
     assert float(printed["we_beyond_mv"]) == pytest.approx(0, abs=1e-9)
+    assert float(printed["bias_mv"]) == pytest.approx(0, abs=1e-9)
+    for sign, value in SLEEP_IDD.items():
+        assert float(printed[f"ipd_{sign}_na"]) == pytest.approx(value * 1e9, rel=1e-3)
     assert post.main(["wake"]) == 1
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, -7e-3), (-7e-3, 3e-3)])
+def test_sleep_bias_is_the_worst_move_of_we_or_vcm(tmp_path, monkeypatch, capsys, first, second):
+    record, _, _ = sleep_record(1)
+    time = record["time"]
+    starts, ends = zip(*measure.sleep_intervals(record, "pd", VDD / 2, enable="rst_n_level"))
+    # we sits first away from its awake level through the first sleep, and
+    # vcm second away through the 0 A sleep
+    record["we"][(time > starts[0]) & (time < ends[0])] += first
+    record["vcm"][(time > starts[2]) & (time < ends[2])] += second
+    write(tmp_path / "sleep.dat", record, SLEEP_NAMES)
+    status, printed, _ = run_post(tmp_path, monkeypatch, capsys, "sleep")
+    assert status == 0
+    assert float(printed["bias_pos_mv"]) == pytest.approx(abs(first) * 1e3, rel=1e-6)
+    assert float(printed["bias_neg_mv"]) == pytest.approx(0, abs=1e-9)
+    assert float(printed["bias_zero_mv"]) == pytest.approx(abs(second) * 1e3, rel=1e-6)
+    assert float(printed["bias_mv"]) == pytest.approx(7, rel=1e-6)
+
+
+def test_sleep_bias_compares_with_the_powered_wait():
+    record, _, _ = sleep_record(1)
+    time = record["time"]
+    start = measure.sleep_intervals(record, "pd", VDD / 2, enable="rst_n_level")[0][0]
+    # we is 2 mV off in the wait before pd rises, and back at its level asleep
+    record["we"][(time > start - 60e-6) & (time < start)] += 2e-3
+    intervals = measure.sleep_levels(record, ("we", "vcm"), "pd", VDD / 2, enable="rst_n_level")
+    assert intervals[0][2]["we"] == pytest.approx(-2e-3, rel=1e-6)
+    assert intervals[0][2]["vcm"] == pytest.approx(0, abs=1e-12)
+
+
+def test_sleep_post_needs_a_sleep_at_zero_current(tmp_path, monkeypatch, capsys):
+    record, _, _ = sleep_record(1)
+    time = record["time"]
+    start = measure.sleep_intervals(record, "pd", VDD / 2, enable="rst_n_level")[2][0]
+    record["pd"][time > start - 2e-6] = 0
+    write(tmp_path / "sleep.dat", record, SLEEP_NAMES)
+    status, printed, error = run_post(tmp_path, monkeypatch, capsys, "sleep")
+    assert status == 1
+    assert printed == {}
+    assert "no sleep at zero current" in error
 
 
 @pytest.mark.parametrize("first, second", [(0.4e-3, 2e-3), (2e-3, 0.4e-3)])
@@ -594,7 +804,7 @@ def test_sleep_drift_is_the_worst_of_both_sleeps(first, second):
     start = time[windows[0]][0]
     record["we"][windows[0]] += first * (time[windows[0]] - start) / 1e-3
     record["vcm"][windows[1]] += second * (time[windows[1]] - time[windows[1]][0]) / 1e-3
-    drift = measure.sleep_drift(record, ("we", "out", "vcm"), "pd", VDD / 2)
+    drift = measure.sleep_drift(record, ("we", "out", "vcm"), "pd", VDD / 2, enable="rst_n_level")
     assert drift == pytest.approx(max(first, second), rel=1e-3)
 
 
@@ -604,13 +814,13 @@ def test_sleep_drift_ignores_a_move_before_the_last_millisecond():
     window = sleep_windows(record)[0]
     early = (time < time[window][0] - 10e-6) & (record["pd"] > VDD / 2)
     record["out"][early] -= 0.3
-    assert measure.sleep_drift(record, ("we", "out", "vcm"), "pd", VDD / 2) == pytest.approx(0, abs=1e-12)
+    assert measure.sleep_drift(record, ("we", "out", "vcm"), "pd", VDD / 2, enable="rst_n_level") == pytest.approx(0, abs=1e-12)
 
 
 def test_sleep_drift_fails_on_a_short_sleep():
     record, _, _ = sleep_record(1, pause=300)
     with pytest.raises(measure.RecordError, match="less than 1000 us"):
-        measure.sleep_drift(record, ("we",), "pd", VDD / 2)
+        measure.sleep_drift(record, ("we",), "pd", VDD / 2, enable="rst_n_level")
 
 
 @pytest.mark.parametrize("low, high, expected", [(-0.25, 0.9, 0.25), (0.9, 2.1, 0.3), (-0.1, 1.95, 0.15)])
