@@ -329,10 +329,11 @@ def fit_hold(found, vcm):
 
 def noise_parameters(found):
     """Per-release and per-sample sigma, such that a reading of two frames
-    has the bench's estimate: 2 s_r^2 + 2 s_s^2 = reset^2 + integrating^2,
-    with the integrating part shared among the four instants."""
-    reset, integrating = need(found, ("reset_part_uv", "noise_part_uv"), "noise")
-    release = np.sqrt(reset ** 2 / 2 + integrating ** 2 / 4)
+    has the bench's estimate: 2 s_r^2 + 2 s_s^2 = reset^2 + reference^2 +
+    integrating^2, with the integrating part shared among the four instants.
+    The reference sample is frozen at each release, like the reset noise."""
+    reset, reference, integrating = need(found, ("reset_part_uv", "ref_part_uv", "noise_part_uv"), "noise")
+    release = np.sqrt(reset ** 2 / 2 + reference ** 2 / 2 + integrating ** 2 / 4)
     return {"noise_release_uv": release, "noise_sample_uv": integrating / 2}
 
 

@@ -181,12 +181,12 @@ def test_fit_hold_needs_every_level():
 
 
 def test_noise_parameters_keep_the_reading_total():
-    noise = modelbench.noise_parameters({"reset_part_uv": 184.0, "noise_part_uv": 700.0})
+    noise = modelbench.noise_parameters({"reset_part_uv": 184.0, "ref_part_uv": 60.0, "noise_part_uv": 700.0})
     total = 2 * noise["noise_release_uv"] ** 2 + 2 * noise["noise_sample_uv"] ** 2
-    assert total == pytest.approx(184.0 ** 2 + 700.0 ** 2)
+    assert total == pytest.approx(184.0 ** 2 + 60.0 ** 2 + 700.0 ** 2)
     assert noise["noise_sample_uv"] == pytest.approx(350.0)
     with pytest.raises(RecordError):
-        modelbench.noise_parameters({"reset_part_uv": 184.0})
+        modelbench.noise_parameters({"reset_part_uv": 184.0, "noise_part_uv": 700.0})
 
 
 # ----------------------------------------------------------------------------
