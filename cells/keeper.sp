@@ -1,85 +1,107 @@
 * ============================================================================
-* keeper.sp  Sleep keeper holding out near mid-supply
+* keeper.sp  Sleep servo holding out at vcm
 * ============================================================================
-* The reference stack runs awake and asleep, because its channel charge takes
-* about 0.4 ms to settle from cold. It has no zero-current state, so it needs
-* no start-up circuit. Power-down gates only the gate string and the sink.
 
 .subckt keeper out vcm vs pd_a pdb_a avdd avss
 
 * ----------------------------------------------------------------------------
-* Reference stack
+* Reference
 * ----------------------------------------------------------------------------
-* 20 x 0.42/20 with the gate at avss works as one 0.42/400 device in
-* saturation. The sign-off model set bins L only up to 20 um, so the length
-* is split. A longer stack draws less but costs each whole-macro run about a
-* third of its time in device evaluation.
-xst1   s1    avss  avdd  avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst2   s2    avss  s1    avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst3   s3    avss  s2    avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst4   s4    avss  s3    avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst5   s5    avss  s4    avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst6   s6    avss  s5    avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst7   s7    avss  s6    avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst8   s8    avss  s7    avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst9   s9    avss  s8    avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst10  s10   avss  s9    avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst11  s11   avss  s10   avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst12  s12   avss  s11   avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst13  s13   avss  s12   avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst14  s14   avss  s13   avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst15  s15   avss  s14   avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst16  s16   avss  s15   avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst17  s17   avss  s16   avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst18  s18   avss  s17   avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst19  s19   avss  s18   avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst20  nb    avss  s19   avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the sink below mirrors 0.3 of the stack current
-xnr   nb    nb    avss  avss  sky130_fd_pr__nfet_01v8      w=10   l=4  nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+* The stack's gate hangs on a divider of its own, not on vcm. Its channel
+* sits at avdd, and on vcm it carried a 10 mV step of avdd into vcm as
+* 0.17 mV at tt and 0.22 mV at ff_hot within 80 us.
+xkd1 upper half  avdd  avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkd2 half  half  upper avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkd3 lower avss  half  half  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkd4 avss  avss  lower half  sky130_fd_pr__pfet_01v8      w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Low-Vt PMOS at avdd/2 stays in strong inversion at every corner, so the
+* stack's current varies 5.8 times over them instead of 18 times for the
+* standard PMOS. Ten devices of 0.42/20 act as one 0.42/200.
+xr1  r1    half  avdd  avdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr2  r2    half  r1    avdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr3  r3    half  r2    avdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr4  r4    half  r3    avdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr5  r5    half  r4    avdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr6  r6    half  r5    avdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr7  r7    half  r6    avdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr8  r8    half  r7    avdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr9  r9    half  r8    avdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr10 bias  half  r9    avdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd  bias  bias  avss  avss  sky130_fd_pr__nfet_01v8      w=12   l=8  nf=3 ad=2.32 as=2.32 pd=13.74 ps=13.74
 
 * ----------------------------------------------------------------------------
-* Gate string
+* Error amplifier
 * ----------------------------------------------------------------------------
-* The sink sets the string current and the top diode sets the level, so mid
-* sits two low-Vt NMOS drops below avdd: about avdd/2 - 40 mV at tt.
-xswt  t     pdb_a avdd  avdd  sky130_fd_pr__pfet_01v8      w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wide enough that mid lands within 130 mV of avdd/2 at every corner
-xdt   t     t     vgn   avss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-* replicas of the followers, one finger each
-xdn   vgn   vgn   mid   avss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdp   vgp   vgp   mid   avdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about 8 nA at tt, so vgp falls from avdd within a few us of pd_a rising,
-* while the string and followers stay under 40 nA at ff_hot
-xns   vgp   nb    sb    avss  sky130_fd_pr__nfet_01v8      w=3    l=4  nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xswb  sb    pd_a  avss  avss  sky130_fd_pr__nfet_01v8      w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The cascodes keep both input drains at one voltage, because the input
+* pair's drain conductance otherwise gave a millivolt of offset.
+xt   tail  bias  avss  avss  sky130_fd_pr__nfet_01v8      w=0.42 l=8  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 1/29 of the reference
+xta  tail  boost avss  avss  sky130_fd_pr__nfet_01v8      w=1    l=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1  c1    vcm   tail  avss  sky130_fd_pr__nfet_01v8      w=4    l=4  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi2  c2    sense tail  avss  sky130_fd_pr__nfet_01v8      w=4    l=4  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc1  mirror vcm  c1    avss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2  vgn   vcm   c2    avss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl1  mirror mirror avdd avdd sky130_fd_pr__pfet_01v8      w=1    l=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl2  vgn   mirror avdd  avdd  sky130_fd_pr__pfet_01v8      w=1    l=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* compensation
+* 3 pF holds the loop at 0 A, where the output pole is a few hundred hertz.
+* The low-Vt PMOS in series, 0.8 to 4 MOhm, adds a zero above 10 kHz that
+* keeps the sinking follower's loop damped at 1 uA.
+xcc  zero  avss  sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xrz  zero  avss  vgn   avdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
-* Followers
+* Class-AB followers
 * ----------------------------------------------------------------------------
-* Two fingers of the replica, so the idle current is 2.2 to 2.5 times the
-* string (13 nA at ss_cold, 27 nA at ff_hot) and the 100 pF electrode settles
-* well within a millisecond at zero current. L = 1 keeps drain-induced
-* barrier lowering from raising the idle current by about 60 % at ff_hot,
-* where the followers see 0.9 V and the replicas 0.2 to 0.4 V.
-xon   avdd  vgn   out   avss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1  nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
-xop   avss  vgp   out   avdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1  nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
+* The replicas carry a quarter of the followers' density, so the followers
+* idle at four times the battery current at any level of vgn.
+xdn  avdd  vgn   mid   avss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdp  vgp   vgp   mid   mid   sky130_fd_pr__pfet_01v8_lvt  w=4    l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns  vgp   bias  avss  avss  sky130_fd_pr__nfet_01v8      w=3    l=8  ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* The battery's nanoamperes cannot move vgp within a cycle of the loop, so
+* 1 pF carries vgn's swing across to it.
+xcf  vgn   vgp   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* 1 uA takes 0.19 V more on vgn sourcing and 0.31 V less sinking at ss_cold
+xon  avdd  vgn   drive avss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xop  avss  vgp   drive drive sky130_fd_pr__pfet_01v8_lvt  w=16   l=1  nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
 
 * ----------------------------------------------------------------------------
-* Parking while awake
+* Adaptive tail
 * ----------------------------------------------------------------------------
-xkn   vgn   pdb_a avss  avss  sky130_fd_pr__nfet_01v8      w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkp   vgp   pd_a  avdd  avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Copies of about 1/50 of each follower's current feed the error amplifier's
+* tail, so the loop's bandwidth follows the output pole as the electrode
+* current grows. xnx takes the first sixth of the reference off the sum, so
+* the idle followers add nothing to the tail and the loop at 0 A keeps its
+* margin.
+xons copy  vgn   drive avss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpa  copy  copy  avdd  avdd  sky130_fd_pr__pfet_01v8      w=1    l=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb  boost copy  avdd  avdd  sky130_fd_pr__pfet_01v8      w=1    l=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xops boost vgp   drive drive sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc  boost boost avss  avss  sky130_fd_pr__nfet_01v8      w=1    l=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnx  boost bias  avss  avss  sky130_fd_pr__nfet_01v8      w=2    l=8  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
-* Sleep ties
+* Mode switches
 * ----------------------------------------------------------------------------
-* vcm and vs follow out in sleep. Their drivers are off, and floating vcm
-* drifted 0.4 mV/ms at tt; a floating vs could pull S1's well far enough
-* below we to forward-bias its drain junction. Low-Vt, so the gates conduct
-* at mid-supply at ss, 0 C, 1.71 V.
-xtcn  out   pd_a  vcm   avss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtcp  out   pdb_a vcm   avdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsn  out   pd_a  vs    avss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtsp  out   pdb_a vs    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Awake, the followers drive only their own node and the loop senses it, so
+* drive sits at the sleep level and out sees the switches' junctions alone.
+* In sleep, drive joins out and the loop senses out itself, past the
+* switch's drop. Standard PMOS beside low-Vt NMOS: low-Vt PMOS leaked
+* 9.5 nA per 0.42 um at ff_hot with its gate off.
+xson drive pd_a  out   avss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsop drive pdb_a out   avdd  sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfn sense pd_a  out   avss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsfp sense pdb_a out   avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsan sense pdb_a drive avss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsap sense pd_a  drive avdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* vs joins out in sleep, when its string is off. On vcm its 8 pF would take
+* a kick at every entry and the S1 and S3 junctions' leakage for the whole
+* sleep, on a node that recovers over milliseconds.
+xsvn vs    pd_a  out   avss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvp vs    pdb_a out   avdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends keeper
