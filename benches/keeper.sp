@@ -5,15 +5,15 @@ keeper: sleep servo on its electrode load from -1 uA to +1 uA
 * Each copy starts awake, with out held at vdd/2 by a stand-in for the OTA
 * and vs held by its gated string. pd_a rises at 10 us, the stand-in lets go
 * and the sleep lasts 2 ms. Five copies carry -1 uA, -250 nA, 0, +250 nA and
-* +1 uA (positive into we), each with a vcm_gen of its own on a supply of its
-* own, so every keeper's current is read alone. Three more copies on a stiff
-* vcm take a 1 mV step of vcm once they have settled, for the loop's damping.
+* +1 uA (positive into we), each with a vcm_gen of its own and a keeper
+* supply of its own, so every keeper's current is read alone. Three more
+* copies on a stiff vcm take a 1 mV step of vcm once they have settled, for
+* the loop's damping: the worst overshoot is turned into a phase margin as
+* for a second-order loop, and no overshoot reads as 75 degrees.
 
 .param half  = {vdd / 2}
 .param start = 10u
-.param stop  = {start + 2m}
 .param tstep = {start + 2.5m}
-.param tend  = {start + 8m}
 
 * ----------------------------------------------------------------------------
 * Supplies and power-down levels
@@ -49,26 +49,26 @@ Cvs    vs 0 8p
 * ----------------------------------------------------------------------------
 * Copies on their own vcm
 * ----------------------------------------------------------------------------
-Vk_n1  avdd_n1  0 {vdd}
+Vk_n1    avdd_n1 0 {vdd}
 xgen_n1  vcm_n1  avdd_g 0 vcm_gen
 xn1      out_n1  we_n1  vcm_n1  avdd_n1  pd_a pdb_a hold vhalf lane
 Iel_n1   we_n1   0 1u
 
-Vk_n2  avdd_n2  0 {vdd}
+Vk_n2    avdd_n2 0 {vdd}
 xgen_n2  vcm_n2  avdd_g 0 vcm_gen
 xn2      out_n2  we_n2  vcm_n2  avdd_n2  pd_a pdb_a hold vhalf lane
 Iel_n2   we_n2   0 250n
 
-Vk_z   avdd_z   0 {vdd}
+Vk_z     avdd_z  0 {vdd}
 xgen_z   vcm_z   avdd_g 0 vcm_gen
 xz       out_z   we_z   vcm_z   avdd_z   pd_a pdb_a hold vhalf lane
 
-Vk_p2  avdd_p2  0 {vdd}
+Vk_p2    avdd_p2 0 {vdd}
 xgen_p2  vcm_p2  avdd_g 0 vcm_gen
 xp2      out_p2  we_p2  vcm_p2  avdd_p2  pd_a pdb_a hold vhalf lane
 Iel_p2   0       we_p2  250n
 
-Vk_p1  avdd_p1  0 {vdd}
+Vk_p1    avdd_p1 0 {vdd}
 xgen_p1  vcm_p1  avdd_g 0 vcm_gen
 xp1      out_p1  we_p1  vcm_p1  avdd_p1  pd_a pdb_a hold vhalf lane
 Iel_p1   0       we_p1  1u
@@ -85,11 +85,13 @@ Iel_sp   0       we_sp  1u
 * ----------------------------------------------------------------------------
 * Awake copy, out held by the stand-in for the OTA
 * ----------------------------------------------------------------------------
-Vk_w   avdd_w   0 {vdd}
+Vk_w     avdd_w  0 {vdd}
 xwake    out_w   vcm_x  vs_w 0 awake avdd_w 0 keeper
 Vota     out_w   0 {half} ac 1
 Vvs_w    vs_w    0 {half}
 
+* vcm is a gigaohm node, and the default gmin of 1e-12 S across its
+* junctions would move it by millivolts (doc/notes/leak-gmin.md)
 .options gmin=1e-15
 
 .control

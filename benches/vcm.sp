@@ -69,6 +69,8 @@ Vramp  avdd_r 0 PWL(0 0 10u {vdd})
 xramp  vcm_r avdd_r 0 vcm_gen
 Cw_r   vcm_r  0 30f
 
+* vcm is a gigaohm node, and the default gmin of 1e-12 S across its
+* junctions would move it by millivolts (doc/notes/leak-gmin.md)
 .options gmin=1e-15
 
 .control

@@ -41,8 +41,8 @@ xi1  c1    vcm   tail  avss  sky130_fd_pr__nfet_01v8      w=4    l=4  ad=1.16 as
 xi2  c2    sense tail  avss  sky130_fd_pr__nfet_01v8      w=4    l=4  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc1  mirror vcm  c1    avss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc2  vgn   vcm   c2    avss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl1  mirror mirror avdd avdd sky130_fd_pr__pfet_01v8      w=1    l=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2  vgn   mirror avdd  avdd  sky130_fd_pr__pfet_01v8      w=1    l=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl1  mirror mirror avdd avdd sky130_fd_pr__pfet_01v8      w=2    l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2  vgn   mirror avdd  avdd  sky130_fd_pr__pfet_01v8      w=2    l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation
 * 3 pF holds the loop at 0 A, where the output pole is a few hundred hertz.
