@@ -71,7 +71,7 @@ xop  avss  vgp   drive drive sky130_fd_pr__pfet_01v8_lvt  w=16   l=1  nf=2 ad=2.
 * ----------------------------------------------------------------------------
 * Adaptive tail
 * ----------------------------------------------------------------------------
-* Small copies of each follower's current (2 to 5 % at 1 uA) feed the error
+* Small copies of each follower's current (0.25 to 5 % at 1 uA) feed the error
 * amplifier's tail, so the loop's bandwidth follows the output pole as the
 * electrode current grows. xnx takes the first sixth of the reference off the sum, so
 * the idle followers add nothing to the tail and the loop at 0 A keeps its
