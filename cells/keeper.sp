@@ -71,9 +71,9 @@ xop  avss  vgp   drive drive sky130_fd_pr__pfet_01v8_lvt  w=16   l=1  nf=2 ad=2.
 * ----------------------------------------------------------------------------
 * Adaptive tail
 * ----------------------------------------------------------------------------
-* Small copies of each follower's current (0.25 to 5 % at 1 uA) feed the error
-* amplifier's tail, so the loop's bandwidth follows the output pole as the
-* electrode current grows. xnx takes the first sixth of the reference off the sum, so
+* Small copies of each follower's current (0.25 to 5 % at 1 uA) feed the
+* error amplifier's tail, so the loop's bandwidth follows the output pole
+* as the electrode current grows. xnx takes the first sixth of the reference off the sum, so
 * the idle followers add nothing to the tail and the loop at 0 A keeps its
 * margin.
 xons copy  vgn   drive avss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
