@@ -21,6 +21,11 @@ sleep: whole macro asleep for 2 ms at +250 nA, -250 nA and 0 A, and woken
 * and falls again exactly asleep after that. At tt each of the first two
 * falls comes into the hold of a range 1 signal frame, so valid stays high
 * through both powered waits.
+* vcm comes from a generator of a few GOhm, where ngspice's default gmin
+* across each junction on the net would pull it by about 1 pA a junction,
+* and the set of junctions on vcm differs awake and asleep.
+.options gmin=1e-15
+
 .param asleep = 2m
 .param fall1  = 130.2u
 .param wake1  = {fall1 + 100u + asleep}

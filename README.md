@@ -14,30 +14,40 @@ specification table over the corners, the real-number model and its records.
 ## 1 Block diagram
 
 ```
-             vcm (potentiostat reference, from vcm_buffer)  vth_hi vth_lo
-                  |                                   |      |
- electrode   +----+-----+    +------------------+   +-+------+-+
- I || 1G ||  |  fbcap   |    | sample_hold      |   | comp_hi  |--+ hi
- 100p ---we--+ 5p | 35p +-+  |  bottom plate,   |   | comp_lo  |--+ lo
-             | tswitch x2 | |  half dummies    +-->vheld      |  |
-             +--[ ota ]---+-+------------------+--->(on out)  |  |
-                 out --[ keeper ] (sleep)                     |  |
- iref --[ bias ]--(OTA biases)   [ refgen ] vtap vs vth_hi vth_lo
+   vcm pin (potentiostat reference) <--[ vcm_gen ] runs awake and asleep
+      |
+      +--[ reference T-switch, opens at each release ]-- vref on 15 pF
+                                                       |   vth_hi vth_lo
+ electrode   +---------------+    +------------------+ |  +-+------+-+
+ I || 1G ||  |  fbcap        |    | sample_hold      | |  | comp_hi  |--+ hi
+ 100p ---we--+ 5p | 35p      +-+  |  bottom plate,   | |  | comp_lo  |--+ lo
+    |        | tswitch x2    | |  |  half dummies    +-->vheld      |  |
+  clamp      +--[ ota ]-vref-+-+--+------------------+--->(on out)  |  |
+                 out --[ keeper: servo to vcm in sleep ]            |  |
+ iref --[ bias ]--(OTA biases)       [ refgen ] vs vth_hi vth_lo    |  |
  clk rst_n en cds --[ cruvet_ctrl (SV) ]--[ drivers ]-- switch phases <-+
                 range valid zero hold over settled --> chip
 ```
 
-vcm is driven by vcm_buffer, a low-power follower of a resistor string of its
-own (vtap), so only gates and the pin see it. The open T-switches return
-their S3 charge to vs, which has a string and a capacitor of its own. In sleep
-the reset switch stays closed and keeper holds out, and so we, within 0.27 V
-of avdd/2 at any electrode current from -1 uA to +1 uA, with vcm and vs tied
-to out. The electrode stays polarized, and the wake-up after any sleep is the
-same as after a short one.
+vcm comes from vcm_gen, a generator of a few tens of nA that runs awake and
+asleep: a divider of two equal PMOS stacks puts its input at avdd/2, and a
+subthreshold follower copies it onto 25 pF with a time constant of
+milliseconds, so the pin keeps one level in every mode and moves slowly with
+avdd. The OTA does not take vcm itself. Its reference vref is a 15 pF
+capacitor that a small T-switch samples from vcm during every reset and
+frees at every release, just before the reset switch opens, so vcm's noise
+and any supply move enter a reading once instead of multiplied by
+1 + C_we/C_f. The open reset and range T-switches return their S3 charge to
+vs, which has a string and a capacitor of its own. In sleep the reset switch
+stays closed and keeper servoes out, and so we, to vcm at any electrode
+current from -1 uA to +1 uA. The electrode keeps its bias, and the wake-up
+after any sleep is the same as after a short one. An n+ junction on we
+bounds it below avss when a negative current flows before the loop runs.
 
 Every conversion is a frame: a reset release, N cycles of integration, a
-bottom-plate sample, and a 12-cycle hold while the integrator is reset. The
-next frame's tracking starts at N + 12 and its release at N + 17. With cds
+bottom-plate sample, and a 12-cycle reset during which hold is high from
+N + 1 to N + 11. The next frame's tracking starts at N + 12, one guard cycle
+after hold falls, and its release at N + 17. With cds
 high each reading is a signal frame and a two-cycle zero frame on the same
 capacitor, and the current is I = C_f (V_zero - V_signal) / ((N - 2) T).
 The controller settles on the longest range whose swing stays inside the
@@ -65,15 +75,15 @@ avdd = 1.8 V and scale with avdd.
 | dvdd, dvss | supply | Controller supply, 1.71 to 1.89 V |
 | we | analog | Working electrode, held at vcm plus the OTA's offset |
 | vheld | analog out | Held integrator voltage for the ADC's buffered 200 fF input |
-| vcm | analog out | avdd/2 from a follower, for the potentiostat and the ADC's negative input; gate loads only, tied to out in sleep |
+| vcm | analog out | avdd/2 from vcm_gen, the same level awake and asleep, for the potentiostat and the ADC's negative input; gate loads only |
 | iref | analog in | 1 uA bias current sourced by the chip |
 | clk | in | 1 MHz clock |
-| rst_n | in | Asynchronous reset, active low |
+| rst_n | in | Asynchronous reset, active low; the analog part is powered down while it is low |
 | en | in | 1 converts, 0 sleeps (analog power-down after 100 cycles in reset) |
 | cds | in | 1 adds a zero frame after each signal frame |
 | range[2:0] | out | Range of the held value |
 | valid, zero | out | Held value is a completed frame, and is a zero frame |
-| hold | out | vheld may be sampled by the ADC (N + 1 to N + 12) |
+| hold | out | vheld may be sampled by the ADC (N + 1 to N + 11) |
 | over | out | Input beyond the 4 uA full scale of range 0 |
 | settled | out | The last upward try failed, or a range 5 reading completed, and no upward try has succeeded since (low after a wake-up or rst_n) |
 

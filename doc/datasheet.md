@@ -7,9 +7,11 @@ virtual ground at avdd/2. The macro picks its own range, holds each result
 on vheld for the chip's ADC, and powers its analog part down between
 readings. Its reset and range switches are low-leakage T-switches, whose
 middle node is driven to a copy of vcm while they are open, so the open
-device sees only the OTA's offset. The equivalent input leakage is 0.29 pA
-at 70 C on the fast corner, against a limit of 5 pA (extracted core, CI
-run of section 5).
+device sees only the OTA's offset. The OTA's reference is sampled from vcm
+at every reset and held through the frame, so the reference's noise and a
+move of the supply enter a reading once. vcm keeps one level awake and
+asleep, and in sleep the keeper servoes the electrode to it. The leakage
+figure is in section 5 (extracted core, CI run named there).
 
 ## 1 Block diagram
 
@@ -17,16 +19,18 @@ The analog part and the controller are connected as shown below. Every
 switch phase reaches its switch through the static CMOS drivers.
 
 ```
-             vcm (from vcm_buffer)                vth_hi  vth_lo
-                  |                                   |      |
- electrode   +----+-----+    +------------------+   +-+------+-+
- I || 1G ||  |  fbcap   |    | sample_hold      |   | comp_hi  |--+ hi
- 100p ---we--+ 5p | 35p +-+  |  bottom plate,   |   | comp_lo  |--+ lo
-             | tswitch x2 | |  half dummies    +-->vheld      |  |
-             +--[ ota ]---+-+------------------+--->(on out)  |  |
-                 out --[ keeper ] (sleep)                     |  |
- iref --[ bias ]--(OTA biases)   [ refgen ] vtap vs vth_hi vth_lo
- clk rst_n en cds --[ cruvet_ctrl ]--[ drivers ]-- switch phases <-+
+   vcm pin (potentiostat reference) <--[ vcm_gen ] runs awake and asleep
+      |
+      +--[ reference T-switch, opens at each release ]-- vref on 15 pF
+                                                       |   vth_hi vth_lo
+ electrode   +---------------+    +------------------+ |  +-+------+-+
+ I || 1G ||  |  fbcap        |    | sample_hold      | |  | comp_hi  |--+ hi
+ 100p ---we--+ 5p | 35p      +-+  |  bottom plate,   | |  | comp_lo  |--+ lo
+    |        | tswitch x2    | |  |  half dummies    +-->vheld      |  |
+  clamp      +--[ ota ]-vref-+-+--+------------------+--->(on out)  |  |
+                 out --[ keeper: servo to vcm in sleep ]            |  |
+ iref --[ bias ]--(OTA biases)       [ refgen ] vs vth_hi vth_lo    |  |
+ clk rst_n en cds --[ cruvet_ctrl ]--[ drivers ]-- switch phases <-----+
                 range valid zero hold over settled --> chip
 ```
 
@@ -41,10 +45,10 @@ for avdd = 1.8 V and scale with avdd.
 | dvdd, dvss | supply | Controller supply, 1.71 to 1.89 V |
 | we | analog | Working electrode, held at vcm plus the OTA's offset |
 | vheld | analog out | Held integrator voltage, for a buffered ADC input of about 200 fF |
-| vcm | analog out | avdd/2 from a follower, for the potentiostat's reference and the ADC's negative input |
+| vcm | analog out | avdd/2 from vcm_gen, the same level awake and asleep, for the potentiostat's reference and the ADC's negative input; gate loads only |
 | iref | analog in | 1 uA bias current sourced by the chip |
 | clk | in | 1 MHz clock |
-| rst_n | in | Asynchronous reset, active low |
+| rst_n | in | Asynchronous reset, active low; the analog part is powered down while it is low |
 | en | in | 1 converts, 0 sleeps |
 | cds | in | 1 adds a zero frame after each signal frame (the normal mode) |
 | range[2:0] | out | Range of the held value |
@@ -54,27 +58,34 @@ for avdd = 1.8 V and scale with avdd.
 | over | out | The input is beyond the full scale of range 0 |
 | settled | out | The last upward try failed, or a range 5 reading completed, and no upward try has succeeded since |
 
-### 2.1 Load on vcm
+### 2.1 The vcm pin
 
-vcm is the output of a single-stage follower with 1 uA in each branch. Its
-output impedance and its move under a static load are given in the
-following table (`signoff sim signoff/cruvet.toml vcm`, schematic follower,
-ladder and bias with the macro's 30 fF of wiring).
+vcm is the output of vcm_gen: two equal stacks of PMOS diodes, each device
+in a well of its own, put its input at avdd/2, and a follower of a few nA
+copies that level onto 25 pF. The generator runs awake and asleep, so the
+pin has one level in every mode, and the keeper servoes the electrode to it
+in sleep. Its time constant toward avdd/2 is milliseconds, so a step of the
+supply reaches the pin slowly. The pin's figures are given in the following
+table (`signoff sim signoff/cruvet.toml vcm`, schematic, no mismatch unless
+stated).
 
-| Corner | vcm (V) | Zout at 1 kHz (kOhm) | at 100 kHz (kOhm) | at 1 MHz (kOhm) | Move for 100 nA drawn (mV) |
-|---|---|---|---|---|---|
-| tt | 0.9049 | 39.6 | 37.1 | 9.7 | 3.96 |
-| ss_cold | 0.8574 | 36.9 | 34.4 | 8.7 | 3.69 |
-| ff_hot | 0.9531 | 43.9 | 41.2 | 11.0 | 4.39 |
+| Corner | vcm - avdd/2 (mV) | Spread, 5 samples (mV) | Supply current (nA) | Move 80 us after a 10 mV avdd step (uV) | Noise 1 Hz to 100 MHz (uV rms) | Difference of two samples 57 us apart (uV rms) | Within 1 mV after power-on (ms) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.078 | -1.53 to +1.86 | 4.05 | 3.0 | 19.4 | 1.10 | 9.9 |
+| ss_cold | 0.040 | -1.58 to +1.86 | 0.92 | 2.0 | 7.2 | 0.50 | 39.6 |
+| ff_hot | 0.123 | -1.42 to +1.84 | 21.5 | 30.1 | 27.3 | 3.03 | 8.3 |
 
-vcm must carry gate loads only. vcm is the OTA's reference and the
-electrode's potential, so any load current that changes within a frame
-reaches out multiplied by 21 on the 5 pF ranges. To keep the move of vcm
-within a frame under the 10 uV budget, a load must change its current by
-less than 0.25 nA within a frame, and a static load must stay under 2.5 nA
-for vcm to stay within 0.1 mV of its level. A capacitive load only slows
-the follower (40 kOhm with 10 pF settles in 0.4 us) and does not make it
-unstable. In sleep vcm is tied to out by the keeper.
+The pin drives gate loads only. Its output resistance is about 0.3 GOhm at
+ff_hot and 5 GOhm at ss_cold, so a static load of 1 pA moves it by 0.3 to
+5 mV, and a potentiostat or ADC input on it must be a gate. Charge drawn
+from the pin returns only through that resistance: each fC moves it by
+about 40 uV. The reference switch inside the integrator exchanges only its
+own switching charge with the pin at each reset, which nets to zero over a
+frame. A potentiostat that follows the pin passes the pin's noise below its
+own bandwidth to the electrode, where the electrode's capacitance turns it
+into current. The noise of the pin is the follower's, with its density
+falling above the generator's corner of a few tens of Hz, and the reading
+sees it only through the difference of two reference samples.
 
 ## 3 Operation
 
@@ -126,9 +137,10 @@ and falls when an upward try succeeds, at a wake-up and at rst_n.
 
 ### 3.3 The ADC's window
 
-hold is high from k = N + 1 to N + 12 of each completed frame, counted from
+hold is high from k = N + 1 to N + 11 of each completed frame, counted from
 the frame's reset release, and vheld is isolated from the integrator
-throughout. The ADC samples vheld during hold, and reads range, valid and
+throughout. Tracking for the next frame starts one guard cycle later, at
+N + 12. The ADC samples vheld during hold, and reads range, valid and
 zero with it.
 
 ### 3.4 Sleep and wake
@@ -136,13 +148,33 @@ zero with it.
 en low aborts any frame at the next edge and closes the reset switch. The
 analog part stays powered in reset for 100 cycles, then the power-down
 rises and valid falls, unless en rose again. valid stays high through the
-sleep only if en fell while hold was high. In sleep the keeper holds out,
-and through the closed reset switch we, within 0.27 V of avdd/2 at any
-electrode current from -1 uA to +1 uA, so the electrode stays polarized and
-a wake-up after any sleep is the same as after a short one. A wake-up
+sleep only if en fell while hold was high. In sleep the keeper servoes out,
+and through the closed reset switch we, to vcm at any electrode current from
+-1 uA to +1 uA, so the electrode keeps its bias and a wake-up after any sleep
+is the same as after a short one. rst_n low powers the analog part down
+like a sleep. After its release the first edge with en high starts the
+analog part with a 12-cycle reset, and the first frame runs on range 0. A wake-up
 resumes on the range of the last completed reading after a 12-cycle reset,
 and tries upward only after a reading has completed since. A chip that
 sleeps between readings must keep en high until settled is high.
+
+### 3.5 Readings after a change of the current
+
+A reading is only as good as the current is steady across its two frames.
+When the current steps between the signal frame and its zero frame, the
+zero frame integrates the new current for two cycles and the pair reads
+neither value: a step from 64 nA to 510 nA read -414 % and was flagged
+valid (design review). After a fall of the current the back-off keeps the
+controller on the range that suited the larger current for up to four more
+readings before it tries a longer one, so those readings swing only a small
+part of the window and carry their noise and offsets magnified (a fall from
+400 nA to 6 nA left three readings on range 1 with a 3.6 mV swing). The
+chip should apply two rules:
+
+| Case | Rule |
+|---|---|
+| The current may have changed within a reading | Discard a reading whose V_zero - V_signal differs from the previous reading on the same range by more than the chip's own tolerance, and take the next one |
+| A swing under an eighth of the window (0.125 V at 1.8 V) | Discard the reading, or average it with the next ones, until settled is high on a range whose swing is larger |
 
 ## 4 Timing
 
@@ -156,15 +188,17 @@ k         -5   0    5    10   15   20   25   30   35   40
 reset    ‾‾‾‾‾‾______‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾___‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_
 track    _‾‾‾‾‾‾‾‾‾‾____________‾‾‾‾‾‾‾____________‾‾‾‾‾_
 strobe         .... ^                . ^
-hold     ____________‾‾‾‾‾‾‾‾‾‾‾________‾‾‾‾‾‾‾‾‾‾‾______
+hold     ____________‾‾‾‾‾‾‾‾‾‾_________‾‾‾‾‾‾‾‾‾‾_______
 vheld            V_signal held           V_zero held
 ```
 
 The reset opens at k = 0 and the in-frame strobes come on falling edges from
 k = 0.5 to N - 1.5. At k = N the bottom plate opens (the sample), the top
 plate opens, the bottom plate closes to avss again and the last strobe
-follows. The reset closes at N + 1, hold is high from N + 1 to N + 12,
+follows. The reset closes at N + 1, hold is high from N + 1 to N + 11,
 tracking starts at N + 12 and the zero frame's release comes at N + 17.
+At each release the reference switch opens a few ns before the reset
+switch, so vref is frozen before the integration starts.
 The range switch may change only from N + 1 to k = -6 of the next frame.
 
 Sleep and wake are shown below, in cycles from the fall of en, for a sleep
