@@ -100,6 +100,13 @@ let vcm_noise_uv = 1e6 * sqrt(whole[last])
 let vcm_sample_diff_uv = 1e6 * sqrt(diff[last])
 echo "vcm_noise_uv = $&vcm_noise_uv"
 echo "vcm_sample_diff_uv = $&vcm_sample_diff_uv"
+* density at 1 Hz, 100 Hz and 10 kHz: 2000 points a decade from 1 Hz
+let vcm_nd_1hz_nv = 1e9 * onoise_spectrum[0]
+let vcm_nd_100hz_nv = 1e9 * onoise_spectrum[4000]
+let vcm_nd_10khz_nv = 1e9 * onoise_spectrum[8000]
+echo "vcm_nd_1hz_nv = $&vcm_nd_1hz_nv"
+echo "vcm_nd_100hz_nv = $&vcm_nd_100hz_nv"
+echo "vcm_nd_10khz_nv = $&vcm_nd_10khz_nv"
 setplot noise2
 let check_uv = 1e6 * onoise_total
 echo "vcm_noise_check_uv = $&check_uv"

@@ -18,9 +18,17 @@ xrange x35 out we  vs  wide_on wide_onb avdd avss             tswitch_range
 * ----------------------------------------------------------------------------
 * The reference switch samples vcm onto vref through the reset and opens
 * just before the reset switch, so vcm's noise and supply moves enter a
-* reading once instead of x(1 + C_we/C_f). S3 returns to vcm itself: vcm no longer enters the
-* frame, and S1's channel and junctions then see only vref - vcm.
-xref   vref vcm vcm ref_on ref_onb avdd avss                  tswitch
+* reading once instead of x(1 + C_we/C_f). It is a T-switch whose middle
+* node and return are vcm itself, so it reduces to S1 with its n-well on
+* vcm: open, its channel and drain junction see only vref - vcm.
+* Whatever charge S1 leaves on vref at the release is followed by the loop
+* through the frame (x25 at out on range 1), so S1 is near minimum size and
+* a half-size dummy on vref, gated in antiphase, takes its channel charge
+* and overlap kick back.
+* S1: W/L 0.84/0.35, about 30 kOhm at ss, 0 C, 1.71 V; tau 0.5 us on 15 pF
+xref   vref ref_onb vcm  vcm sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* dummy: half of S1's gate area, source and drain on vref
+xrefd  vref ref_on  vref vcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * C_ref, three 5 pF units in the feedback array's lower left dummy places.
 * The OTA's inp gates (about 0.3 pF to the tail) move vref by 5.6 uV at

@@ -281,6 +281,9 @@ class Row:
         tap(cell, "n" if kind == "p" else "p", x - 0.9, ylow - 0.205, self.x1 + 0.2, ylow + 0.205,
             metal=False)
         square(cell, "mcon", jumper, ylow, 0.085)
+        if ybody > ylow:
+            # body on a track above: the jumper runs on down to this tap
+            wire(cell, "m1", [(jumper, ybody), (jumper, ylow - 0.2)], 0.26)
         if kind == "n":
             wire(cell, "m1", [(jumper, ybody), (jumper, ylow + 0.2)], 0.26)
         else:
@@ -646,36 +649,24 @@ def integrator():
         column[net] = (x, ys)
 
     # ------------------------------------------------------------------------
-    # Reference T-switch, below the OTA and left of the vref riser
+    # Reference switch, below the OTA and left of the vref riser
     # ------------------------------------------------------------------------
-    # Its own rows and columns keep vref's wiring away from out and from the
-    # reset and range phases. S2 and S3 both return m to vcm.
+    # S1 and its half-size dummy in one n-well on vcm. Its own row and
+    # columns keep vref's wiring away from out and from the reset and range
+    # phases.
     rx = ota_right - 24.0
-    s2n_f = ("xref.xs2n", "n", 6, 0.15, 1, True, "vcm", "xref_m", "ref_on")
-    s3n_f = ("xref.xs3n", "n", 2, 0.15, 1, True, "vcm", "xref_m", "ref_onb")
-    ref_n = Row(cell, rx, 40.0, "n", [s2n_f, s3n_f],
-                below=["vcm", "avss", "ref_on", "ref_onb"], above=["xref_m"],
-                body="avss", gap=1.6)
+    s1_f = ("xref", "p", 0.84, 0.35, 1, True, "vref", "vcm", "ref_onb")
+    d1_f = ("dummy", "p", 0.42, 0.35, 1, True, "vref", "vref", "ref_on")
+    ref_s1 = Row(cell, rx, 40.0, "p", [s1_f, d1_f],
+                 below=["vref", "ref_onb", "ref_on"], above=["vcm"], body="vcm", gap=1.6)
 
-    s2p_f = ("xref.xs2p", "p", 12, 0.35, 1, True, "vcm", "xref_m", "ref_onb")
-    s3p_f = ("xref.xs3p", "p", 4, 0.35, 1, True, "vcm", "xref_m", "ref_on")
-    ref_p = Row(cell, rx, ref_n.top + 9.0, "p", [s2p_f, s3p_f],
-                below=["vcm", "avdd", "ref_onb", "ref_on"], above=["xref_m"],
-                body="avdd", gap=1.6)
-
-    s1_f = ("xref.xs1", "p", 12, 0.35, 1, True, "xref_m", "vref", "ref_onb")
-    ref_s1 = Row(cell, rx, ref_p.top + 5.0, "p", [s1_f],
-                 below=["xref_m", "ref_onb"], above=["vref"], body="xref_m")
-
-    reference = [ref_n, ref_p, ref_s1]
-    ref_nets = ["xref_m", "vcm", "ref_on", "ref_onb"]
+    reference = [ref_s1]
+    ref_nets = ["vcm", "ref_on", "ref_onb"]
     for k, net in enumerate(ref_nets):
         x = rx - 2.5 - 1.0 * k
         ys = [row.riser(net, x) for row in reference if net in row.points]
         column["ref_" + net] = (x, ys)
     column["vref"][1].append(ref_s1.riser("vref", column["vref"][0]))
-    column["avss"][1].append(ref_n.riser("avss", column["avss"][0]))
-    column["avdd"][1].append(ref_p.riser("avdd", column["avdd"][0]))
 
     # we clamp beside the reset S1, its cathode on that row's we track
     reset_s1.drop(clamp_diode(cell, reset_s1.x1 + 3.9, reset_s1.track("xrst_m") + 7.55),
@@ -737,7 +728,6 @@ def integrator():
         x, ys = column["ref_" + net]
         riser(cell, x, ys + [bottom])
         label(cell, "m3", net, x, bottom + 0.2)
-    riser(cell, *column["ref_xref_m"])
     for net in ("tail", "bot_l", "bot_r", "mir", "fold_l", "fold_r", "dio_l", "dio_r",
                 "sw_xrst_m", "sw_xrange_m"):
         x, ys = column[net]
@@ -762,7 +752,6 @@ def integrator():
     label(cell, "m4", "avss", column["avss"][0], y_supply - 2.0)
     label(cell, "m3", "xrst_m", column["sw_xrst_m"][0], column["sw_xrst_m"][1][0])
     label(cell, "m3", "xrange_m", column["sw_xrange_m"][0], column["sw_xrange_m"][1][0])
-    label(cell, "m3", "xref_m", column["ref_xref_m"][0], column["ref_xref_m"][1][0])
     label(cell, "m3", "vref", column["vref"][0], y_ref + 2.0)
     return cell
 

@@ -39,7 +39,7 @@ xdrv  rst wide trk strb pd rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
 +     trk_onb bot_on strb_a pd_a pdb_a avdd avss drivers
 
 * ---------------------------------------------------------------------------
-* Bias, ladder and vcm follower
+* Bias, ladder and vcm generator
 * ---------------------------------------------------------------------------
 xbias iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss bias
 xref  pd_a pdb_a vs vth_hi vth_lo avdd avss refgen

@@ -99,7 +99,7 @@ signoff/ through `make test`). The integrator and the sample-and-hold are
 drawn, and every bench of the macro simulates them from their extracted
 layout. The macro's benches take the integrator's netlist from Magic with
 its parallel fingers merged and its shorted dummies dropped (`make simnet`,
-cruvet/simnet.py), which signoff matches against the schematic; bias, refgen, vcm_buffer, keeper, the comparators and the drivers are
+cruvet/simnet.py), which signoff matches against the schematic; bias, refgen, vcm_gen, keeper, the comparators and the drivers are
 simulated from their schematics, which signoff's status column calls "on the
 schematic". The rows on leak, leak_mc and hold are therefore met on the
 extracted core, with the undrawn bias and drivers around it. The
