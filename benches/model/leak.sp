@@ -5,7 +5,10 @@ model leak: leakage into we and the corner's feedback capacitance
 * The loop holds we within the offset of vcm while it integrates, so each
 * copy holds we at vdd/2 and out at one level of the window, with the switches
 * open and their middle nodes at vs. The current that each we source takes is
-* the leakage that would reach the feedback capacitor.
+* the leakage that would reach the feedback capacitor. The reference switch
+* is held closed, so vref sits at vcm as after a release; open, vref would
+* be a node of femtosiemens that the operating point cannot settle, and the
+* switch touches neither we nor out.
 
 vdd   avdd  0 {vdd}
 vss   avss  0 0
@@ -21,6 +24,8 @@ vstrb strb  0 0
 vpd   pd    0 0
 xdrv  rst wide trk strb pd rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
 +     trk_onb bot_on strb_a pd_a pdb_a avdd avss drivers
+vrefc ref_c  0 {vdd}
+vrefo ref_cb 0 0
 
 * ---------------------------------------------------------------------------
 * Integrators with we and out held
@@ -35,11 +40,11 @@ xsh   out held trk_on trk_onb bot_on avdd avss sample_hold
 cadc  held 0 200f
 .ends held_integrator
 
-xlow  vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
+xlow  vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_c ref_cb wide_on wide_onb trk_on
 +     trk_onb bot_on avdd avss held_integrator level = {vdd * 0.5 / 1.8}
-xmid  vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
+xmid  vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_c ref_cb wide_on wide_onb trk_on
 +     trk_onb bot_on avdd avss held_integrator level = {vdd * 0.9 / 1.8}
-xhigh vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
+xhigh vcm vs vbn vbnc vbp vbpc rst_on rst_onb ref_c ref_cb wide_on wide_onb trk_on
 +     trk_onb bot_on avdd avss held_integrator level = {vdd * 1.3 / 1.8}
 
 * ---------------------------------------------------------------------------
