@@ -16,7 +16,7 @@ xrp1  rst_n   rst     avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as
 xrn2  rst_b   rst_n   avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrp2  rst_b   rst_n   avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* reference switch, same load as the reset switch
+* reference switch: S1 and its dummy, a few fF; drive kept from the T-switch
 xfn3  ref_on  rst_n   avss avss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp3  ref_on  rst_n   avdd avdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfn4  ref_onb rst_b   avss avss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

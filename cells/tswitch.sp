@@ -3,7 +3,7 @@
 * ============================================================================
 * S1 sits in its own n-well tied to m. While the switch is open S3 holds m at
 * vs, so S1's channel, drain junction and well see only the offset across it.
-* The reset switch's vs is a copy of vcm, and the reference switch's is vcm.
+* The reset switch's vs is a copy of vcm.
 
 .subckt tswitch a b vs on onb avdd avss
 

@@ -177,6 +177,8 @@ listed in the following table.
        cascodes are L = 4 for the gain that the absolute-error row needs,
        and 20 pF from we to avss in the array keeps the loop stable with the
        input open (doc/notes/open-input-stability.md, row loop_open_pm).
+       vcm_buffer has since given way to vcm_gen and the held reference
+       (R14 to R16).
      - Rows step_range, step_error, step_error_mc, step_abs_error and
        loop_open_pm, and the figure step.vcm_uv (vcm's residue between the
        zero sample and the signal sample). CI run, extracted core: 0 range
@@ -215,7 +217,8 @@ listed in the following table.
      - keeper holds out, and through the closed reset switch we, within
        0.27 V of avdd/2 at -1 to +1 uA in sleep, with at most 74 nA
        (keeper bench at ff_hot, schematic). vcm and vs are tied to out in
-       sleep.
+       sleep. Under R16 the keeper became a servo to vcm, and vcm is no
+       longer tied to out.
      - Row sleep_wake (2 ms asleep) and the project rows sleep_still and
        sleep_rails at every corner, row first_reading (benches/wake.sp). CI
        run: 18 us at both signs at every corner, drift at most 0.0001 mV, we

@@ -48,3 +48,24 @@ error on range 2 is therefore a gain error of the integrator, and on range
 1 at 250 nA about half of it is, the rest being the OTA's settling after
 the release, which the 5-cycle frames still carry. These figures are from
 `make model-params`, not a fourth attempt.
+
+## After the held reference
+
+The held reference first made the step worse: the reference switch's
+channel charge moved vref at each release, and the step at tt read 2.49 %
+(1.13 mV) until the switch was cut to near minimum size with a dummy
+(doc/notes/reference-switch-charge.md). With that switch the step at tt
+reads 0.3037 % and error_abs_mv 0.4555 mV (`signoff sim
+signoff/cruvet.toml step --corner tt --samples 0`, extracted core), near
+the landed 0.4874 mV. Neither is a new attempt on these rows.
+
+The OTA bench at tt (`signoff sim benches/crossings.toml ota_dc --corner tt
+--schematic`) puts the OTA's DC gain at 93.7 dB at mid-window, 85.4 dB at
+the low test level and 80.0 dB at the high one. With about 125 pF on we and
+5 pF of feedback, out carries 26 times the input error, so a gain of 20000
+(86 dB) over the swing gives the 0.13 % by which the model's C_eff exceeds
+C_f at tt (5.0066 pF, `make model-params`). The we-to-out wiring of the
+drawn core is 0.76 fF (0.015 %, Magic's extraction), so the feedback
+capacitance itself is not the term. A fourth attempt would raise the OTA's
+gain low in the window by about 10 dB, for example with boosted cascodes,
+and keep the loop's phase margin with the input open.
