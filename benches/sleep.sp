@@ -1,4 +1,4 @@
-sleep: whole macro asleep for 2 ms at +250 nA, -250 nA and 0 A, and woken
+sleep: whole macro asleep for 4 ms at +250 nA, -250 nA and 0 A, and woken
 * ============================================================================
 * sleep.sp  Stationary sleeps at both signs and at 0 A
 * ============================================================================
@@ -26,7 +26,10 @@ sleep: whole macro asleep for 2 ms at +250 nA, -250 nA and 0 A, and woken
 * and the set of junctions on vcm differs awake and asleep.
 .options gmin=1e-15
 
-.param asleep = 2m
+* Each sleep lasts 4 ms: at ss_cold the keeper takes about 2 ms to settle
+* after an entry at 0 A, where its followers idle at a few nA
+* (doc/notes/keeper-sleep-entry.md).
+.param asleep = 4m
 .param fall1  = 130.2u
 .param wake1  = {fall1 + 100u + asleep}
 .param flip   = {wake1 + 150u}

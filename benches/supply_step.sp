@@ -51,7 +51,8 @@ Cel_s     we_s counter_s 100p
 Vel_s     el_source_s we_s 0
 Iel_s     counter_s el_source_s {iel}
 
-.tran 50n 320u 0 20n
+* The range 2 reading's zero frame is held until about 167 us.
+.tran 50n 185u 0 20n
 .save v(vheld) v(vheld_s) v(hold) v(valid) v(zero) v(r0) v(r1) v(r2) v(rst) v(avdd_s)
 
 .control

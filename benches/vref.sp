@@ -7,7 +7,9 @@ vref: held reference through a range 1 and a range 2 frame
 * slow as the macro's vcm generator, so any charge that the reference switch
 * returns to vcm stays there through the frame. Range 2 integrates 45.54 nA,
 * the step's range 2 current, because 250 nA would drive out past avss in 40
-* cycles.
+* cycles. 2 us after the release a 25 nA pulse of 1 us moves vcm by 1 mV,
+* so a reference switch that stays closed through the frame shows as a
+* move of vref of about 1 mV; held, vref must move by at most 10 uV.
 
 .param tclk  = 1u
 .param trel  = 10u
@@ -23,6 +25,7 @@ xbias iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss bias
 vcm_s vcm_s 0 {vdd / 2}
 rcm   vcm_s vcm 10meg
 ccm   vcm   0 25p
+ikick 0     vcm pwl(0 0 {trel + 2u} 0 {trel + 2u + edge} 25n {trel + 3u} 25n {trel + 3u + edge} 0)
 vvs   vs    0 {vdd / 2}
 
 vwide wide  0 0
@@ -67,13 +70,16 @@ x2    rst2 trk2 avdd avss lane current = 45.54n
 * ---------------------------------------------------------------------------
 * Tracking of C_ref
 * ---------------------------------------------------------------------------
-* A closed copy of the reference switch's S1 on a copy of C_ref, its vcm
+* A closed copy of the reference switch's S1 on a copy of C_ref (30 pF), its vcm
 * side stepped by 10 mV
 vtrk  track_b 0 pwl(0 {vdd / 2} 1u {vdd / 2} {1u + edge} {vdd / 2 + 10m})
 xtrk  track_a avss track_b track_b sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xct1  track_a avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xct2  track_a avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xct3  track_a avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xct4  track_a avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xct5  track_a avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xct6  track_a avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 .include $ROOT/cells/integrator.sp
 

@@ -25,19 +25,25 @@ xrange x35 out we  vs  wide_on wide_onb avdd avss             tswitch_range
 * through the frame (x25 at out on range 1), so S1 is near minimum size and
 * a half-size dummy on vref, gated in antiphase, takes its channel charge
 * and overlap kick back.
-* S1: W/L 0.84/0.35, about 30 kOhm at ss, 0 C, 1.71 V; tau 0.5 us on 15 pF
+* S1: W/L 0.84/0.35, about 30 kOhm at ss, 0 C, 1.71 V; tau 1 us on 30 pF
 xref   vref ref_onb vcm  vcm sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * dummy: half of S1's gate area, source and drain on vref
 xrefd  vref ref_on  vref vcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* C_ref, three 5 pF units in the feedback array's lower left dummy places.
+* C_ref, six 5 pF units in the feedback array's lower corner dummy places.
 * The OTA's inp gates (about 0.3 pF to the tail) move vref by 5.6 uV at
-* ff_hot within a range 1 frame at 250 nA, where 10 pF would leave little
-* of the 10 uV allowed. kT/C is 17 uV rms a sample, and a leak onto vref
-* counts x(C_f + C_we)/C_ref, about x9 with an electrode.
+* ff_hot within a range 1 frame at 250 nA with 15 pF. About 20 fF couple vref
+* to nodes that follow avdd (the inp devices' drains fold_l and dio_r, and
+* their wiring), so a step of avdd moves vref by dV x 20 fF / C_ref, which
+* out carries x(C_f + C_we)/C_f: with 15 pF a 10 mV step in mid-frame moved
+* a reading by 0.43 mV at ff_hot, 0.20 mV with 30 pF. kT/C is 12 uV rms a
+* sample, and a leak onto vref counts x(C_f + C_we)/C_ref, about x4.
 xcref1 vref avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xcref2 vref avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xcref3 vref avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xcref4 vref avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xcref5 vref avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xcref6 vref avss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * ----------------------------------------------------------------------------
 * we clamp

@@ -35,7 +35,20 @@ xrd  bias  bias  avss  avss  sky130_fd_pr__nfet_01v8      w=12   l=8  nf=3 ad=2.
 * ----------------------------------------------------------------------------
 * The cascodes keep both input drains at one voltage, because the input
 * pair's drain conductance otherwise gave a millivolt of offset.
-xt   tail  bias  avss  avss  sky130_fd_pr__nfet_01v8      w=0.42 l=8  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 1/29 of the reference
+* Sleep tail, a sixth of the reference. At 1/29 the pair ran at 0.1 nA at
+* ss_cold and the loop at 0 A settled 2.6 mV above vcm; at a sixth it
+* settles within 0.2 mV.
+xt   tail  bias  avss  avss  sky130_fd_pr__nfet_01v8      w=2    l=8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Awake tail: about four times the reference while pdb_a is high. Awake the
+* followers drive only their own node, so the adaptive tail below adds
+* nothing, and the sleep tail alone slewed vgn at 0.3 mV/us: after a sleep
+* at 250 nA vgn took milliseconds to return to its 0 A level, and the next
+* sleep at 0 A began 60 mV away and was not still within 2 ms. With this
+* tail vgn returns within tens of microseconds of a wake-up; in sleep it is
+* off and the keeper draws what it drew.
+xtw  tailw bias  avss  avss  sky130_fd_pr__nfet_01v8      w=12   l=2  ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtws tail  pdb_a tailw avss  sky130_fd_pr__nfet_01v8      w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xta  tail  boost avss  avss  sky130_fd_pr__nfet_01v8      w=1    l=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi1  c1    vcm   tail  avss  sky130_fd_pr__nfet_01v8      w=4    l=4  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi2  c2    sense tail  avss  sky130_fd_pr__nfet_01v8      w=4    l=4  ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -412,11 +412,11 @@ GUARD = 1.2     # met3 guard round the 5 pF unit
 
 def fbcap(cell, ax, ay):
     """5 x 5 units: the 5 pF unit in the centre, seven 35 pF units round it,
-    four units from we to avss at the edge centres, three units of C_ref from
-    vref to avss in the lower left corner, and dummies with both plates on
+    four units from we to avss at the edge centres, six units of C_ref from
+    vref to avss in the two lower corners, and dummies with both plates on
     avss in the rest. Returns the exits."""
-    plan = ["rrwdd",
-            "drxxd",
+    plan = ["rrwrr",
+            "drxxr",
             "wxoxw",
             "dxxxd",
             "ddwdd"]          # row 0 at the bottom
@@ -424,7 +424,7 @@ def fbcap(cell, ax, ay):
     origin = {(r, c): (ax + c * STEP, ay + r * STEP) for (r, c) in kind}
     centre = (2, 2)
     # C_ref units carry pads only where their bridges and exit land
-    pads = {(0, 0): "lr", (0, 1): "lt", (1, 1): "b"}
+    pads = {(0, 0): "lr", (0, 1): "ltb", (1, 1): "b", (0, 3): "rb", (0, 4): "lt", (1, 4): "b"}
     for key, (x, y) in origin.items():
         if key == centre:
             mim(cell, x, y, UNIT, edges="t", half=0.6)
@@ -481,9 +481,18 @@ def fbcap(cell, ax, ay):
                             square(cell, "via3", xc + k, yc, 0.1)
 
     # C_ref: top plates joined in met4 without vias, bottom plates on the
-    # grounded met3 bridges above
+    # grounded met3 bridges above. The right-hand group joins the left one by
+    # a met4 strap below the array, clear of the we unit's pad between them.
     bridge((0, 0), (0, 1), "m4")
     bridge((0, 1), (1, 1), "m4")
+    bridge((0, 3), (0, 4), "m4")
+    bridge((0, 4), (1, 4), "m4")
+    strap_y = ay - 1.6
+    for key in ((0, 1), (0, 3)):
+        xk, yk = origin[key]
+        box(cell, "m4", xk + UNIT / 2 - 0.4, strap_y - 0.4, xk + UNIT / 2 + 0.4, yk + 0.6)
+    box(cell, "m4", origin[(0, 1)][0] + UNIT / 2 - 0.4, strap_y - 0.4,
+        origin[(0, 3)][0] + UNIT / 2 + 0.4, strap_y + 0.4)
 
     # Guard round the 5 pF unit. It takes the field between the out plate and
     # the x35 plates beside it, which would otherwise add to the 5 pF. The
