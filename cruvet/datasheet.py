@@ -39,6 +39,7 @@ SOURCES = {
     "loop": "transistors, extracted core", "noise": "transistors, extracted core, .noise estimate",
     "leak": "transistors, extracted core", "hold": "transistors, extracted core",
     "supply_step": "transistors, extracted core", "power_on": "transistors, extracted core",
+    "vref": "transistors, extracted core",
     "keeper": "transistors, keeper's schematic",
     "model": "model, parameters from block runs of the extracted core",
     "logic": "RTL and model in Icarus", "controller": "RTL in Icarus",

@@ -3,8 +3,9 @@ cruvet design review: cases and fixes
 =====================================
 
 Two reviews of the plan found failing cases before design: R1 to R8 in the
-first and C1 to C3 in the second. Each case below is kept with its fix and
-the run that covers it. Figures are schematic figures from ``signoff sim`` at the corner
+first and C1 to C3 in the second. Two reviews of the landed circuit found
+R9 to R13 and R14 to R20. Each case below is kept with its fix and the run
+that covers it. Figures are schematic figures from ``signoff sim`` at the corner
 named, unless the row says otherwise.
 
 1 Findings of the first review
@@ -136,7 +137,7 @@ the design. They are listed in the following table.
        in sleep. keeper holds out and we near avdd/2 in sleep, with vcm and
        vs tied to out (R12).
      - Controller testbench: passed for the 100-cycle hold. Row sleep_wake
-       (benches/sleep.sp, 2 ms asleep, stationary by row sleep_still) at
+       (benches/sleep.sp, 4 ms asleep since R16, stationary by row sleep_still) at
        every corner in the CI run: 18 us at +250 nA and at -250 nA.
    * - C3
      - Tracking for the next frame began seven cycles after the sample, so
@@ -185,7 +186,8 @@ listed in the following table.
        misses, 0.26 to 0.40 % at the corners and at most 0.33 % over
        mismatch, vcm residue at most 0.33 uV (0.49 uV on the negative step),
        open-input phase margin 62.4 deg. step_abs_error is missed at tt (0.487 mV) and ff_hot (0.683 mV)
-       and listed in signoff/pending (doc/notes/absolute-error.md).
+       and listed in signoff/pending (doc/notes/absolute-error.md) In the CI run of
+       2092099: 0.4755 mV at tt and 0.684 mV at ff_hot, still listed.
    * - R10
      - The sample-and-hold's top-plate gate barely conducted near 1.0 V at
        ss, 0 C, 1.71 V, so vheld lagged a rising out and the negative step
@@ -219,12 +221,13 @@ listed in the following table.
        (keeper bench at ff_hot, schematic). vcm and vs are tied to out in
        sleep. Under R16 the keeper became a servo to vcm, and vcm is no
        longer tied to out.
-     - Row sleep_wake (2 ms asleep) and the project rows sleep_still and
+     - Row sleep_wake (4 ms asleep since R16) and the project rows sleep_still and
        sleep_rails at every corner, row first_reading (benches/wake.sp). CI
        run: 18 us at both signs at every corner, drift at most 0.0001 mV, we
        at most 66 mV beyond a rail, first reading within 0.22 %,
        power-down current 124.94 nA at ff_hot (CI run of the merged
-       integrator netlist).
+       integrator netlist, before R14 to R20; section 4 gives the present
+       figures).
    * - R13
      - settled rose on any aborted frame, so a start-up abort on range 0
        left it high while the range climbed, and three readings flagged
@@ -238,3 +241,106 @@ listed in the following table.
        rose): 67 checks, 0 failures. The logic bench checks settled at every
        half cycle against a reference controller written from the rules,
        with seeded random currents, sleeps and resets: 0 failures.
+
+4 Review of the held electrode potential
+========================================
+
+A review of the landed project (a CI run on a clean clone, every netlist
+read, a .noise run of the reference path, step-bench variants at other
+currents) found that the electrode's potential was neither quiet nor held.
+Its cases are R14 to R20, listed with their fixes and runs in the following
+table. The figures are from the CI run of revision 2092099 (`bash .ci/run` on
+a clean clone with an empty HOME), extracted integrator and sample-and-hold,
+the other blocks from their schematics, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Run and latest result
+   * - R14
+     - vcm carried 56.5 uV rms and a frame held about 25 vcm(sample) -
+       24 vcm(release), so a reading carried about 2.8 mV rms from the
+       reference; the noise bench drove vcm from an ideal source.
+     - blocker
+     - The OTA's inp is vref, 30 pF that the reference switch samples from
+       vcm through every reset and frees at the release, a few ns before
+       the reset switch opens. vcm comes from vcm_gen, a slow generator
+       that runs awake and asleep. The noise bench simulates vcm_gen, the
+       reference switch and C_ref, refgen and bias in transistors, weights
+       the reference sample by the difference of two samples 57 us apart,
+       and adds the reset and reference terms frozen in each frame. The
+       model's release noise takes the reference share from that bench.
+     - Row noise_ref (at most 150 uV): 8.7 to 11.8 uV over the corners, worst at ff_hot. Stretch row
+       noise_40us: 705 to 974 uV over the corners, worst at ff_hot, missed. Row vref_hold of the drawn
+       integrator (vref's move from release to sample with vcm moved by
+       1 mV in mid-frame, at most 10 uV): 0.9 to 4.0 uV over the corners, worst at ff_hot. resolve_20pa:
+       0.65 to 0.71 pA over the corners, worst at ff_hot (model, stretch row met).
+   * - R15
+     - A move of avdd within a frame reached out x12.5 through vcm; no
+       bench moved a supply.
+     - blocker
+     - The frozen reference of R14. C_ref is 30 pF, because about 20 fF
+       couple vref to nodes that follow avdd (doc/notes/supply-step-vref.md).
+     - Project row supply_step (benches/supply_step.sp, 10 mV steps of
+       avdd in mid-frame on ranges 0, 1 and 2, at most 0.4 mV): 0.104 to 0.196 mV over the corners, worst at ff_hot.
+       The planted fault reference_closed (the reference switch driven from
+       the power-down pair) is caught by vref_hold in
+       signoff/integrator.toml.
+   * - R16
+     - In sleep we and the vcm pin sat up to 217 mV from their awake level.
+     - major
+     - vcm_gen drives the pin awake and asleep, and nothing else is joined to
+       vcm in sleep. The keeper is a servo from out to vcm with class-AB
+       followers and an adaptive tail, a tail four times the reference
+       while awake and a sixth of it in sleep
+       (doc/notes/keeper-servo.md, doc/notes/keeper-sleep-entry.md).
+     - Project row sleep_bias (sleep bench, 4 ms sleeps at +250 nA, -250 nA
+       and 0 A, at most 5 mV): 0.83 to 1.47 mV over the corners, worst at ff_hot. keeper_hold (keeper bench,
+       -1 uA to +1 uA): 3.25 to 3.45 mV over the corners, worst at ss_cold (keeper's schematic; 3 mV of it is 1 uA across the closed reset switch). sleep_wake 18 us at every corner,
+       sleep_still 0.015 to 0.441 mV over the corners, worst at ss_cold, sleep_rails at most 66.3 mV (ss_cold), wake 18 us at every corner,
+       first_reading 0.113 to 0.210 % over the corners, worst at ss_cold.
+   * - R17
+     - rst_n powered the analog part on, and with en low it powered down
+       only at the first clock edge after the release.
+     - major
+     - pd resets to 1; the release takes the ordinary wake-up path
+       (doc/notes/power-on-reset.md).
+     - Row controller_cases (a directed case with rst_n low): 0 failures.
+       pd bench with rst_n held low: 152.26 nA at ff_hot.
+   * - R18
+     - The power-down row was taken at +250 nA 20 us after pd rose, where
+       the keeper's follower was cut off.
+     - major
+     - The row is taken at 0 A over a stationary sleep, at least 1 ms after
+       pd rises; the sleep bench prints the current at +250 nA and
+       -250 nA less the electrode's own current.
+     - Row pd_current: 152.3 nA at ff_hot. Sleep bench, supply current
+       less the electrode's: 141.7 and 142.0 nA at +250 and -250 nA at ff_hot, 152.1 nA at 0 A.
+   * - R19
+     - With a negative current from power-on nothing clamped we below avss,
+       and at -510 nA no reading came in 1.2 ms.
+     - major
+     - An n+ diode in the substrate (diode_pw2nd_05v5, 0.29 x 0.25 um) from
+       we to avss, drawn beside the reset switch. step_neg starts with its
+       current flowing from power-on.
+     - Project row first_negative (benches/power_on.sp at -250 nA and
+       -1 uA, at most 30 us): 18.3 us at -250 nA and at -1 uA at every corner. leak on the extracted core:
+       0.392 pA at ff_hot; leak_mc: 0.390 to 0.413 pA over five mismatch samples at ff_hot. step_neg_range 0 readings off range at every corner,
+       step_neg_error 0.52 to 1.33 % over the corners, worst at ff_hot.
+   * - R20
+     - Part a: hold fell on the edge where tracking began. Part b: the
+       noise bench weighted the zero frame at the old frame times. Part c:
+       a reading after a step or a fall of the current was flagged valid
+       and settled with a large error.
+     - minor
+     - Part a: hold ends at N + 11, one guard cycle before tracking at
+       N + 12. Part b: the noise bench weights the samples at 0, 40, 57 and
+       59 us. Part c: section 3.5 of the datasheet states both cases and
+       gives the chip a rule.
+     - Rows controller_cases and logic_bench: 0 and 0 failures; the
+       noise bench as in R14; datasheet section 3.5.

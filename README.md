@@ -16,7 +16,7 @@ specification table over the corners, the real-number model and its records.
 ```
    vcm pin (potentiostat reference) <--[ vcm_gen ] runs awake and asleep
       |
-      +--[ reference T-switch, opens at each release ]-- vref on 15 pF
+      +--[ reference switch, opens at each release ]---- vref on 30 pF
                                                        |   vth_hi vth_lo
  electrode   +---------------+    +------------------+ |  +-+------+-+
  I || 1G ||  |  fbcap        |    | sample_hold      | |  | comp_hi  |--+ hi
@@ -33,9 +33,10 @@ vcm comes from vcm_gen, a generator of a few tens of nA that runs awake and
 asleep: a divider of two equal PMOS stacks puts its input at avdd/2, and a
 subthreshold follower copies it onto 25 pF with a time constant of
 milliseconds, so the pin keeps one level in every mode and moves slowly with
-avdd. The OTA does not take vcm itself. Its reference vref is a 15 pF
-capacitor that a small T-switch samples from vcm during every reset and
-frees at every release, just before the reset switch opens, so vcm's noise
+avdd. The OTA does not take vcm itself. Its reference vref is a 30 pF
+capacitor that a small switch with a half-size dummy samples from vcm during
+every reset and frees at every release, just before the reset switch opens,
+so vcm's noise
 and any supply move enter a reading once instead of multiplied by
 1 + C_we/C_f. The open reset and range T-switches return their S3 charge to
 vs, which has a string and a capacitor of its own. In sleep the reset switch
@@ -93,7 +94,7 @@ high, because upward tries happen only between completed readings.
 ## 3 Results
 
 The results are given in the following table, copied from
-build/signoff/cruvet/spec/table.md of the CI run of revision 09cf328
+build/signoff/cruvet/spec/table.md of the CI run of revision 2092099
 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on every configuration in
 signoff/ through `make test`). The integrator and the sample-and-hold are
 drawn, and every bench of the macro simulates them from their extracted
@@ -109,50 +110,58 @@ bench.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Range choice on the step, typical (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| Current reading on the step, typical (transistors) | at most 3 | 0.3207 | % | tt | 0.3207 | 0.3207 | met on the schematic |
+| Current reading on the step, typical (transistors) | at most 3 | 0.317 | % | tt | 0.317 | 0.317 | met on the schematic |
 | Range choice on the step, every corner (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| Current reading on the step, every corner (transistors) | at most 3 | 0.3978 | % | ff_hot | 0.2579 | 0.3978 | met on the schematic |
-| Current reading on the step with mismatch, untrimmed offsets (transistors) | at most 3 | 0.3255 | % | tt sample 4 | 0.2488 | 0.3255 | met on the schematic |
-| Equivalent input leakage, input open, 20.48 ms range (extracted core) | at most 5 | 0.29185 | pA | ff_hot | 0.29185 | 0.29185 | met on the schematic |
-| Equivalent input leakage with mismatch, 20.48 ms range (extracted core) | at most 5 | 0.31273 | pA | ff_hot sample 1 | 0.29996 | 0.31273 | met on the schematic |
-| Hold pedestal plus droop over 100 us (extracted core) | at most 2 | 1.387 | mV | ff_hot | 0.635 | 1.387 | met on the schematic |
+| Current reading on the step, every corner (transistors) | at most 3 | 0.4043 | % | ff_hot | 0.2597 | 0.4043 | met on the schematic |
+| Current reading on the step with mismatch, untrimmed offsets (transistors) | at most 3 | 0.3618 | % | tt sample 1 | 0.2577 | 0.3618 | met on the schematic |
+| Equivalent input leakage, input open, 20.48 ms range (extracted core) | at most 5 | 0.39162 | pA | ff_hot | 0.39162 | 0.39162 | met on the schematic |
+| Equivalent input leakage with mismatch, 20.48 ms range (extracted core) | at most 5 | 0.41257 | pA | ff_hot sample 2 | 0.3901 | 0.41257 | met on the schematic |
+| Hold pedestal plus droop over 100 us (extracted core) | at most 2 | 1.387 | mV | ff_hot | 0.636 | 1.387 | met on the schematic |
 | Power-down release to first held value within 1%, 250 nA, 5 us range (transistors) | at most 20 | 18 | us | tt | 18 | 18 | met on the schematic |
-| Active supply current, 5 us range (transistors) | at most 40 | 33.561 | uA | tt | 33.561 | 33.561 | met on the schematic |
-| Analog power-down current (transistors) | at most 250 | 124.94 | nA | ff_hot | 124.94 | 124.94 | met on the schematic |
-| Integrator loop phase margin, worst of reset and both feedback capacitors, with the electrode (transistors) | at least 60 | 84.322 | deg | ss_cold | 84.322 | 85.109 | met on the schematic |
-| Held voltage of the model against the transistors at 100 nA | at most 3 | 0.47658 | mV | ff_hot | 0.40973 | 0.47658 | met on the schematic |
-| Current resolved on the 20.48 ms range (model) | at most 20 | 0.76894 | pA | ff_hot | 0.70896 | 0.76894 | met on the schematic (stretch) |
-| Output noise on the 40 us range, an estimate from .noise | at most 150 | 1049.8 | uV | ff_hot | 767.54 | 1049.8 | missed on the schematic (stretch) |
+| Active supply current, 5 us range (transistors) | at most 40 | 30.998 | uA | tt | 30.998 | 30.998 | met on the schematic |
+| Analog power-down current (transistors) | at most 250 | 152.29 | nA | ff_hot | 152.29 | 152.29 | met on the schematic |
+| Integrator loop phase margin, worst of reset and both feedback capacitors, with the electrode (transistors) | at least 60 | 84.324 | deg | ss_cold | 84.324 | 85.109 | met on the schematic |
+| Held voltage of the model against the transistors at 100 nA | at most 3 | 0.55627 | mV | ff_hot | 0.186 | 0.55627 | met on the schematic |
+| Current resolved on the 20.48 ms range (model) | at most 20 | 0.71477 | pA | ff_hot | 0.65267 | 0.71477 | met on the schematic (stretch) |
+| Output noise on the 40 us range, an estimate from .noise | at most 150 | 974.15 | uV | ff_hot | 705.18 | 974.15 | missed on the schematic (stretch) |
 | Self-checking bench of the controller around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routing, DRC and antenna violations of the controller in the stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.2025 | ns | tt | 0.2025 | 0.2025 | met |
+| Worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1877 | ns | tt | 0.1877 | 0.1877 | met |
 | Frames of the model and of the transistor macro at 100 nA that do not start together on the same range | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
-| Reading on range 0 at 0.5, 2 and 3.5 uA of each sign, fixed phases (transistors, block run) | at most 3 | 0.95522 | % | ss_cold | 0.20538 | 0.95522 | met on the schematic |
-| Comparator trip points against 0.4/1.8 and 1.4/1.8 of avdd, without mismatch (block run) | at most 10 | 5.6963 | mV | ff_hot | 3.9668 | 5.6963 | met on the schematic |
-| Integrator loop phase margin with the input open, worst of reset and both capacitors (transistors) | at least 60 | 62.442 | deg | ff_hot cel=1f | 62.442 | 63.983 | met on the schematic |
+| Reading on range 0 at 0.5, 2 and 3.5 uA of each sign, fixed phases (transistors, block run) | at most 3 | 0.96058 | % | ss_cold | 0.20467 | 0.96058 | met on the schematic |
+| Comparator trip points against 0.4/1.8 and 1.4/1.8 of avdd, without mismatch (block run) | at most 10 | 5.6967 | mV | ff_hot | 3.9668 | 5.6967 | met on the schematic |
+| Integrator loop phase margin with the input open, worst of reset and both capacitors (transistors) | at least 60 | 62.443 | deg | ff_hot cel=1f | 62.443 | 63.99 | met on the schematic |
 | Wake-up after a stationary sleep at +250 nA and -250 nA, 5 us range (transistors) | at most 20 | 18 | us | tt | 18 | 18 | met on the schematic |
-| Move of we, out and vcm over the last millisecond of the sleep (transistors) | at most 1 | 0.0001 | mV | ss_cold | 0 | 0.0001 | met on the schematic |
-| we beyond either rail during the sleep bench, forward bias of its junctions (transistors) | at most 300 | 66.259 | mV | ss_cold | 0 | 66.259 | met on the schematic |
-| First valid reading after rst_n at +250 nA and -250 nA, range 0 (transistors) | at most 1 | 0.192 | % | ff_hot | 0.1124 | 0.192 | met on the schematic |
+| Move of we, out and vcm over the last millisecond of the sleep (transistors) | at most 1 | 0.4407 | mV | ss_cold | 0.015 | 0.4407 | met on the schematic |
+| we beyond either rail during the sleep bench, forward bias of its junctions (transistors) | at most 300 | 66.263 | mV | ss_cold | 0 | 66.263 | met on the schematic |
+| First valid reading after rst_n at +250 nA and -250 nA, range 0 (transistors) | at most 1 | 0.2096 | % | ss_cold | 0.1132 | 0.2096 | met on the schematic |
 | Range choice on the negative step, every corner (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| Current reading on the negative step, every corner (transistors) | at most 3 | 1.2101 | % | ff_hot | 0.4604 | 1.2101 | met on the schematic |
-| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the step (transistors) | at most 0.4 | 0.673 | mV | ff_hot | 0.3694 | 0.673 | missed on the schematic |
-| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the negative step (transistors) | at most 0.4 | 1.111 | mV | ff_hot | 0.3791 | 1.111 | missed on the schematic |
+| Current reading on the negative step, every corner (transistors) | at most 3 | 1.3284 | % | ff_hot | 0.5184 | 1.3284 | met on the schematic |
+| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the step (transistors) | at most 0.4 | 0.684 | mV | ff_hot | 0.348 | 0.684 | missed on the schematic |
+| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the negative step (transistors) | at most 0.4 | 1.1362 | mV | ff_hot | 0.4039 | 1.1362 | missed on the schematic |
 | Directed controller testbench: frames, hold window, range choice, sleep and settled (Icarus) | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Reading noise from the reference path on the 40 us range, an estimate from .noise (transistors) | at most 150 | 11.833 | uV | ff_hot | 8.7328 | 11.833 | met on the schematic |
+| Move of V_zero - V_signal for a 10 mV step of avdd in mid-frame on ranges 0, 1 and 2 (transistors) | at most 0.4 | 0.1963 | mV | ff_hot | 0.1038 | 0.1963 | met on the schematic |
+| we and vcm in a stationary sleep against their awake level, 0 A and +-250 nA (transistors) | at most 5 | 1.4723 | mV | ff_hot | 0.8276 | 1.4723 | met on the schematic |
+| we held by the keeper against vcm at -1 uA, 0 and +1 uA (keeper bench) | at most 5 | 3.4485 | mV | ss_cold | 3.2454 | 3.4485 | met on the schematic |
+| rst_n release to the first valid reading within 1 %, current flowing from power-on (transistors) | at most 30 | 18.3 | us | tt iel=-250n | 18.3 | 18.3 | met on the schematic |
 
 The run ends SIGNOFF OPEN for signoff/cruvet.toml and SIGNOFF PASS for
 signoff/integrator.toml and signoff/sample_hold.toml. The only failures are
 the project's two rows on the absolute error of V_zero - V_signal, missed
 at tt and ff_hot on the extracted core after three recorded attempts
 (doc/notes/absolute-error.md), which stand in signoff/pending with their
-figures. The stretch row on noise is missed: the reset noise alone (182 uV
-at tt) exceeds 150 uV, as doc/design_review.rst explains. The stretch row
-on resolution is met by the model (section 5). All four planted faults are
-caught: S1's well strapped to avdd (LVS) and S3 returned to out (leak
-66.15 pA) in signoff/integrator.toml, the upper window tap one unit high
-(row window, 95 mV) and the back-off one reading long (row logic_bench) in
-signoff/cruvet.toml.
+figures. The stretch row on noise is missed: the integrator's own noise
+over the reading's four instants (790 uV at tt) and the reset noise
+(200 uV) exceed 150 uV, while the reference path adds 10.1 uV (row
+noise_ref). The stretch row on resolution is met by the model (section 5).
+All five planted faults are caught: S1's well strapped to avdd (LVS), S3
+returned to out (row leak) and the reference switch left closed through
+the frame (row vref_hold) in signoff/integrator.toml, the upper window tap
+one unit high (row window) and the back-off one reading long (row
+logic_bench) in signoff/cruvet.toml. signoff/integrator.toml's own rows
+are given in section 4.
 
 The step bench settles on range 1 at 250 nA and on range 2 at 45.54 nA at
 every corner and at both signs. The plot below shows the electrode current,
@@ -161,9 +170,9 @@ the integrator output and vheld, and the range of the held value at tt
 
 ![Step bench at tt](doc/step_tt.png)
 
-The whole CI run of revision 09cf328, set-up included, took 18.8 minutes of
-wall time on 8 cores (12:05:17 to 12:24:03 by the machine's clock), with the
-model, logic and flow benches and the four planted faults. The step and
+The whole CI run of revision 2092099, set-up included, took 26.1 minutes of
+wall time on 8 cores (00:04:44 to 00:30:52 by the machine's clock), with the
+model, logic and flow benches and the five planted faults. The step and
 step_neg runs remain the longest (doc/notes/run-time.md). The step plot
 above is drawn by cruvet.plot from that run's tt record.
 
@@ -176,20 +185,24 @@ kind analog of its own, which runs DRC in Magic and KLayout, LVS in netgen
 and capacitance extraction, and holds one row on that block alone at the
 corners of the locked limits file. signoff/cruvet.toml lists both cells with
 their layouts, so every bench of the macro simulates them extracted.
-The integrator's configuration also holds two planted faults, each a patch
-in tests/faults/ applied to a copy: S1's n-well strapped to avdd in the
-drawing, which LVS must catch, and S3 of both T-switches returned to out
-instead of vs in the schematics and the drawing alike, which the leak row
-must catch (66.15 pA against 0.2919 pA at ff_hot, `signoff run
-signoff/integrator.toml` in the CI run of 09cf328).
+The integrator's configuration also holds the row vref_hold, the move of
+the held reference from the release to the sample with vcm moved by 1 mV
+in mid-frame (benches/vref.sp, at most 10 uV at every corner), and three
+planted faults, each a patch in tests/faults/ applied to a copy: S1's
+n-well strapped to avdd in the drawing, which LVS must catch; S3 of the
+reset and range T-switches returned to out instead of vs in the schematics
+and the drawing alike, which the leak row must catch; and the reference
+switch driven from the power-down pair, so that it stays closed through
+every frame, which vref_hold must catch.
 
 The drawn cells' sign-off results are given in the following table, from
-`signoff run` of each configuration.
+`signoff run` of each configuration in the CI run of 2092099.
 
 | Cell | Configuration | Area (um2) | DRC, LVS, extraction | Row | Worst | Limit |
 |---|---|---|---|---|---|---|
 | sample_hold | signoff/sample_hold.toml | 1348.5 | pass | hold (error_mv) | 1.387 mV at ff_hot | 2 mV |
-| integrator | signoff/integrator.toml | 115030 | pass | leak (leak_pa) | 0.2919 pA at ff_hot | 5 pA |
+| integrator | signoff/integrator.toml | 115810 | pass | leak (leak_pa) | 0.3916 pA at ff_hot | 5 pA |
+| integrator | signoff/integrator.toml | 115810 | pass | vref_hold (vref_move_uv) | 4.0 uV at ff_hot | 10 uV |
 
 In the sample-and-hold, each top-plate switch has its half-size dummy beside
 it on held, and the bottom-plate switch sits next to the 2 pF capacitor.
@@ -206,11 +219,15 @@ feedback array. S1 of each has an n-well of its own tied to its node m, the
 range switch's S1 has an NMOS leg in the NMOS switch row (so the 35 pF
 follows out low in the window on range 0, doc/notes/range0-switch.md), and
 the range switch's short S4 is placed in a row of its own with its well at
-avdd. fbcap is a 5 x 5 array of 49.85 um
+avdd. The reference switch, S1 of 0.84/0.35 and its half-size dummy in one
+n-well on vcm, sits in a row of its own below the OTA, so vref's wiring
+stays away from out and from the reset and range phases. The clamp diode
+from we to avss sits beside the reset switch's S1. fbcap is a 5 x 5 array of 49.85 um
 units at a pitch of 54 um with the 5 pF unit in the centre, the seven 35 pF
 units round it, four units from we to avss at the centres of the edges
-(20 pF that keeps the loop stable with the input open) and dummies on avss
-in the rest. A met3 guard on avss runs
+(20 pF that keeps the loop stable with the input open), six units of C_ref
+from vref to avss in the two lower corners, joined by a met4 strap below
+the array, and dummies on avss in the rest. A met3 guard on avss runs
 round the 5 pF unit, between its bottom plate (out) and those of the 35 pF
 units (x35), so that the field between them ends on avss instead of adding
 to the 5 pF. we leaves the array in met4 and out and x35 in met2, all toward

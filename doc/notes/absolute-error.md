@@ -63,9 +63,15 @@ The OTA bench at tt (`signoff sim benches/crossings.toml ota_dc --corner tt
 --schematic`) puts the OTA's DC gain at 93.7 dB at mid-window, 85.4 dB at
 the low test level and 80.0 dB at the high one. With about 125 pF on we and
 5 pF of feedback, out carries 26 times the input error, so a gain of 20000
-(86 dB) over the swing gives the 0.13 % by which the model's C_eff exceeds
-C_f at tt (5.0066 pF, `make model-params`). The we-to-out wiring of the
+(86 dB) over the swing gives the 0.13 to 0.14 % by which the model's C_eff
+exceeds C_f at tt (5.0066 pF before C_ref grew to 30 pF, 5.0069 pF after,
+`make model-params`). The we-to-out wiring of the
 drawn core is 0.76 fF (0.015 %, Magic's extraction), so the feedback
 capacitance itself is not the term. A fourth attempt would raise the OTA's
 gain low in the window by about 10 dB, for example with boosted cascodes,
 and keep the loop's phase margin with the input open.
+
+In the CI run of revision 2092099 (held reference with C_ref of 30 pF,
+extracted core) step_abs_error reads 0.348, 0.4755 and 0.684 mV and
+step_neg_abs_error 0.4039, 0.7247 and 1.1362 mV at ss_cold, tt and ff_hot.
+Both rows stay in signoff/pending with these figures.

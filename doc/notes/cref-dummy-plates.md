@@ -10,3 +10,8 @@ met4 carries the avss exit, and that bridge went with (0, 0).
 The avss exit now also drops to a met3 patch on the bottom plate of (1, 0)
 by two via3 outside the capm. LVS matches and the extracted netlist holds
 no net named net_.
+
+C_ref has since grown to six units (doc/notes/supply-step-vref.md): the
+lower right corner's (0, 3), (0, 4) and (1, 4) join the first three by a
+met4 strap below the array. The dummies that remain each keep a dummy
+neighbour or the avss exit, and LVS matches.

@@ -35,3 +35,10 @@ sample 1.6 uV (range 2) and 0.3 uV (range 1), vcm kick 43.5 uV.
 The step bench at tt then reads 0.3037 % with error_abs_mv 0.4555 mV
 (`signoff sim signoff/cruvet.toml step --corner tt --samples 0`, extracted
 core).
+
+On the extracted core, with C_ref of 30 pF (signoff/integrator.toml, row
+vref_hold, CI run of 2092099), the wiring from the phases to vref leaves
+the dummy's balance at a vref jump of 11.6 to 16.1 uV at the release and a
+vcm kick of about 118 uV; vref then moves by at most 4.0 uV from release
+to sample with vcm moved by 1 mV in mid-frame (limit 10 uV). The step at
+tt reads 0.317 % in that run.

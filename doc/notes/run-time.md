@@ -67,3 +67,23 @@ before. The mismatch samples differ, because one draw now stands for each
 merged group of fingers: the step read 0.2781 to 0.324 % over them (0.2826
 to 0.3552 % before) and the leakage 0.0605 to 0.0801 pA (0.0552 to
 0.0671 pA before).
+
+## With the held reference
+
+The CI run of revision 246824b took 37.5 minutes on 8 cores. The planted
+fault reference_closed reran supply_step at
+three corners (about 410 s each) with two of the eight slots that the
+faults share. The spec check alone took 1385 s, with supply_step (1239 CPU
+seconds over three corners), the sleep bench's third sleep and power_on new
+in it. Three changes brought the run of 2092099 to 26.1 minutes,
+none of them a change of a row or its limit:
+
+- supply_step ends at 185 us, after the range 2 reading that holds the
+  last step, instead of 320 us. A copy of the tt record cut at 185 us gave
+  the same figures (0.0496, 0.3329 and 0.3274 mV on ranges 0, 1 and 2).
+- reference_closed is caught by the drawn integrator's row vref_hold
+  (about 40 s a corner) in signoff/integrator.toml, which runs beside the
+  macro's configuration, instead of by supply_step.
+- With two faults left in signoff/cruvet.toml, the window fault's three
+  model runs share the slots in one round: the fault check took 214 s
+  instead of 826 s.
