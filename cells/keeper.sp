@@ -42,11 +42,10 @@ xt   tail  bias  avss  avss  sky130_fd_pr__nfet_01v8      w=2    l=8  ad=0.58 as
 
 * Awake tail: about four times the reference while pdb_a is high. Awake the
 * followers drive only their own node, so the adaptive tail below adds
-* nothing, and the sleep tail alone slewed vgn at 0.3 mV/us: after a sleep
-* at 250 nA vgn took milliseconds to return to its 0 A level, and the next
-* sleep at 0 A began 60 mV away and was not still within 2 ms. With this
-* tail vgn returns within tens of microseconds of a wake-up; in sleep it is
-* off and the keeper draws what it drew.
+* nothing, and a tail of 1/29 slewed vgn at 0.3 mV/us: after a sleep at
+* 250 nA vgn took milliseconds to return to its 0 A level, and the next
+* sleep at 0 A began 60 mV away. With this tail vgn returns within tens of
+* microseconds of a wake-up; it is off in sleep.
 xtw  tailw bias  avss  avss  sky130_fd_pr__nfet_01v8      w=12   l=2  ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtws tail  pdb_a tailw avss  sky130_fd_pr__nfet_01v8      w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xta  tail  boost avss  avss  sky130_fd_pr__nfet_01v8      w=1    l=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
