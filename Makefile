@@ -51,16 +51,18 @@ wake-plot: $(DEPS) rtl simnet
 	@echo "plot: doc/wake_tt.png"
 
 # ----------------------------------------------------------------------------
-# Layout of the core
-# The GDS goes to build/layout; the pictures in doc/ are committed for the
-# README.
+# Layout of the drawn blocks
+# One script a block in layout/. The GDS goes to build/layout; the pictures
+# in doc/ are committed for the README.
 # ----------------------------------------------------------------------------
 KLAYOUT    ?= klayout
 LAYOUT_OUT := build/layout
 DRAWN      := sample_hold integrator
 
 layout: $(DEPS)
-	$(PYTHON) layout/core.py $(LAYOUT_OUT)
+	@for cell in $(DRAWN); do \
+	  $(PYTHON) layout/$$cell.py $(LAYOUT_OUT) || exit 1; \
+	done
 
 # The macro's benches simulate the drawn integrator from Magic's extraction
 # with its parallel fingers merged and its shorted dummies dropped, which
