@@ -64,14 +64,19 @@ layout: $(DEPS)
 	  $(PYTHON) layout/$$cell.py $(LAYOUT_OUT) || exit 1; \
 	done
 
-# The macro's benches simulate the drawn integrator from Magic's extraction
-# with its parallel fingers merged and its shorted dummies dropped, which
-# takes a third of the devices out of every run (cruvet/simnet.py).
-SIMNET := build/extracted/integrator_merged.spice
+# The macro's benches simulate the drawn blocks with many fingers from
+# Magic's extraction with its parallel fingers merged and its shorted dummies
+# dropped, which takes a third of the integrator's devices out of every run
+# (cruvet/simnet.py). signoff matches each merged netlist against the
+# schematic.
+MERGED := integrator
 
 simnet: layout
-	$(SIGNOFF) extract signoff/integrator.toml integrator
-	$(PYTHON) -m cruvet.simnet build/extracted/integrator.spice $(SIMNET)
+	@for cell in $(MERGED); do \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) -m cruvet.simnet build/extracted/$$cell.spice \
+	    build/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 layout-png: layout
 	@for cell in $(DRAWN); do \
