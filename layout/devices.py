@@ -337,3 +337,54 @@ def write(cell, out=None):
     path = out / f"{cell.name}.gds"
     lib.write_gds(path)
     print(path)
+
+
+# ============================================================================
+# Poly resistor
+# ============================================================================
+LAYER.update({"rpm": (86, 20), "polyres": (66, 13)})
+
+HEAD = 2.08     # poly beyond the body at each end
+BAR = 0.35      # res_high_po width
+BAR_PITCH = 0.83
+
+
+class Resistors:
+    """Vertical bars of res_high_po, w 0.35, side by side at the kit's
+    pitch. Each body runs from y to y + length (Magic reads l as the length
+    of the 66/13 marker), with a 0.19 x 2 um contact head to met1 at each
+    end. One psdm and one rpm cover the whole array, because separate ones
+    would sit closer than their spacing rules allow."""
+
+    def __init__(self, cell, x, y, length, count, pitch=BAR_PITCH):
+        self.cell = cell
+        self.xs = [x + k * pitch for k in range(count)]
+        self.bottom, self.top = y - HEAD, y + length + HEAD
+        heads = ((y - 2.0, y), (y + length, y + length + 2.0))
+        for xc in self.xs:
+            box(cell, "poly", xc - BAR / 2, self.bottom, xc + BAR / 2, self.top)
+            box(cell, "polyres", xc - BAR / 2, y, xc + BAR / 2, y + length)
+            box(cell, "npc", xc - 0.27, self.bottom - 0.095, xc + 0.27, self.top + 0.095)
+            for (h0, h1) in heads:
+                box(cell, "licon", xc - 0.095, h0, xc + 0.095, h1)
+                box(cell, "li", xc - BAR / 2, h0 - 0.08, xc + BAR / 2, h1 + 0.08)
+                for yc in cuts(h1 - h0, 0.17, 0.19, 0.0):
+                    square(cell, "mcon", xc, h0 + yc, 0.085)
+                box(cell, "m1", xc - 0.125, h0 - 0.05, xc + 0.125, h1 + 0.05)
+        box(cell, "psdm", self.xs[0] - 0.285, self.bottom - 0.11, self.xs[-1] + 0.285, self.top + 0.11)
+        box(cell, "rpm", self.xs[0] - 0.635, self.bottom - 0.2, self.xs[-1] + 0.635, self.top + 0.2)
+        self.low = [(xc, y - 1.0) for xc in self.xs]
+        self.high = [(xc, y + length + 1.0) for xc in self.xs]
+
+    def link(self, a, b, end):
+        """Join the heads of two neighbouring bars at one end in met1."""
+        yc = (self.low if end == "low" else self.high)[a][1]
+        x0, x1 = sorted((self.xs[a], self.xs[b]))
+        box(self.cell, "m1", x0, yc - 0.15, x1, yc + 0.15)
+
+    def lead(self, k, end, ytrack):
+        """met1 from a head out to a met2 track at ytrack."""
+        xc, yc = (self.low if end == "low" else self.high)[k]
+        wire(self.cell, "m1", [(xc, yc), (xc, ytrack)], 0.25)
+        via1(self.cell, xc, ytrack)
+        return xc

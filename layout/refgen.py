@@ -1,0 +1,185 @@
+# ============================================================================
+# refgen.py  Layout of the window ladder and the vs string
+# ============================================================================
+import gdstk
+
+from devices import (box, label, wire, via2, via3, mim, Row, Resistors, write)
+
+
+UNIT = 107.0        # one ladder unit, and one segment of each vs half
+TRACK = 0.8         # between met2 tracks
+
+# ----------------------------------------------------------------------------
+# Bar plan
+# ----------------------------------------------------------------------------
+# Bars left to right: a dummy, the 18 ladder units, a dummy, the 36 segments
+# of the vs string, a dummy. Ladder units go by their schematic numbers, top
+# to bottom. The four units above vth_hi (1 to 4) and the four below vth_lo
+# (15 to 18) each sit as two mirrored pairs in each half, so each tap's
+# ratio is a common-centroid sum along the row. The chain visits the places
+# in an order that keeps most of its joints between neighbours.
+LADDER = {1: 1, 2: 9, 3: 10, 4: 18, 5: 16, 6: 15, 7: 14, 8: 13, 9: 12,
+          10: 7, 11: 6, 12: 5, 13: 4, 14: 3, 15: 2, 16: 8, 17: 11, 18: 17}
+DUMMIES = [0, 19, 56]
+VS_FIRST = 20
+
+# The upper half of the vs string takes the nine outer segments at each end
+# and the lower half the 18 in the middle, so the two halves share a centre.
+VS_UPPER = list(range(0, 9)) + list(range(27, 36))
+VS_LOWER = list(range(26, 8, -1))
+
+
+def ladder_nets():
+    """Net at each end of every unit: top, n1, ..., vth_hi, ..., bot."""
+    names = ["top"] + [f"n{k}" for k in range(1, 18)] + ["bot"]
+    names[4], names[14] = "vth_hi", "vth_lo"
+    return {k: (names[k - 1], names[k]) for k in range(1, 19)}
+
+
+def refgen():
+    cell = gdstk.Cell("refgen")
+
+    bars = Resistors(cell, 0.0, 0.0, UNIT, 57)
+    high_y = bars.top + 1.0
+    low_y = bars.bottom - 1.0
+
+    # ------------------------------------------------------------------------
+    # Ladder chain
+    # ------------------------------------------------------------------------
+    # Units alternate in direction, so the joint after an odd unit lies at
+    # the lower heads and after an even unit at the upper heads. Every joint
+    # has a met2 track of its own.
+    ends = {}       # net -> [(bar, end)]
+    for unit, (upper, lower) in ladder_nets().items():
+        place = LADDER[unit]
+        first, last = ("high", "low") if unit % 2 else ("low", "high")
+        ends.setdefault(upper, []).append((place, first))
+        ends.setdefault(lower, []).append((place, last))
+
+    # ------------------------------------------------------------------------
+    # vs chain
+    # ------------------------------------------------------------------------
+    # Neighbouring segments join in met1 at the heads. The upper half jumps
+    # once, from its left group to its right group, on a lower track.
+    chain = [VS_FIRST + j for j in VS_UPPER + VS_LOWER]
+    end = "high"
+    joints = []
+    for a, b in zip(chain, chain[1:]):
+        end = "low" if end == "high" else "high"
+        joints.append((a, b, end))
+    ends["tops"] = [(chain[0], "high")]
+    ends["bots"] = [(chain[-1], "high" if len(chain) % 2 == 0 else "low")]
+    for a, b, side in joints:
+        if abs(a - b) == 1:
+            bars.link(a, b, side)
+        elif b == chain[len(VS_UPPER)]:
+            ends["vs"] = [(a, side), (b, side)]
+        else:
+            ends["rv_jump"] = [(a, side), (b, side)]
+
+    for place in DUMMIES:
+        ends.setdefault("avss", []).extend([(place, "low"), (place, "high")])
+
+    # ------------------------------------------------------------------------
+    # Tracks
+    # ------------------------------------------------------------------------
+    upper = ["avss", "n2", "n6", "n8", "n10", "n12", "n16", "vth_lo", "vth_hi",
+             "top", "bot", "tops", "bots", "vs"]
+    lower = ["avss", "n1", "n3", "n5", "n7", "n9", "n11", "n13", "n15", "n17", "rv_jump"]
+    tracks = {("high", net): high_y + TRACK * k for k, net in enumerate(upper)}
+    tracks.update({("low", net): low_y - TRACK * k for k, net in enumerate(lower)})
+    spans = {}
+    for net, pins in ends.items():
+        for (place, side) in pins:
+            y = tracks[(side, net)]
+            spans.setdefault((side, net), []).append(bars.lead(place, side, y))
+
+    # ------------------------------------------------------------------------
+    # Gates
+    # ------------------------------------------------------------------------
+    # Each string has its PMOS gate at the top and its NMOS gate at the
+    # bottom, both closed while pd_a is low.
+    row_y = tracks[("high", "vs")] + 6.0
+    nmos = Row(cell, 4.0, row_y, "n",
+               [("XSN", "n", 0.5, 1, 1, False, "avss", "bot", "pdb_a"),
+                ("XVN", "n", 0.5, 1, 1, False, "avss", "bots", "pdb_a")],
+               below=["avss", "pdb_a"], above=["bot", "bots"], body="avss")
+    pmos = Row(cell, 24.0, row_y, "p",
+               [("XSP", "p", 2.5, 1, 1, False, "avdd", "top", "pd_a"),
+                ("XVP", "p", 2.5, 1, 1, False, "avdd", "tops", "pd_a")],
+               below=["avdd", "pd_a"], above=["top", "tops"], body="avdd")
+
+    # drains down to the string tracks in met3
+    drops = {"bot": (nmos, 1.5), "bots": (nmos, 2.5), "avss": (nmos, 14.0),
+             "top": (pmos, 22.0), "tops": (pmos, 23.0)}
+    for net, (row, x) in drops.items():
+        y = row.riser(net, x)
+        ytrack = tracks[("high", net)]
+        wire(cell, "m3", [(x, y), (x, ytrack)], 0.4)
+        via2(cell, x, ytrack)
+        spans[("high", net)].append(x)
+    nmos.finish()
+    pmos.finish()
+
+    # ------------------------------------------------------------------------
+    # Decoupling
+    # ------------------------------------------------------------------------
+    # The tap capacitors stand to the left of the ladder, the vs capacitor to
+    # the right of its string. Each top plate takes one pad, on the side
+    # facing its riser.
+    left = -37.5
+    xcl = (left, 12.0)
+    xch = (left, 52.0)
+    xcs = (52.0, 28.0)
+    mim(cell, *xcl, 32, edges="r")
+    mim(cell, *xch, 32, edges="r")
+    mim(cell, *xcs, 63, edges="l")
+
+    # taps and vs down to their plates: met3, then met4 onto the pad
+    risers = {"vth_lo": (-3.0, xcl, 32, left + 32 - 0.6),
+              "vth_hi": (-2.0, xch, 32, left + 32 - 0.6),
+              "vs": (48.5, xcs, 63, xcs[0] + 0.6)}
+    for net, (x, (cx, cy), side, pad) in risers.items():
+        end = "high" if ("high", net) in tracks else "low"
+        ytrack = tracks[(end, net)]
+        ymid = cy + side / 2
+        via2(cell, x, ytrack)
+        wire(cell, "m3", [(x, ytrack), (x, ymid)], 0.4)
+        via3(cell, x, ymid)
+        wire(cell, "m4", [(x, ymid), (pad, ymid)], 0.8)
+        spans[(end, net)].append(x)
+        label(cell, "m3", net, x, ymid)
+
+    # bottom plates on avss: the tap capacitors by a bridge and a tab down to
+    # the lower avss track, the vs capacitor by the riser that joins the two
+    # avss tracks
+    box(cell, "m3", left + 14.0, xcl[1] + 31.0, left + 18.0, xch[1] + 1.0)
+    xtab = left + 16.0
+    wire(cell, "m3", [(xtab, xcl[1] + 1.0), (xtab, tracks[("low", "avss")])], 0.8)
+    via2(cell, xtab, tracks[("low", "avss")])
+    spans[("low", "avss")].append(xtab)
+
+    xjoin = 49.5
+    for side in ("low", "high"):
+        via2(cell, xjoin, tracks[(side, "avss")])
+        spans[(side, "avss")].append(xjoin)
+    wire(cell, "m3", [(xjoin, tracks[("low", "avss")]), (xjoin, tracks[("high", "avss")])], 0.4)
+    box(cell, "m3", xjoin, xcs[1] + 2.0, xcs[0], xcs[1] + 4.0)
+
+    for (side, net), xs in spans.items():
+        y = tracks[(side, net)]
+        wire(cell, "m2", [(min(xs), y), (max(xs), y)], 0.3)
+
+    # ------------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------------
+    label(cell, "m2", "pd_a", pmos.points["pd_a"][0], pmos.track("pd_a"))
+    label(cell, "m2", "avdd", pmos.points["avdd"][0], pmos.track("avdd"))
+    label(cell, "m2", "pdb_a", nmos.points["pdb_a"][0], nmos.track("pdb_a"))
+    label(cell, "m2", "avss", nmos.points["avss"][0], nmos.track("avss"))
+
+    return cell
+
+
+if __name__ == "__main__":
+    write(refgen())
