@@ -57,7 +57,7 @@ wake-plot: $(DEPS) rtl simnet
 # ----------------------------------------------------------------------------
 KLAYOUT    ?= klayout
 LAYOUT_OUT := build/layout
-DRAWN      := sample_hold integrator refgen
+DRAWN      := sample_hold integrator refgen bias
 
 layout: $(DEPS)
 	@for cell in $(DRAWN); do \
