@@ -14,10 +14,11 @@ TRACK = 0.8         # between met2 tracks
 # ----------------------------------------------------------------------------
 # Bars left to right: a dummy, the 18 ladder units, a dummy, the 36 segments
 # of the vs string, a dummy. Ladder units go by their schematic numbers, top
-# to bottom. The four units above vth_hi (1 to 4) and the four below vth_lo
-# (15 to 18) each sit as two mirrored pairs in each half, so each tap's
-# ratio is a common-centroid sum along the row. The chain visits the places
-# in an order that keeps most of its joints between neighbours.
+# to bottom. The four units above vth_hi (1 to 4, places 1, 9, 10, 18) and
+# the four below vth_lo (15 to 18, places 2, 8, 11, 17) each sit in two pairs
+# mirrored about the ladder's centre, so each tap's ratio is a
+# common-centroid sum. The chain visits the places in an order that keeps
+# most of its joints between neighbours.
 LADDER = {1: 1, 2: 9, 3: 10, 4: 18, 5: 16, 6: 15, 7: 14, 8: 13, 9: 12,
           10: 7, 11: 6, 12: 5, 13: 4, 14: 3, 15: 2, 16: 8, 17: 11, 18: 17}
 DUMMIES = [0, 19, 56]
@@ -95,24 +96,76 @@ def refgen():
             spans.setdefault((side, net), []).append(bars.lead(place, side, y))
 
     # ------------------------------------------------------------------------
+    # Decoupling
+    # ------------------------------------------------------------------------
+    # One column right of the strings: the vs capacitor above, the two tap
+    # capacitors side by side below it. The risers stand between the strings
+    # and the column, 1.8 um from every capm (capm.11 asks 1.34).
+    column = 53.5
+    xcl = (column, 4.5)
+    xch = (column + 35.5, 4.5)
+    xcs = (column, 40.5)
+    mim(cell, *xcl, 32, edges="t")
+    mim(cell, *xch, 32, edges="t")
+    mim(cell, *xcs, 63, edges="l")
+    xjoin, xvs, xlo, xhi = 48.5, 49.5, 50.5, 51.5
+
+    # vs onto the left pad of its capacitor
+    ymid = xcs[1] + 63 / 2
+    ytrack = tracks[("high", "vs")]
+    via2(cell, xvs, ytrack)
+    wire(cell, "m3", [(xvs, ytrack), (xvs, ymid)], 0.4)
+    via3(cell, xvs, ymid)
+    wire(cell, "m4", [(xvs, ymid), (xcs[0] + 0.6, ymid)], 0.8)
+    spans[("high", "vs")].append(xvs)
+    label(cell, "m3", "vs", xvs, ymid)
+
+    # Taps in met4 lanes through the gap under the vs capacitor, down onto
+    # the top pads. Each tap's riser leaves whichever side its track is on.
+    lanes = {"vth_lo": (xlo, 37.4, xcl), "vth_hi": (xhi, 39.0, xch)}
+    for net, (x, lane, (cx, cy)) in lanes.items():
+        end = "high" if ("high", net) in tracks else "low"
+        ytrack = tracks[(end, net)]
+        via2(cell, x, ytrack)
+        wire(cell, "m3", [(x, ytrack), (x, lane)], 0.4)
+        via3(cell, x, lane)
+        wire(cell, "m4", [(x, lane), (cx + 16.0, lane), (cx + 16.0, cy + 31.4)], 0.8)
+        spans[(end, net)].append(x)
+        label(cell, "m3", net, x, lane)
+
+    # bottom plates bridged in met3 and tabbed down to the lower avss track,
+    # which the join riser ties to the upper one
+    box(cell, "m3", xcl[0] + 31.5, 18.0, xch[0] + 0.5, 22.0)
+    box(cell, "m3", 110.0, xch[1] + 31.5, 114.0, xcs[1] + 0.5)
+    xtab = 60.0
+    wire(cell, "m3", [(xtab, xcl[1] + 1.0), (xtab, tracks[("low", "avss")])], 0.8)
+    via2(cell, xtab, tracks[("low", "avss")])
+    spans[("low", "avss")].append(xtab)
+    for side in ("low", "high"):
+        via2(cell, xjoin, tracks[(side, "avss")])
+        spans[(side, "avss")].append(xjoin)
+    wire(cell, "m3", [(xjoin, tracks[("low", "avss")]), (xjoin, tracks[("high", "avss")])], 0.4)
+
+    # ------------------------------------------------------------------------
     # Gates
     # ------------------------------------------------------------------------
     # Each string has its PMOS gate at the top and its NMOS gate at the
-    # bottom, both closed while pd_a is low.
-    row_y = tracks[("high", "vs")] + 6.0
-    nmos = Row(cell, 4.0, row_y, "n",
+    # bottom, both closed while pd_a is low. The rows sit over the vs
+    # capacitor, below the string tracks that they rise to.
+    row_y = xcs[1] + 63 + 5.0
+    nmos = Row(cell, 57.0, row_y, "n",
                [("XSN", "n", 0.5, 1, 1, False, "avss", "bot", "pdb_a"),
                 ("XVN", "n", 0.5, 1, 1, False, "avss", "bots", "pdb_a")],
                below=["avss", "pdb_a"], above=["bot", "bots"], body="avss")
-    pmos = Row(cell, 24.0, row_y, "p",
+    pmos = Row(cell, 72.0, row_y, "p",
                [("XSP", "p", 2.5, 1, 1, False, "avdd", "top", "pd_a"),
                 ("XVP", "p", 2.5, 1, 1, False, "avdd", "tops", "pd_a")],
                below=["avdd", "pd_a"], above=["top", "tops"], body="avdd")
 
-    # drains down to the string tracks in met3
-    drops = {"bot": (nmos, 1.5), "bots": (nmos, 2.5), "avss": (nmos, 14.0),
-             "top": (pmos, 22.0), "tops": (pmos, 23.0)}
-    for net, (row, x) in drops.items():
+    # drains up to the string tracks in met3
+    rises = {"bot": (nmos, 65.0), "bots": (nmos, 66.0), "avss": (nmos, 67.0),
+             "top": (pmos, 81.0), "tops": (pmos, 82.0)}
+    for net, (row, x) in rises.items():
         y = row.riser(net, x)
         ytrack = tracks[("high", net)]
         wire(cell, "m3", [(x, y), (x, ytrack)], 0.4)
@@ -120,51 +173,6 @@ def refgen():
         spans[("high", net)].append(x)
     nmos.finish()
     pmos.finish()
-
-    # ------------------------------------------------------------------------
-    # Decoupling
-    # ------------------------------------------------------------------------
-    # The tap capacitors stand to the left of the ladder, the vs capacitor to
-    # the right of its string. Each top plate takes one pad, on the side
-    # facing its riser.
-    left = -37.5
-    xcl = (left, 12.0)
-    xch = (left, 52.0)
-    xcs = (52.0, 28.0)
-    mim(cell, *xcl, 32, edges="r")
-    mim(cell, *xch, 32, edges="r")
-    mim(cell, *xcs, 63, edges="l")
-
-    # taps and vs down to their plates: met3, then met4 onto the pad
-    risers = {"vth_lo": (-3.0, xcl, 32, left + 32 - 0.6),
-              "vth_hi": (-2.0, xch, 32, left + 32 - 0.6),
-              "vs": (48.5, xcs, 63, xcs[0] + 0.6)}
-    for net, (x, (cx, cy), side, pad) in risers.items():
-        end = "high" if ("high", net) in tracks else "low"
-        ytrack = tracks[(end, net)]
-        ymid = cy + side / 2
-        via2(cell, x, ytrack)
-        wire(cell, "m3", [(x, ytrack), (x, ymid)], 0.4)
-        via3(cell, x, ymid)
-        wire(cell, "m4", [(x, ymid), (pad, ymid)], 0.8)
-        spans[(end, net)].append(x)
-        label(cell, "m3", net, x, ymid)
-
-    # bottom plates on avss: the tap capacitors by a bridge and a tab down to
-    # the lower avss track, the vs capacitor by the riser that joins the two
-    # avss tracks
-    box(cell, "m3", left + 14.0, xcl[1] + 31.0, left + 18.0, xch[1] + 1.0)
-    xtab = left + 16.0
-    wire(cell, "m3", [(xtab, xcl[1] + 1.0), (xtab, tracks[("low", "avss")])], 0.8)
-    via2(cell, xtab, tracks[("low", "avss")])
-    spans[("low", "avss")].append(xtab)
-
-    xjoin = 49.5
-    for side in ("low", "high"):
-        via2(cell, xjoin, tracks[(side, "avss")])
-        spans[(side, "avss")].append(xjoin)
-    wire(cell, "m3", [(xjoin, tracks[("low", "avss")]), (xjoin, tracks[("high", "avss")])], 0.4)
-    box(cell, "m3", xjoin, xcs[1] + 2.0, xcs[0], xcs[1] + 4.0)
 
     for (side, net), xs in spans.items():
         y = tracks[(side, net)]
