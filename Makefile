@@ -57,7 +57,7 @@ wake-plot: $(DEPS) rtl simnet
 # ----------------------------------------------------------------------------
 KLAYOUT    ?= klayout
 LAYOUT_OUT := build/layout
-DRAWN      := sample_hold integrator vcm_gen
+DRAWN      := sample_hold integrator vcm_gen keeper
 
 layout: $(DEPS)
 	@for cell in $(DRAWN); do \

@@ -337,3 +337,104 @@ def write(cell, out=None):
     path = out / f"{cell.name}.gds"
     lib.write_gds(path)
     print(path)
+
+
+# ============================================================================
+# Series stacks
+# ============================================================================
+STACK_GAP = 0.3     # uncontacted diffusion between gates in a stack
+
+
+class Stack:
+    """Gates in series on one diffusion, all on one poly bar above it, with
+    the source strip at the left end and the drain strip at the right. The
+    nodes between gates are not contacted. Same points as Mos."""
+
+    def __init__(self, cell, x, y, kind, w, l, count, lvt=False):
+        width = 2 * END + count * l + (count - 1) * STACK_GAP
+        self.width = width
+        box(cell, "diff", x, y, x + width, y + w)
+        implant = "nsdm" if kind == "n" else "psdm"
+        box(cell, implant, x - 0.125, y - 0.125, x + width + 0.125, y + w + 0.125)
+        if lvt:
+            box(cell, "lvtn", x - 0.18, y - 0.18, x + width + 0.18, y + w + 0.18)
+
+        # gates and the poly bar
+        bar0, bar1 = y + w + 0.2, y + w + 0.61
+        gates = [x + END + k * (l + STACK_GAP) for k in range(count)]
+        for gx in gates:
+            box(cell, "poly", gx, y - 0.13, gx + l, bar1)
+        box(cell, "poly", x - 0.71, bar0, gates[-1] + l, bar1)
+        self.gate = (x - 0.505, (bar0 + bar1) / 2)
+        poly_contact(cell, *self.gate)
+
+        # end strips
+        self.sbar = (y - 1.0, y - 0.7)
+        self.dbar = (y + w + 0.85, y + w + 1.15)
+        sx, dx = x + 0.145, x + width - 0.145
+        lo, hi = sd_strip(cell, sx, y, y + w)
+        box(cell, "m1", sx - 0.115, self.sbar[0], sx + 0.115, hi + 0.06)
+        lo, hi = sd_strip(cell, dx, y, y + w)
+        box(cell, "m1", dx - 0.115, lo - 0.06, dx + 0.115, self.dbar[1])
+        self.sx = (sx - 0.115, sx + 0.115)
+        self.dx = (dx - 0.115, dx + 0.115)
+        box(cell, "m1", self.sx[0], self.sbar[0], self.sx[0] + 0.33, self.sbar[1])
+        box(cell, "m1", self.dx[1] - 0.33, self.dbar[0], self.dx[1], self.dbar[1])
+        self.dx = (self.dx[1] - 0.33, self.dx[1])
+
+    s = Mos.s
+    d = Mos.d
+
+    def g(self):
+        return self.gate
+
+
+class StackRow(Row):
+    """Row of series stacks, with the tracks, taps and well of a Row. Each
+    unit is (name, kind, w, l, count, lvt, source, drain, gate)."""
+
+    def __init__(self, cell, x, y, kind, units, below, above, body, gap=1.2):
+        self.cell = cell
+        self.points = {}
+        top = max(w for (_, _, w, _, _, _, _, _, _) in units)
+        self.low = {net: y - 1.6 - PITCH * k for k, net in enumerate(below)}
+        self.high = {net: y + top + 1.75 + PITCH * k for k, net in enumerate(above)}
+        cursor = x + 0.71
+        for (name, dkind, w, l, count, lvt, s, d, g) in units:
+            stack = Stack(cell, cursor, y, dkind, w, l, count, lvt)
+            self.drop(stack.s(0.5), self.low[s], s)
+            self.drop(stack.d(0.5), self.high[d], d)
+            self.drop(stack.g(), self.low[g] if g in self.low else self.high[g], g)
+            cursor += stack.width + gap + 0.71
+        self.x1 = cursor - gap - 0.71
+
+        # taps and well as in Row
+        jumper = x - 0.6
+        if kind == "n":
+            ytap = min(self.low.values()) - 1.0
+        else:
+            ytap = max(self.high.values()) + 1.0
+        tap(cell, "p" if kind == "n" else "n", x - 0.9, ytap - 0.205, self.x1 + 0.2, ytap + 0.205)
+        ybody = self.track(body)
+        wire(cell, "m1", [(jumper, ytap), (jumper, ybody)], 0.26)
+        via1(cell, jumper, ybody)
+        self.points.setdefault(body, []).append(jumper)
+        self.bottom = ytap - 0.4 if kind == "n" else min(list(self.low.values()) + [y - 1.0]) - 0.4
+        self.top = ytap + 0.4 if kind == "p" else max(list(self.high.values()) + [y + top + 1.15]) + 0.4
+        ylow = y - 0.505
+        tap(cell, "n" if kind == "p" else "p", x - 0.9, ylow - 0.205, self.x1 + 0.2, ylow + 0.205,
+            metal=False)
+        square(cell, "mcon", jumper, ylow, 0.085)
+        if ybody > ylow:
+            wire(cell, "m1", [(jumper, ybody), (jumper, ylow - 0.2)], 0.26)
+        if kind == "n":
+            wire(cell, "m1", [(jumper, ybody), (jumper, ylow + 0.2)], 0.26)
+        else:
+            box(cell, "nwell", x - 1.2, y - 1.0, self.x1 + 0.5, ytap + 0.5)
+            self.bottom = min(self.bottom, y - 1.0)
+
+    @staticmethod
+    def span(units, gap=1.2):
+        widths = [2 * END + count * l + (count - 1) * STACK_GAP
+                  for (_, _, _, l, count, _, _, _, _) in units]
+        return 0.71 + sum(widths) + (len(widths) - 1) * (gap + 0.71)
