@@ -2,13 +2,14 @@ vcm_gen: level of the started generator against avdd/2
 * ============================================================================
 * vcm_gen.sp  Level of vcm against avdd/2, started generator
 * ============================================================================
-* The generator's currents are picoamperes, so an operating point with the
-* default abstol of 1 pA can stop on a state that is not a solution, such as
-* the unstarted one with vcm near avss. The deck sets abstol well below the
-* tail current and gives ngspice a nodeset at avdd/2 to start from. A
-* transient of 2 ms then follows from that operating point, and the level is
-* read at its end: an unstarted generator would read hundreds of millivolts
-* low there, and one that did not sit on its solution would still be moving.
+* An operating point of the whole macro has landed on the generator's
+* unstarted state, with vcm near avss (doc/notes/vcm-gen-operating-point.md).
+* The deck gives ngspice a nodeset at avdd/2, then runs a transient of 2 ms
+* from the operating point and reads the level at its end. The unstarted
+* state is not stationary, so a run that began there would still be rising
+* and read hundreds of millivolts low. A copy of this deck run with uic from
+* all nodes at 0 V (extracted netlist, ss_cold) reached 60 mV in 2 ms and
+* read -795 mV.
 
 .param half = {vdd / 2}
 
@@ -24,7 +25,8 @@ Cw   vcm  0 30f
 .nodeset v(vcm) = {half}
 
 * vcm is a gigaohm node, and the default gmin of 1e-12 S across its
-* junctions would move it by millivolts (doc/notes/leak-gmin.md)
+* junctions would move it by millivolts (doc/notes/leak-gmin.md). abstol
+* sits well below the tail's 12 pA at ss_cold.
 .options gmin=1e-15 abstol=1e-15
 
 .control

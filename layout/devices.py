@@ -340,8 +340,9 @@ def write(cell, out=None):
 
 
 # ============================================================================
-# Series stacks
+# Series stacks and high-Vt PMOS
 # ============================================================================
+LAYER["hvtp"] = (78, 44)
 STACK_GAP = 0.3     # uncontacted diffusion between gates in a stack
 
 

@@ -3,7 +3,7 @@
 # ============================================================================
 import gdstk
 
-from devices import (PITCH, box, label, wire, mim, Row, StackRow, riser, via3, write)
+from devices import (PITCH, label, wire, mim, Row, StackRow, riser, write)
 
 
 COMP = 39.0      # xcc, 3 pF

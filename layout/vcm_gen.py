@@ -3,12 +3,11 @@
 # ============================================================================
 import gdstk
 
-from devices import (PITCH, box, label, wire, via2, via3, mim, Row, riser, write)
+from devices import (PITCH, box, label, wire, mim, Row, riser, write)
 
 
 HOLD = 112.0     # xch, 25 pF
 KICK = 22.0      # xcp, start-up coupling
-HVTP = (78, 44)
 
 
 def dummy(kind, w, l, lvt, body):
@@ -68,8 +67,7 @@ def vcm_gen():
     y = above(cascode, below, margin=2.0)
     mirror = row(y, "p", units, below=below, above=["mirror", "vcm"], body="avdd")
     x0 = edge - Row.span(units) + 0.71
-    cell.add(gdstk.rectangle((x0 - 0.18, y - 0.18), (mirror.x1 + 0.18, y + 0.75 + 0.18),
-                             layer=HVTP[0], datatype=HVTP[1]))
+    box(cell, "hvtp", x0 - 0.18, y - 0.18, mirror.x1 + 0.18, y + 0.75 + 0.18)
 
     # Divider: the upper stack in a well on avdd, the lower stack in a well on
     # mid. Both rows are drawn alike, with xbc and a dummy of its size at the
