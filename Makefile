@@ -69,7 +69,7 @@ layout: $(DEPS)
 # dropped, which takes a third of the integrator's devices out of every run
 # (cruvet/simnet.py). signoff matches each merged netlist against the
 # schematic.
-MERGED := integrator
+MERGED := integrator bias vcm_gen keeper
 
 simnet: layout
 	@for cell in $(MERGED); do \
