@@ -32,25 +32,24 @@ PARAMETERS = (
 )
 
 # Where each bench's figures come from
+MACRO = "transistors, every block extracted"
 SOURCES = {
-    "step": "transistors, extracted core", "step_neg": "transistors, extracted core",
-    "wake": "transistors, extracted core", "sleep": "transistors, extracted core",
-    "supply": "transistors, extracted core", "pd": "transistors, extracted core",
-    "loop": "transistors, extracted core", "noise": "transistors, extracted core, .noise estimate",
-    "leak": "transistors, extracted core", "hold": "transistors, extracted core",
-    "supply_step": "transistors, extracted core", "power_on": "transistors, extracted core",
-    "vref": "transistors, extracted core",
-    "keeper": "transistors, keeper's schematic",
-    "model": "model, parameters from block runs of the extracted core",
+    "step": MACRO, "step_neg": MACRO, "wake": MACRO, "sleep": MACRO, "supply": MACRO,
+    "pd": MACRO, "loop": MACRO, "noise": MACRO + ", .noise estimate", "leak": MACRO,
+    "hold": MACRO, "supply_step": MACRO, "power_on": MACRO, "vref": MACRO, "keeper": MACRO,
+    "model": "model, parameters from block runs of the extracted blocks",
     "logic": "RTL and model in Icarus", "controller": "RTL in Icarus",
     "flow": "routed controller, OpenROAD",
+    "trip": "extracted comparator", "taps": "extracted refgen", "branches": "extracted bias",
+    "vcm_gen": "extracted vcm_gen", "keeper_block": "extracted keeper",
+    "drivers": "extracted drivers",
 }
 
 
 # Figures of the model bench that come from its transistor block runs
 FIGURE_SOURCES = {
-    "model.range0_gain_error_pct": "transistors, extracted core, block run",
-    "model.window_error_mv": "transistors, block run",
+    "model.range0_gain_error_pct": "transistors, extracted blocks, block run",
+    "model.window_error_mv": "transistors, extracted blocks, block run",
 }
 
 

@@ -19,7 +19,7 @@ def test_table_takes_least_typical_and_greatest_in_any_order():
     for pairs in ((("tt", 1.036), ("ss_cold", 0.635), ("ff_hot", 1.387)),
                   (("ff_hot", 1.387), ("tt", 1.036), ("ss_cold", 0.635))):
         text = datasheet.table([ROW], values(*pairs), "a run")
-        assert "| Hold | at most 2 | 0.635 | 1.036 | 1.387 | mV | transistors, extracted core | met |" in text
+        assert "| Hold | at most 2 | 0.635 | 1.036 | 1.387 | mV | transistors, every block extracted | met |" in text
 
 
 def test_table_marks_a_miss_and_an_unmeasured_row():
@@ -64,4 +64,4 @@ def test_read_parameters_takes_range0_lines(tmp_path):
 def test_block_run_figures_of_the_model_bench_name_the_transistors():
     row = dict(ROW, name="window", figure="model.window_error_mv", max=10)
     entries = [dict(entry, row="window") for entry in values(("tt", 4.9))]
-    assert "| transistors, block run | met |" in datasheet.table([row], entries, "a run")
+    assert "| transistors, extracted blocks, block run | met |" in datasheet.table([row], entries, "a run")

@@ -178,13 +178,22 @@ above is drawn by cruvet.plot from that run's tt record.
 
 ## 4 Layout
 
-The core is drawn by layout/core.py with gdstk: `make layout` writes
-build/layout/sample_hold.gds and build/layout/integrator.gds, and
-`make layout-png` the pictures below. Each drawn cell has a configuration of
+Every analog block of the macro is drawn, each by a short gdstk script of
+its own in layout/ that places the devices and draws the wires by hand,
+beside layout/devices.py, which holds the shared primitives (transistor
+rows, series stacks, contacts, vias, taps, MIM units and poly resistor
+bars). `make layout` writes build/layout/CELL.gds for every block and
+`make layout-png` the pictures below. Each block has a configuration of
 kind analog of its own, which runs DRC in Magic and KLayout, LVS in netgen
 and capacitance extraction, and holds one row on that block alone at the
-corners of the locked limits file. signoff/cruvet.toml lists both cells with
-their layouts, so every bench of the macro simulates them extracted.
+three corners. signoff/cruvet.toml lists every block with its layout, so
+every bench of the macro simulates the whole analog part extracted. The
+integrator, bias, vcm_gen and keeper enter the macro's benches as Magic's
+netlists with their parallel fingers merged and their shorted dummies
+dropped (`make simnet`), which signoff matches against the schematic. The
+wires between the blocks are not drawn yet, and cells/cruvet.sp keeps its
+estimates of the four longest (vcm, vs, strb_a and vheld).
+
 The integrator's configuration also holds the row vref_hold, the move of
 the held reference from the release to the sample with vcm moved by 1 mV
 in mid-frame (benches/vref.sp, at most 10 uV at every corner), and three
@@ -193,16 +202,11 @@ n-well strapped to avdd in the drawing, which LVS must catch; S3 of the
 reset and range T-switches returned to out instead of vs in the schematics
 and the drawing alike, which the leak row must catch; and the reference
 switch driven from the power-down pair, so that it stays closed through
-every frame, which vref_hold must catch.
+every frame, which vref_hold must catch. refgen's configuration holds a
+fourth, two ladder units exchanged in the drawing so that vth_hi comes
+out at 16/18 of avdd, which LVS must catch.
 
-The drawn cells' sign-off results are given in the following table, from
-`signoff run` of each configuration in the CI run of 2092099.
-
-| Cell | Configuration | Area (um2) | DRC, LVS, extraction | Row | Worst | Limit |
-|---|---|---|---|---|---|---|
-| sample_hold | signoff/sample_hold.toml | 1348.5 | pass | hold (error_mv) | 1.387 mV at ff_hot | 2 mV |
-| integrator | signoff/integrator.toml | 115810 | pass | leak (leak_pa) | 0.3916 pA at ff_hot | 5 pA |
-| integrator | signoff/integrator.toml | 115810 | pass | vref_hold (vref_move_uv) | 4.0 uV at ff_hot | 10 uV |
+BLOCK_TABLE
 
 In the sample-and-hold, each top-plate switch has its half-size dummy beside
 it on held, and the bottom-plate switch sits next to the 2 pF capacitor.
@@ -235,6 +239,55 @@ the switches and the OTA, while the switch phases leave the switch block
 downward.
 
 ![Integrator layout](doc/layout_integrator.png)
+
+COMP_TEXT
+
+refgen's 57 resistor bars of res_high_po (0.35 um wide) stand side by side
+at the kit's pitch: a dummy, the 18 ladder units, a dummy, the 36 segments
+of the vs string and a dummy. The four units above vth_hi and the four
+below vth_lo each sit in two pairs mirrored about the ladder's centre, so
+each tap's ratio is a common-centroid sum, and both taps leave on met3. The
+upper half of the vs string takes the nine outer segments at each end and
+the lower half the 18 in the middle, so the two halves share a centre. The
+PMOS and NMOS gates of both strings sit over the vs capacitor, and the
+three decoupling capacitors stand in one column beside the strings.
+
+![refgen layout](doc/layout_refgen.png)
+
+In bias, the vbn diode stands between its two copies in the NMOS row, and
+the vbp diode beside its copy in the PMOS row, each group between dummies
+of its own size, with every gate of a polarity on one row. The two
+160 kOhm strings are four bars each in one array with a dummy bar at each
+end, and the 2 pF decoupling of vbnc sits beside them.
+
+![bias layout](doc/layout_bias.png)
+
+vcm_gen's input pair, cascodes and high-Vt mirror are each drawn as A B B A
+halves between dummies, so a linear gradient along a row cancels in the
+follower's offset. The two divider stacks are identical rows, the upper in
+a well on avdd and the lower in a well on mid, each with a copy of xbc's
+size at its end. The 25 pF hold capacitor and the start-up capacitor are
+single MIM plates beside the rows.
+
+![vcm_gen layout](doc/layout_vcm_gen.png)
+
+The keeper's error amplifier (pair, cascodes and mirror) follows the same
+A B B A plan. The reference divider is two identical two-gate stacks and
+the ten low-Vt devices of the reference are two five-gate stacks. The NMOS
+follower is four units of its replica's width with the replica in the
+middle, and the PMOS follower four fingers of 4 um beside its replica in a
+well of its own, so the idle ratio of four holds as drawn. The 3 pF and
+1 pF capacitors stand right of the risers.
+
+![keeper layout](doc/layout_keeper.png)
+
+The drivers are drawn as five chains (reset and reference, range, sample,
+strobe, power-down), each an NMOS row with its PMOS row above and a met3
+riser for every net that both carry. The series devices of the NOR and the
+NAND share their middle node as a drain, and the supplies run in two met3
+columns left of the rows.
+
+![drivers layout](doc/layout_drivers.png)
 
 ## 5 Model, controller bench and flow
 
@@ -306,12 +359,12 @@ bench at one corner runs with
 | Folder | Contents |
 |---|---|
 | cells/ | One leaf subcircuit a file, and the parents integrator.sp and cruvet.sp |
-| layout/ | Layout script of the drawn core and its picture generator |
-| benches/ | ngspice decks, one per bench of signoff/cruvet.toml |
+| layout/ | One layout script a block, the shared device primitives and the picture generator |
+| benches/ | ngspice decks, one per bench of the configurations in signoff/ |
 | rtl/ | Range controller and its d_cosim wrapper |
 | model/ | Real-number model of the analog part, its macro wrapper and testbench, and the parameter sets of the corners |
 | flow/ | Script, settings and constraints of the controller's stock flow |
 | cruvet/ | gm/ID tables, bench measurements and plots (Python) |
-| signoff/ | Locked limits, configuration and the list of open items |
+| signoff/ | Locked limits, the macro's and each drawn block's configuration, and the list of open items |
 | tests/ | Python tests, the controller's testbenches, planted faults and the logic bench's parameters |
 | doc/ | Design review table and notes on design failures |
