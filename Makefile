@@ -57,7 +57,7 @@ wake-plot: $(DEPS) rtl simnet
 # ----------------------------------------------------------------------------
 KLAYOUT    ?= klayout
 LAYOUT_OUT := build/layout
-DRAWN      := sample_hold integrator
+DRAWN      := sample_hold integrator comp_hi comp_lo
 
 layout: $(DEPS)
 	@for cell in $(DRAWN); do \

@@ -326,6 +326,124 @@ def riser(cell, x, ys, top=None):
 
 
 # ============================================================================
+# Mirrored transistors and hand-placed rows
+# ============================================================================
+class MirrorMos(Mos):
+    """Mos reflected about its own vertical centre line, gate pad to the
+    right. A Mos and a MirrorMos placed symmetric about an axis are mirror
+    images, which a cross-coupled pair needs."""
+
+    def __init__(self, cell, x, y, kind, w, l, nf=1, lvt=False):
+        scratch = gdstk.Cell("mirror")
+        super().__init__(scratch, x, y, kind, w, l, nf, lvt)
+        self.centre = x + self.width / 2
+        for polygon in scratch.polygons:
+            cell.add(polygon.mirror((self.centre, 0), (self.centre, 1)))
+
+    def flip(self, point):
+        return (snap(2 * self.centre - point[0]), point[1])
+
+    def s(self, where=0.0):
+        return self.flip(super().s(1.0 - where))
+
+    def d(self, where=0.0):
+        return self.flip(super().d(1.0 - where))
+
+    def g(self):
+        return self.flip(self.gate)
+
+
+def mirror_pairs(cell, y, kind, sizes, lvt=False, inner=1.2, gap=1.91):
+    """Pairs of mirror images about x = 0, listed from the axis outward as
+    (w, l), a Mos on the left and a MirrorMos on the right. inner is the
+    diffusion gap across the axis, gap the one between pairs, which holds a
+    gate pad."""
+    placed = []
+    edge = inner / 2
+    for (w, l) in sizes:
+        width = 2 * END + l
+        placed.append((Mos(cell, -edge - width, y, kind, w, l, lvt=lvt),
+                       MirrorMos(cell, edge, y, kind, w, l, lvt=lvt)))
+        edge += width + gap
+    return placed
+
+
+def tie_dummy(cell, mos, ytap):
+    """Single-finger dummy of a pair row: source and gate down to the tap
+    strip at ytap, drain strapped to the source round the side nearer the
+    axis."""
+    (dx, dy), (sx, sy), (gx, gy) = mos.d(0.5), mos.s(0.5), mos.g()
+    inner = dx + (0.45 if gx < dx else -0.45)
+    wire(cell, "m1", [(dx, dy), (inner, dy), (inner, sy), (sx, sy)], 0.26)
+    wire(cell, "m1", [(sx, sy), (sx, ytap)], 0.26)
+    wire(cell, "m1", [(gx, gy), (gx, ytap)], 0.26)
+
+
+class Halves:
+    """met2 tracks of a row of mirror pairs about x = 0, at Row's pitch and
+    heights. A track given as (left net, right net) is split at the axis, a
+    track given as one name runs across. Pins drop in met1 to the track of
+    their net on their own side."""
+
+    def __init__(self, cell, y, height, below, above):
+        self.cell = cell
+        self.tracks = []
+        for k, nets in enumerate(below):
+            self.add(nets, y - 1.6 - PITCH * k)
+        for k, nets in enumerate(above):
+            self.add(nets, y + height + 1.75 + PITCH * k)
+        self.points = {}
+
+    def add(self, nets, height):
+        left, right = (nets, nets) if isinstance(nets, str) else nets
+        self.tracks.append((height, left, right))
+
+    def track(self, net, x):
+        for (height, left, right) in self.tracks:
+            if (left if x < 0 else right) == net:
+                return height
+        raise KeyError(net)
+
+    def key(self, height, x):
+        shared = any(h == height and left == right for (h, left, right) in self.tracks)
+        return (height, 0 if shared else (-1 if x < 0 else 1))
+
+    def drop(self, point, net):
+        x, y = point
+        height = self.track(net, x)
+        wire(self.cell, "m1", [(x, y), (x, height)], 0.26)
+        via1(self.cell, x, height)
+        self.points.setdefault(self.key(height, x), []).append(x)
+
+    def riser(self, net, x):
+        height = self.track(net, x)
+        via2(self.cell, x, height)
+        self.points.setdefault(self.key(height, x), []).append(x)
+        return height
+
+    def twist(self, first, second, reach=0.9):
+        """Cross two split tracks at the axis: first runs from its height on
+        the left to second's height on the right in met3, second the other
+        way in met2."""
+        one, two = self.track(first, -1.0), self.track(second, -1.0)
+        for height in (one, two):
+            self.points.setdefault((height, -1), []).append(-reach)
+            self.points.setdefault((height, 1), []).append(reach)
+        via2(self.cell, -reach, one)
+        wire(self.cell, "m3", [(-reach, one), (-reach, two), (reach, two)], 0.3)
+        via2(self.cell, reach, two)
+        wire(self.cell, "m2", [(-reach, two), (0.0, two), (0.0, one), (reach, one)], 0.3)
+
+    def finish(self):
+        """Each half of a split track spans the mirror image of the other as
+        well as its own pins, so the two nets carry equal lengths."""
+        for (height, side), xs in self.points.items():
+            if side:
+                xs = xs + [-x for x in self.points.get((height, -side), [])]
+            wire(self.cell, "m2", [(min(xs), height), (max(xs), height)], 0.3)
+
+
+# ============================================================================
 # Output
 # ============================================================================
 def write(cell, out=None):

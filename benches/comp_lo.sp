@@ -1,0 +1,53 @@
+comp_lo: trip point against the lower window tap
+* ============================================================================
+* comp_lo.sp  Lower window comparator trip point
+* ============================================================================
+* inp climbs 0.25 mV a strobe from 40 mV below the tap, from 1 kOhm and
+* 2.5 pF as out drives it in the macro. The figure is the ramp at the first
+* strobe that decides high, less the tap.
+
+.param vtap  = {vdd*0.4/1.8}
+.param span  = 40m
+.param edge  = 2n
+.param ramp0 = 3u
+.param ramp1 = 323u
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+vdd   avdd  0 {vdd}
+vss   avss  0 0
+vdrv  avdd_drv 0 {vdd}
+
+* ---------------------------------------------------------------------------
+* Controller levels and drivers, strobe at 1 MHz
+* ---------------------------------------------------------------------------
+vrst  rst   0 {dvdd}
+vwide wide  0 0
+vtrk  trk   0 0
+vpd   pd    0 0
+vstrb strb  0 pulse(0 {dvdd} 1.5u {edge} {edge} {0.5u - edge} 1u)
+xdrv  rst wide trk strb pd rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
++     trk_onb bot_on clk pd_a pdb_a avdd_drv avss drivers
+cclk  clk   0 30f
+
+* ---------------------------------------------------------------------------
+* Tap and ramp
+* ---------------------------------------------------------------------------
+vtap  inn   0 {vtap}
+vsrc  src   0 pwl(0 {vtap - span} {ramp0} {vtap - span} {ramp1} {vtap + span})
+rsrc  src   inp 1k
+csrc  inp   0 2.5p
+
+xdut  inp inn clk out avdd avss comp_lo
+cout  out   0 10f
+
+.control
+tran 10n 324u 0 20n
+let vhalf = v(avdd)[0] / 2
+meas tran t_trip when v(out)=$&vhalf rise=1 from=2.6u
+meas tran v_trip find v(src) at=t_trip
+let trip_mv = (v_trip - v(inn)[0]) * 1000
+echo "trip_mv = $&trip_mv"
+.endc
+.end
