@@ -57,7 +57,7 @@ wake-plot: $(DEPS) rtl simnet
 # ----------------------------------------------------------------------------
 KLAYOUT    ?= klayout
 LAYOUT_OUT := build/layout
-DRAWN      := sample_hold integrator drivers refgen bias vcm_gen keeper
+DRAWN      := sample_hold integrator drivers refgen bias vcm_gen keeper comp_hi comp_lo
 
 layout: $(DEPS)
 	@for cell in $(DRAWN); do \
