@@ -9,12 +9,12 @@
 
 * tail and input pair
 XMT   tail clk  avss avss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong tail, fast regeneration
-XMI1  x1   inp  tail avss sky130_fd_pr__nfet_01v8 w=2   l=0.3  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small gate charge limits kickback into the taps; sigma(Vos) near 5 mV against a 0.5 V window
-XMI2  x2   inn  tail avss sky130_fd_pr__nfet_01v8 w=2   l=0.3  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI1  x1   inp  tail avss sky130_fd_pr__nfet_01v8 w=4   l=0.6  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2.4 um2 for 3 mV of sigma(Vth), half the comparator's offset budget
+XMI2  x2   inn  tail avss sky130_fd_pr__nfet_01v8 w=4   l=0.6  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * regenerative pair
-XMN1  outn outp x1   avss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum L for a fast regeneration
-XMN2  outp outn x2   avss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XMN1
+XMN1  outn outp x1   avss sky130_fd_pr__nfet_01v8 w=2   l=0.3  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ refers half its offset to the input, so it takes the pair's 0.6 um2 x 4 less half
+XMN2  outp outn x2   avss sky130_fd_pr__nfet_01v8 w=2   l=0.3  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches XMN1
 XMP1  outn outp avdd avdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as wide as the NMOS: the latch restores outputs to avdd
 XMP2  outp outn avdd avdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XMP1
 

@@ -4,7 +4,7 @@
 * out goes high when inp > inn at the strobe (clk high) and holds until the
 * next strobe. Inputs sit near vth_lo (0.4/1.8 avdd), below an NMOS pair's
 * reach at ss, 0 C, so the pair is PMOS and the stage is the mirror image of
-* comp_hi: outputs precharge low and the latch is built from NOR gates.
+* comp_hi: outputs precharge low and the latch is built from NAND gates.
 
 .subckt comp_lo inp inn clk out avdd avss
 

@@ -62,8 +62,8 @@ def comp_hi():
     below = [("inp", "inn"), ("inn", "inp"), "tail"]
     above = [("x1", "x2"), ("x2", "x1")]
     y = origin(top, below)
-    (in2_a, in2_b), (in1_a, in1_b), (dummy_a, dummy_b) = mirror_pairs(cell, y, "n", [(1, 0.3)] * 3)
-    pair = Halves(cell, y, 1.0, below, above)
+    (in2_a, in2_b), (in1_a, in1_b), (dummy_a, dummy_b) = mirror_pairs(cell, y, "n", [(2, 0.6)] * 3)
+    pair = Halves(cell, y, 2.0, below, above)
     ytap = y - 1.8 - PITCH * len(below)
     for mos, drain, gate in ((in1_a, "x1", "inp"), (in2_a, "x2", "inn"),
                              (in2_b, "x2", "inn"), (in1_b, "x1", "inp")):
@@ -75,7 +75,7 @@ def comp_hi():
     tie_dummy(cell, dummy_a, ytap)
     tie_dummy(cell, dummy_b, ytap)
     ptaps.append(ytap)
-    top = summit(y, 1.0, above)
+    top = summit(y, 2.0, above)
 
     # ------------------------------------------------------------------------
     # Regenerative NMOS, mirror images about the axis
@@ -87,8 +87,8 @@ def comp_hi():
     below = [("x1", "x2")]
     above = [("outn", "outp"), ("outp", "outn")]
     y = origin(top, below)
-    (xmn1, xmn2), (dummy_a, dummy_b) = mirror_pairs(cell, y, "n", [(1, 0.15)] * 2)
-    latch_n = Halves(cell, y, 1.0, below, above)
+    (xmn1, xmn2), (dummy_a, dummy_b) = mirror_pairs(cell, y, "n", [(2, 0.3)] * 2)
+    latch_n = Halves(cell, y, 2.0, below, above)
     ytap = y - 1.8 - PITCH * len(below)
     for mos, source, drain, gate in ((xmn1, "x1", "outn", "outp"), (xmn2, "x2", "outp", "outn")):
         latch_n.drop(mos.s(0.5), source)
@@ -98,7 +98,7 @@ def comp_hi():
     tie_dummy(cell, dummy_a, ytap)
     tie_dummy(cell, dummy_b, ytap)
     ptaps.append(ytap)
-    top = summit(y, 1.0, above)
+    top = summit(y, 2.0, above)
 
     # ------------------------------------------------------------------------
     # Regenerative PMOS and precharge, mirror images about the axis

@@ -1,4 +1,4 @@
-# Comparator mismatch three times its budget share
+# Comparator mismatch against its budget share
 
 The trip rows hold each of five mismatch samples within 20 mV of the tap
 at tt, which is the 15 mV that the window budget gives to three sigma of
@@ -35,9 +35,24 @@ the regenerative NMOS (1 um by 0.15 um) 6.4 mV, 8.9 mV together before the
 kit's other mismatch parameters. The 5 mV in the schematic's comment counts
 the input pair's threshold alone.
 
-Meeting 15 mV at three sigma needs about four times the area in both the
-input pair and the regenerative NMOS of comp_hi. comp_lo, whose samples
-spread alike, was not analysed this way. Resizing changes cells/comp_hi.sp
-and cells/comp_lo.sp, with which the macro was signed off, so the
-schematics are kept and comp_hi's row stands missed until the sizes are
-decided.
+## Fix
+
+The limit of each sample is 18 mV: the 15 mV of mismatch and the
+comparators' 3 mV of the shared 10 mV, since refgen's row takes 7 mV for
+the ladder. comp_hi's input pair is now 4/0.6 and its regenerative NMOS
+2/0.3, four times the area each at the same W/L. `signoff run -j 3
+signoff/comp_hi.toml` then gave 14.38, 0.38, 8.63, 11.88 and 14.63 mV on
+the extracted layout at tt.
+
+The same change in comp_lo (input pair 4/0.7, regenerative PMOS 4/0.3)
+gave 4.13, 16.63, -12.37, -3.37 and -20.62 mV, a miss. The same shift of
+20 mV on one gate, in the schematic at tt without mismatch, moved the trip
+point by 20.0 mV for XMI1 and 24.5 mV for XMP1, so in comp_lo the
+regenerative PMOS reaches the input a little more than the pair. A
+regenerative PMOS of 8/0.6 made it worse: 20 mV on XMP1 moved the trip
+point beyond the bench's 40 mV ramp, 20 mV on XMN1 moved it 17.5 mV, and
+one of five samples found no trip point at all. comp_lo keeps its first
+sizes, with which the five samples lie within 16.63 mV (table above). Its
+spread is still wider than the budget's sigma of 5 mV, and five samples
+say little about three sigma, so the macro's margin beyond the window
+rests on the OTA's 50 mV rather than on this row.
