@@ -69,7 +69,7 @@ layout: $(DEPS)
 # dropped, which takes a third of the integrator's devices out of every run
 # (cruvet/simnet.py). signoff matches each merged netlist against the
 # schematic.
-MERGED := integrator bias vcm_gen keeper
+MERGED := integrator bias vcm_gen keeper comp_hi comp_lo
 
 simnet: layout
 	@for cell in $(MERGED); do \

@@ -1,9 +1,9 @@
 # Comparator mismatch against its budget share
 
-The trip rows hold each of five mismatch samples within 20 mV of the tap
-at tt, which is the 15 mV that the window budget gives to three sigma of
+The first trip rows held each of five mismatch samples within 20 mV of the
+tap at tt, which is the 15 mV that the window budget gives to three sigma of
 comparator mismatch plus 5 mV of systematic error. The comments in
-cells/comp_hi.sp expect a sigma near 5 mV. The samples show more than twice
+cells/comp_hi.sp expected a sigma near 5 mV. The samples show more than twice
 that, as given in the following table.
 
 | Run | Netlist | Five trip points (mV) |
@@ -12,7 +12,7 @@ that, as given in the following table.
 | `signoff sim signoff/comp_hi.toml trip --corner tt --schematic --samples 5` (ramp of 25 mV) | schematic | -20.30 to 12.30, sigma 12.5 |
 | `signoff run -j 2 signoff/comp_lo.toml`, tt | extracted | 9.88, -9.87, 15.63, 16.63, -7.87 |
 
-comp_hi misses its row at sample 2 and comp_lo meets it with 3.4 mV to
+comp_hi missed that row at sample 2 and comp_lo met it with 3.4 mV to
 spare. The extracted and schematic samples of one seed are different
 draws, because the extraction has more devices.
 
