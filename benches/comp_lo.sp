@@ -22,11 +22,18 @@ vdrv  avdd_drv 0 {vdd}
 * ---------------------------------------------------------------------------
 * Controller levels and drivers, strobe at 1 MHz
 * ---------------------------------------------------------------------------
-vrst  rst   0 {dvdd}
-vwide wide  0 0
-vtrk  trk   0 0
-vpd   pd    0 0
-vstrb strb  0 pulse(0 {dvdd} 1.5u {edge} {edge} {0.5u - edge} 1u)
+* The levels come through 1 kOhm, as from the controller's output cells,
+* because the extracted drivers' coupling to ideal sources stalled ngspice.
+vrst  rst_c 0 {dvdd}
+rrst  rst_c rst 1k
+vwide wide_c 0 0
+rwide wide_c wide 1k
+vtrk  trk_c 0 0
+rtrk  trk_c trk 1k
+vpd   pd_c  0 0
+rpd   pd_c  pd 1k
+vstrb strb_c 0 pulse(0 {dvdd} 1.5u {edge} {edge} {0.5u - edge} 1u)
+rstrb strb_c strb 1k
 xdrv  rst wide trk strb pd rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
 +     trk_onb bot_on clk pd_a pdb_a avdd_drv avss drivers
 cclk  clk   0 30f

@@ -14,11 +14,18 @@ drivers: order of the sample phases at the fall of trk
 * ----------------------------------------------------------------------------
 vdd   avdd  0 {vdd}
 vss   avss  0 0
-vrst  rst   0 {dvdd}
-vwide wide  0 0
-vpd   pd    0 0
-vtrk  trk   0 pwl(0 {dvdd} {t0} {dvdd} {t0 + edge} 0)
-vstrb strb  0 pwl(0 0 {t0} 0 {t0 + edge} {dvdd})
+* The levels come through 1 kOhm, as from the controller's output cells,
+* because the extracted drivers' coupling to ideal sources stalled ngspice.
+vrst  rst_c 0 {dvdd}
+rrst  rst_c rst 1k
+vwide wide_c 0 0
+rwide wide_c wide 1k
+vpd   pd_c  0 0
+rpd   pd_c  pd 1k
+vtrk  trk_c 0 pwl(0 {dvdd} {t0} {dvdd} {t0 + edge} 0)
+rtrk  trk_c trk 1k
+vstrb strb_c 0 pwl(0 0 {t0} 0 {t0 + edge} {dvdd})
+rstrb strb_c strb 1k
 
 * ----------------------------------------------------------------------------
 * Drivers and their loads

@@ -24,11 +24,18 @@ vdrv  avdd_drv 0 {vdd}
 * ---------------------------------------------------------------------------
 * Controller levels, 1 ns edges
 * ---------------------------------------------------------------------------
-vrst  rst   0 {dvdd}
-vwide wide  0 0
-vpd   pd    0 0
-vtrk  trk   0 pulse(0 {dvdd} 1u {edge} {edge} {tsamp - 1u} 1)
-vstrb strb  0 pulse(0 {dvdd} {tsamp} {edge} {edge} 499n 1)
+* The levels come through 1 kOhm, as from the controller's output cells,
+* because the extracted drivers' coupling to ideal sources stalled ngspice.
+vrst  rst_c 0 {dvdd}
+rrst  rst_c rst 1k
+vwide wide_c 0 0
+rwide wide_c wide 1k
+vpd   pd_c  0 0
+rpd   pd_c  pd 1k
+vtrk  trk_c 0 pulse(0 {dvdd} 1u {edge} {edge} {tsamp - 1u} 1)
+rtrk  trk_c trk 1k
+vstrb strb_c 0 pulse(0 {dvdd} {tsamp} {edge} {edge} 499n 1)
+rstrb strb_c strb 1k
 
 * ---------------------------------------------------------------------------
 * Sources, 10 kOhm, back to vdd/2 after the sample

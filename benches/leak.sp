@@ -29,11 +29,18 @@ xbias iref pd_a pdb_a vbn vbnc vbp vbpc avdd avss bias
 * ---------------------------------------------------------------------------
 * Controller levels and drivers
 * ---------------------------------------------------------------------------
-vrst  rst   0 pwl(0 {dvdd} {trel} {dvdd} {trel + edge} 0)
-vwide wide  0 0
-vtrk  trk   0 {dvdd}
-vstrb strb  0 0
-vpd   pd    0 0
+* The levels come through 1 kOhm, as from the controller's output cells,
+* because the extracted drivers' coupling to ideal sources stalled ngspice.
+vrst  rst_c 0 pwl(0 {dvdd} {trel} {dvdd} {trel + edge} 0)
+rrst  rst_c rst 1k
+vwide wide_c 0 0
+rwide wide_c wide 1k
+vtrk  trk_c 0 {dvdd}
+rtrk  trk_c trk 1k
+vstrb strb_c 0 0
+rstrb strb_c strb 1k
+vpd   pd_c  0 0
+rpd   pd_c  pd 1k
 
 xdrv  rst wide trk strb pd rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
 +     trk_onb bot_on strb_a pd_a pdb_a avdd avss drivers

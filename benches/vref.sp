@@ -28,9 +28,14 @@ ccm   vcm   0 25p
 ikick 0     vcm pwl(0 0 {trel + 2u} 0 {trel + 2u + edge} 25n {trel + 3u} 25n {trel + 3u + edge} 0)
 vvs   vs    0 {vdd / 2}
 
-vwide wide  0 0
-vstrb strb  0 0
-vpd   pd    0 0
+* The levels come through 1 kOhm, as from the controller's output cells,
+* because the extracted drivers' coupling to ideal sources stalled ngspice.
+vwide wide_c 0 0
+rwide wide_c wide 1k
+vstrb strb_c 0 0
+rstrb strb_c strb 1k
+vpd   pd_c  0 0
+rpd   pd_c  pd 1k
 xdrv  rst wide trk strb pd rst_on rst_onb ref_on ref_onb wide_on wide_onb trk_on
 +     trk_onb bot_on strb_a pd_a pdb_a avdd avss drivers
 

@@ -344,3 +344,64 @@ the other blocks from their schematics, unless the row names another run.
        gives the chip a rule.
      - Rows controller_cases and logic_bench: 0 and 0 failures; the
        noise bench as in R14; datasheet section 3.5.
+
+5 Cases met while drawing the blocks
+====================================
+
+Drawing the comparators, refgen, bias, vcm_gen, the keeper and the drivers,
+and simulating the macro with every block extracted, brought up the cases
+in the following table. Each has a note in doc/notes/ with its runs. The
+figures are from the CI run of revision CI_REV (`bash .ci/run` on a clean
+clone with an empty HOME), every block extracted, unless the row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Run and latest result
+   * - D1
+     - comp_hi's trip point spread over five mismatch samples with a sigma
+       near 12.5 mV (schematic), against the 5 mV that the window budget
+       gives; one sample read 21.9 mV against a first limit of 20 mV.
+     - major
+     - comp_hi's input pair 4/0.6 and regenerative NMOS 2/0.3, four times
+       the area at the same W/L. The row holds each sample to 18 mV, the
+       comparators' share beside the ladder's 7 mV. comp_lo keeps its
+       sizes: the same change, and a larger regenerative PMOS, made its
+       samples worse (doc/notes/comparator-mismatch.md).
+     - Rows trip of signoff/comp_hi.toml and signoff/comp_lo.toml: D1_RESULT
+   * - D2
+     - The first drawings of comp_hi moved its trip point by -11.4 mV and
+       +7.6 mV without mismatch, through unequal wiring on x1, x2, outn and
+       outp.
+     - major
+     - Both comparators drawn as mirror images about one axis, with every
+       track of a pair split there and each cross-coupling a crossing at the
+       axis (doc/notes/comparator-wiring-balance.md).
+     - Trip points without mismatch within 1.9 mV of the tap at every
+       corner (`signoff sim` of each configuration, extracted). Row window
+       of signoff/cruvet.toml: D2_RESULT
+   * - D3
+     - The first bias bench loaded the outputs with copies of the OTA's
+       devices over bottom devices gated by vbn and vbp, which is not how
+       the OTA drives its cascodes, and missed 5 % (6.13 % at tt, 8.81 %
+       at ff_hot).
+     - minor
+     - The row reads the block's own branch currents against iref, limit
+       5 % kept; the copies are printed and listed in signoff/pending with
+       a side run of the OTA's currents (doc/notes/bias-copy-currents.md).
+     - Row branches of signoff/bias.toml: D3_RESULT
+   * - D4
+     - With the drivers extracted, the model bench's hold deck stopped on
+       "timestep too small" at the first edge of trk: the drivers' coupling
+       capacitance to ideal level sources, under that deck's tight
+       tolerances.
+     - minor
+     - Every deck that drives the drivers from sources gives each level
+       1 kOhm, as the controller's output cells would.
+     - Model bench at every corner: D4_RESULT

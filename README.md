@@ -94,18 +94,18 @@ high, because upward tries happen only between completed readings.
 ## 3 Results
 
 The results are given in the following table, copied from
-build/signoff/cruvet/spec/table.md of the CI run of revision 2092099
-(`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on every configuration in
-signoff/ through `make test`). The integrator and the sample-and-hold are
-drawn, and every bench of the macro simulates them from their extracted
-layout. The macro's benches take the integrator's netlist from Magic with
-its parallel fingers merged and its shorted dummies dropped (`make simnet`,
-cruvet/simnet.py), which signoff matches against the schematic; bias, refgen, vcm_gen, keeper, the comparators and the drivers are
-simulated from their schematics, which signoff's status column calls "on the
-schematic". The rows on leak, leak_mc and hold are therefore met on the
-extracted core, with the undrawn bias and drivers around it. The
+build/signoff/cruvet/spec/table.md of the CI run of revision CI_REV
+(`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff
+run` on every configuration in signoff/ through `make test`), with a last
+column added. Every analog block is drawn, and every bench of the macro
+simulates all of them from their extracted layouts (section 4), which the
+last column states for each row. The integrator, bias, vcm_gen, keeper and
+both comparators enter as Magic's netlists with their parallel fingers
+merged and their shorted dummies dropped (`make simnet`,
+cruvet/simnet.py), which signoff matches against the schematic. The
 electrode's counter node is a DC source at avdd/2 through 1 kOhm in every
-bench.
+bench. Where a bench drives the drivers from sources instead of the
+controller, each level comes through 1 kOhm.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -240,7 +240,19 @@ downward.
 
 ![Integrator layout](doc/layout_integrator.png)
 
-COMP_TEXT
+comp_hi and comp_lo are each drawn as mirror images about one vertical
+axis. Every device of a matched pair is split into two fingers placed
+A B B A about the axis with dummies at the row ends, the cross-coupled
+devices are mirror images whose coupling is a crossing of two tracks at
+the axis, and every track of a pair is split there, so that both halves
+carry the same wiring (a femtofarad of imbalance moves a trip point by
+about 40 mV, doc/notes/comparator-wiring-balance.md). The tail and clock
+wiring sit a row away from the input pair, and the clock's tracks span the
+cell so that they couple alike into both halves.
+
+![comp_hi layout](doc/layout_comp_hi.png)
+
+![comp_lo layout](doc/layout_comp_lo.png)
 
 refgen's 57 resistor bars of res_high_po (0.35 um wide) stand side by side
 at the kit's pitch: a dummy, the 18 ladder units, a dummy, the 36 segments
