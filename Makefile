@@ -64,12 +64,13 @@ layout: $(DEPS)
 	  $(PYTHON) layout/$$cell.py $(LAYOUT_OUT) || exit 1; \
 	done
 
-# The macro's benches simulate the drawn blocks with many fingers from
-# Magic's extraction with its parallel fingers merged and its shorted dummies
-# dropped, which takes a third of the integrator's devices out of every run
+# The macro's benches simulate the drawn blocks from Magic's extraction with
+# the parallel fingers merged, the resistors' series segments joined and the
+# shorted dummies dropped, which takes a third of the integrator's devices
+# and 49 of refgen's 57 resistor segments out of every run
 # (cruvet/simnet.py). signoff matches each merged netlist against the
 # schematic.
-MERGED := integrator bias vcm_gen keeper comp_hi comp_lo
+MERGED := integrator bias refgen vcm_gen keeper comp_hi comp_lo
 
 simnet: layout
 	@for cell in $(MERGED); do \
@@ -94,10 +95,12 @@ pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, because the drawn cells' own runs are
-# short and would otherwise wait for the whole macro. Each keeps its log, and
-# any run that fails fails the target. The controller's and the model's
-# images are built first, because the model bench runs at every corner at
-# once and only reads them.
+# short and would otherwise wait for the whole macro. The blocks' own
+# configurations run at a lower priority, so that they fill the cores that
+# the macro's long runs leave idle instead of slowing those runs. Each keeps
+# its log, and any run that fails fails the target. The controller's and the
+# model's images are built first, because the model bench runs at every
+# corner at once and only reads them.
 CORES       ?= $(shell nproc)
 SIGNOFF_LOG := build/signoff-logs
 
@@ -107,7 +110,8 @@ signoff: $(DEPS) rtl model-run simnet
 	@pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run -j $(CORES) $$config > $(SIGNOFF_LOG)/$$name.log 2>&1 & \
+	  case $$name in cruvet) level=0 ;; *) level=10 ;; esac; \
+	  nice -n $$level $(SIGNOFF) run -j $(CORES) $$config > $(SIGNOFF_LOG)/$$name.log 2>&1 & \
 	  pids="$$pids $$!:$$config"; \
 	done; \
 	status=0; \

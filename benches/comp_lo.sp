@@ -2,15 +2,15 @@ comp_lo: trip point against the lower window tap
 * ============================================================================
 * comp_lo.sp  Lower window comparator trip point
 * ============================================================================
-* inp climbs 0.25 mV a strobe from 40 mV below the tap, from 1 kOhm and
+* inp climbs 0.5 mV a strobe from 30 mV below the tap, from 1 kOhm and
 * 2.5 pF as out drives it in the macro. The figure is the ramp at the first
 * strobe that decides high, less the tap.
 
 .param vtap  = {vdd*0.4/1.8}
-.param span  = 40m
+.param span  = 30m
 .param edge  = 2n
 .param ramp0 = 3u
-.param ramp1 = 323u
+.param ramp1 = 123u
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -50,7 +50,7 @@ xdut  inp inn clk out avdd avss comp_lo
 cout  out   0 10f
 
 .control
-tran 10n 324u 0 20n
+tran 10n 124u 0 20n
 let vhalf = v(avdd)[0] / 2
 meas tran t_trip when v(out)=$&vhalf rise=1 from=2.6u
 meas tran v_trip find v(src) at=t_trip

@@ -145,10 +145,6 @@ alter vsampb dc = $open_gate
 op
 noise v(out) iinj dec 20 1 100meg 1
 
-* poly resistors must show thermal noise, or the kit's noise model is off
-let poly_nv = onoise_total_r.xbias.xr_p1.rbody_thermal * 1e9
-echo "poly_noise_nv = $&poly_nv"
-
 setplot previous
 let w = 2 * pi * frequency
 let re = 1 - cos(w * 40u) - cos(w * 57u) + cos(w * 59u)

@@ -80,3 +80,46 @@ def test_fingers_with_and_without_junctions_stay_apart():
         f"X0 a b c avss {NFET} ad=1 pd=4 as=2 ps=6 w=2 l=1",
         f"X1 a b c avss {NFET} w=2 l=1"))
     assert counts == (2, 2, 0)
+
+
+RES = "sky130_fd_pr__res_high_po_0p35"
+
+
+def resistors(lines):
+    return [line.split() for line in lines if line.split() and line.split()[0].startswith("X")
+            and RES in line]
+
+
+def test_series_segments_join_and_their_capacitance_splits():
+    lines, joins = simnet.chain(netlist(
+        f"X0 a n1 avss {RES} l=107",
+        f"X1 b n1 avss {RES} l=107",
+        "C0 n1 avss 2f",
+        "C1 n1 a 1f"))
+    assert joins == 1
+    (joined,) = resistors(lines)
+    assert joined[1:3] == ["a", "b"] and "l=214" in joined
+    caps = [line.split() for line in lines if line.startswith("C")]
+    assert sum(float(c[3]) for c in caps) == pytest.approx(2e-15 + 0.5e-15)
+    assert all("n1" not in c for c in caps)
+
+
+def test_port_or_device_on_a_joint_keeps_it():
+    lines, joins = simnet.chain(netlist(
+        f"X0 a c avss {RES} l=107",
+        f"X1 c b avss {RES} l=107",
+        f"X2 a n1 avss {RES} l=107",
+        f"X3 n1 b avss {RES} l=107",
+        f"X4 n1 a b avss {NFET} w=1 l=1"))
+    assert joins == 0
+    assert len(resistors(lines)) == 4
+
+
+def test_shorted_resistor_is_dropped():
+    lines, _ = simnet.chain(netlist(f"X0 avss avss avss {RES} l=107"))
+    assert resistors(lines) == []
+
+
+def test_unparsed_capacitance_fails():
+    with pytest.raises(simnet.NetlistError):
+        simnet.chain(netlist(f"X0 a n1 avss {RES} l=1", f"X1 n1 b avss {RES} l=1", "C0 n1 a 2q"))
