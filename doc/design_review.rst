@@ -351,7 +351,7 @@ the other blocks from their schematics, unless the row names another run.
 Drawing the comparators, refgen, bias, vcm_gen, the keeper and the drivers,
 and simulating the macro with every block extracted, brought up the cases
 in the following table. Each has a note in doc/notes/ with its runs. The
-figures are from the CI run of revision CI_REV (`bash .ci/run` on a clean
+figures are from the CI run of revision e7b9804 (`bash .ci/run` on a clean
 clone with an empty HOME), every block extracted, unless the row names
 another run.
 
@@ -374,7 +374,8 @@ another run.
        comparators' share beside the ladder's 7 mV. comp_lo keeps its
        sizes: the same change, and a larger regenerative PMOS, made its
        samples worse (doc/notes/comparator-mismatch.md).
-     - Rows trip of signoff/comp_hi.toml and signoff/comp_lo.toml: D1_RESULT
+     - Rows trip of signoff/comp_hi.toml and signoff/comp_lo.toml, five
+       samples at tt: 0.26 to 14.76 mV and -9.74 to 16.76 mV (limit 18 mV).
    * - D2
      - The first drawings of comp_hi moved its trip point by -11.4 mV and
        +7.6 mV without mismatch, through unequal wiring on x1, x2, outn and
@@ -385,7 +386,7 @@ another run.
        axis (doc/notes/comparator-wiring-balance.md).
      - Trip points without mismatch within 1.9 mV of the tap at every
        corner (`signoff sim` of each configuration, extracted). Row window
-       of signoff/cruvet.toml: D2_RESULT
+       of signoff/cruvet.toml: 5.26 to 6.71 mV over the corners (limit 10 mV).
    * - D3
      - The first bias bench loaded the outputs with copies of the OTA's
        devices over bottom devices gated by vbn and vbp, which is not how
@@ -395,7 +396,8 @@ another run.
      - The row reads the block's own branch currents against iref, limit
        5 % kept; the copies are printed and listed in signoff/pending with
        a side run of the OTA's currents (doc/notes/bias-copy-currents.md).
-     - Row branches of signoff/bias.toml: D3_RESULT
+     - Row branches of signoff/bias.toml: 1.15 % at tt, 3.31 % at ss_cold,
+       3.34 % at ff_hot (limit 5 %).
    * - D4
      - With the drivers extracted, the model bench's hold deck stopped on
        "timestep too small" at the first edge of trk: the drivers' coupling
@@ -404,4 +406,6 @@ another run.
      - minor
      - Every deck that drives the drivers from sources gives each level
        1 kOhm, as the controller's output cells would.
-     - Model bench at every corner: D4_RESULT
+     - Model bench at every corner: rows model_agree (at most 1.02 mV),
+       window, range0_reading and model_frames met; row hold of
+       signoff/cruvet.toml 0.887 to 1.778 mV (limit 2 mV).

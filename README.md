@@ -94,7 +94,7 @@ high, because upward tries happen only between completed readings.
 ## 3 Results
 
 The results are given in the following table, copied from
-build/signoff/cruvet/spec/table.md of the CI run of revision CI_REV
+build/signoff/cruvet/spec/table.md of the CI run of revision e7b9804
 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff
 run` on every configuration in signoff/ through `make test`), with a last
 column added. Every analog block is drawn, and every bench of the macro
@@ -107,61 +107,61 @@ electrode's counter node is a DC source at avdd/2 through 1 kOhm in every
 bench. Where a bench drives the drivers from sources instead of the
 controller, each level comes through 1 kOhm.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Range choice on the step, typical (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| Current reading on the step, typical (transistors) | at most 3 | 0.317 | % | tt | 0.317 | 0.317 | met on the schematic |
-| Range choice on the step, every corner (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| Current reading on the step, every corner (transistors) | at most 3 | 0.4043 | % | ff_hot | 0.2597 | 0.4043 | met on the schematic |
-| Current reading on the step with mismatch, untrimmed offsets (transistors) | at most 3 | 0.3618 | % | tt sample 1 | 0.2577 | 0.3618 | met on the schematic |
-| Equivalent input leakage, input open, 20.48 ms range (extracted core) | at most 5 | 0.39162 | pA | ff_hot | 0.39162 | 0.39162 | met on the schematic |
-| Equivalent input leakage with mismatch, 20.48 ms range (extracted core) | at most 5 | 0.41257 | pA | ff_hot sample 2 | 0.3901 | 0.41257 | met on the schematic |
-| Hold pedestal plus droop over 100 us (extracted core) | at most 2 | 1.387 | mV | ff_hot | 0.636 | 1.387 | met on the schematic |
-| Power-down release to first held value within 1%, 250 nA, 5 us range (transistors) | at most 20 | 18 | us | tt | 18 | 18 | met on the schematic |
-| Active supply current, 5 us range (transistors) | at most 40 | 30.998 | uA | tt | 30.998 | 30.998 | met on the schematic |
-| Analog power-down current (transistors) | at most 250 | 152.29 | nA | ff_hot | 152.29 | 152.29 | met on the schematic |
-| Integrator loop phase margin, worst of reset and both feedback capacitors, with the electrode (transistors) | at least 60 | 84.324 | deg | ss_cold | 84.324 | 85.109 | met on the schematic |
-| Held voltage of the model against the transistors at 100 nA | at most 3 | 0.55627 | mV | ff_hot | 0.186 | 0.55627 | met on the schematic |
-| Current resolved on the 20.48 ms range (model) | at most 20 | 0.71477 | pA | ff_hot | 0.65267 | 0.71477 | met on the schematic (stretch) |
-| Output noise on the 40 us range, an estimate from .noise | at most 150 | 974.15 | uV | ff_hot | 705.18 | 974.15 | missed on the schematic (stretch) |
-| Self-checking bench of the controller around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
-| Unknown outputs after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Routing, DRC and antenna violations of the controller in the stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1877 | ns | tt | 0.1877 | 0.1877 | met |
-| Frames of the model and of the transistor macro at 100 nA that do not start together on the same range | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
-| Reading on range 0 at 0.5, 2 and 3.5 uA of each sign, fixed phases (transistors, block run) | at most 3 | 0.96058 | % | ss_cold | 0.20467 | 0.96058 | met on the schematic |
-| Comparator trip points against 0.4/1.8 and 1.4/1.8 of avdd, without mismatch (block run) | at most 10 | 5.6967 | mV | ff_hot | 3.9668 | 5.6967 | met on the schematic |
-| Integrator loop phase margin with the input open, worst of reset and both capacitors (transistors) | at least 60 | 62.443 | deg | ff_hot cel=1f | 62.443 | 63.99 | met on the schematic |
-| Wake-up after a stationary sleep at +250 nA and -250 nA, 5 us range (transistors) | at most 20 | 18 | us | tt | 18 | 18 | met on the schematic |
-| Move of we, out and vcm over the last millisecond of the sleep (transistors) | at most 1 | 0.4407 | mV | ss_cold | 0.015 | 0.4407 | met on the schematic |
-| we beyond either rail during the sleep bench, forward bias of its junctions (transistors) | at most 300 | 66.263 | mV | ss_cold | 0 | 66.263 | met on the schematic |
-| First valid reading after rst_n at +250 nA and -250 nA, range 0 (transistors) | at most 1 | 0.2096 | % | ss_cold | 0.1132 | 0.2096 | met on the schematic |
-| Range choice on the negative step, every corner (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| Current reading on the negative step, every corner (transistors) | at most 3 | 1.3284 | % | ff_hot | 0.5184 | 1.3284 | met on the schematic |
-| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the step (transistors) | at most 0.4 | 0.684 | mV | ff_hot | 0.348 | 0.684 | missed on the schematic |
-| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the negative step (transistors) | at most 0.4 | 1.1362 | mV | ff_hot | 0.4039 | 1.1362 | missed on the schematic |
-| Directed controller testbench: frames, hold window, range choice, sleep and settled (Icarus) | at most 0 | 0 | failures | tt | 0 | 0 | met |
-| Reading noise from the reference path on the 40 us range, an estimate from .noise (transistors) | at most 150 | 11.833 | uV | ff_hot | 8.7328 | 11.833 | met on the schematic |
-| Move of V_zero - V_signal for a 10 mV step of avdd in mid-frame on ranges 0, 1 and 2 (transistors) | at most 0.4 | 0.1963 | mV | ff_hot | 0.1038 | 0.1963 | met on the schematic |
-| we and vcm in a stationary sleep against their awake level, 0 A and +-250 nA (transistors) | at most 5 | 1.4723 | mV | ff_hot | 0.8276 | 1.4723 | met on the schematic |
-| we held by the keeper against vcm at -1 uA, 0 and +1 uA (keeper bench) | at most 5 | 3.4485 | mV | ss_cold | 3.2454 | 3.4485 | met on the schematic |
-| rst_n release to the first valid reading within 1 %, current flowing from power-on (transistors) | at most 30 | 18.3 | us | tt iel=-250n | 18.3 | 18.3 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Blocks extracted |
+|---|---|---|---|---|---|---|---|---|
+| Range choice on the step, typical (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met | all |
+| Current reading on the step, typical (transistors) | at most 3 | 0.3097 | % | tt | 0.3097 | 0.3097 | met | all |
+| Range choice on the step, every corner (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met | all |
+| Current reading on the step, every corner (transistors) | at most 3 | 0.4222 | % | ff_hot | 0.2467 | 0.4222 | met | all |
+| Current reading on the step with mismatch, untrimmed offsets (transistors) | at most 3 | 0.4463 | % | tt sample 4 | 0.2297 | 0.4463 | met | all |
+| Equivalent input leakage, input open, 20.48 ms range (extracted core) | at most 5 | 0.3916 | pA | ff_hot | 0.3916 | 0.3916 | met | all |
+| Equivalent input leakage with mismatch, 20.48 ms range (extracted core) | at most 5 | 0.40504 | pA | ff_hot sample 1 | 0.38963 | 0.40504 | met | all |
+| Hold pedestal plus droop over 100 us (extracted core) | at most 2 | 1.778 | mV | ff_hot | 0.887 | 1.778 | met | all |
+| Power-down release to first held value within 1%, 250 nA, 5 us range (transistors) | at most 20 | 18 | us | tt | 18 | 18 | met | all |
+| Active supply current, 5 us range (transistors) | at most 40 | 30.955 | uA | tt | 30.955 | 30.955 | met | all |
+| Analog power-down current (transistors) | at most 250 | 160.93 | nA | ff_hot | 160.93 | 160.93 | met | all |
+| Integrator loop phase margin, worst of reset and both feedback capacitors, with the electrode (transistors) | at least 60 | 84.32 | deg | ss_cold | 84.32 | 85.115 | met | all |
+| Held voltage of the model against the transistors at 100 nA | at most 3 | 1.0225 | mV | ff_hot | 0.42359 | 1.0225 | met | all, in the transistor run |
+| Current resolved on the 20.48 ms range (model) | at most 20 | 0.71282 | pA | ff_hot | 0.65131 | 0.71282 | met (stretch) | all, in the transistor run |
+| Output noise on the 40 us range, an estimate from .noise | at most 150 | 971.22 | uV | ff_hot | 703.59 | 971.22 | missed (stretch) | all |
+| Self-checking bench of the controller around the model | at most 0 | 0 | failures | tt | 0 | 0 | met | none (RTL) |
+| Unknown outputs after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | none (RTL) |
+| Routing, DRC and antenna violations of the controller in the stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met | none (RTL) |
+| Worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1877 | ns | tt | 0.1877 | 0.1877 | met | none (RTL) |
+| Frames of the model and of the transistor macro at 100 nA that do not start together on the same range | at most 0 | 0 | frames | tt | 0 | 0 | met | all, in the transistor run |
+| Reading on range 0 at 0.5, 2 and 3.5 uA of each sign, fixed phases (transistors, block run) | at most 3 | 0.96014 | % | ss_cold | 0.20675 | 0.96014 | met | all, in the block runs |
+| Comparator trip points against 0.4/1.8 and 1.4/1.8 of avdd, without mismatch (block run) | at most 10 | 6.7114 | mV | ff_hot | 5.2648 | 6.7114 | met | all, in the block runs |
+| Integrator loop phase margin with the input open, worst of reset and both capacitors (transistors) | at least 60 | 62.49 | deg | ff_hot cel=1f | 62.49 | 63.984 | met | all |
+| Wake-up after a stationary sleep at +250 nA and -250 nA, 5 us range (transistors) | at most 20 | 18 | us | tt | 18 | 18 | met | all |
+| Move of we, out and vcm over the last millisecond of the sleep (transistors) | at most 1 | 0.552 | mV | ss_cold | 0.0055 | 0.552 | met | all |
+| we beyond either rail during the sleep bench, forward bias of its junctions (transistors) | at most 300 | 66.263 | mV | ss_cold | 0 | 66.263 | met | all |
+| First valid reading after rst_n at +250 nA and -250 nA, range 0 (transistors) | at most 1 | 0.1899 | % | ss_cold | 0.0962 | 0.1899 | met | all |
+| Range choice on the negative step, every corner (transistors) | at most 0 | 0 | readings | tt | 0 | 0 | met | all |
+| Current reading on the negative step, every corner (transistors) | at most 3 | 1.2192 | % | ff_hot | 0.4113 | 1.2192 | met | all |
+| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the step (transistors) | at most 0.4 | 0.7142 | mV | ff_hot | 0.3306 | 0.7142 | missed | all |
+| Worst error of V_zero - V_signal against I (N - 2) T / C_f on the negative step (transistors) | at most 0.4 | 1.0672 | mV | ff_hot | 0.3684 | 1.0672 | missed | all |
+| Directed controller testbench: frames, hold window, range choice, sleep and settled (Icarus) | at most 0 | 0 | failures | tt | 0 | 0 | met | none (RTL) |
+| Reading noise from the reference path on the 40 us range, an estimate from .noise (transistors) | at most 150 | 11.832 | uV | ff_hot | 8.7359 | 11.832 | met | all |
+| Move of V_zero - V_signal for a 10 mV step of avdd in mid-frame on ranges 0, 1 and 2 (transistors) | at most 0.4 | 0.2102 | mV | ff_hot | 0.1098 | 0.2102 | met | all |
+| we and vcm in a stationary sleep against their awake level, 0 A and +-250 nA (transistors) | at most 5 | 1.3812 | mV | ff_hot | 0.8013 | 1.3812 | met | all |
+| we held by the keeper against vcm at -1 uA, 0 and +1 uA (keeper bench) | at most 5 | 3.6873 | mV | ss_cold | 3.325 | 3.6873 | met | all |
+| rst_n release to the first valid reading within 1 %, current flowing from power-on (transistors) | at most 30 | 18.3 | us | tt iel=-250n | 18.3 | 18.3 | met | all |
 
 The run ends SIGNOFF OPEN for signoff/cruvet.toml and SIGNOFF PASS for
-signoff/integrator.toml and signoff/sample_hold.toml. The only failures are
-the project's two rows on the absolute error of V_zero - V_signal, missed
-at tt and ff_hot on the extracted core after three recorded attempts
-(doc/notes/absolute-error.md), which stand in signoff/pending with their
-figures. The stretch row on noise is missed: the integrator's own noise
-over the reading's four instants (790 uV at tt) and the reset noise
-(200 uV) exceed 150 uV, while the reference path adds 10.1 uV (row
-noise_ref). The stretch row on resolution is met by the model (section 5).
-All five planted faults are caught: S1's well strapped to avdd (LVS), S3
-returned to out (row leak) and the reference switch left closed through
-the frame (row vref_hold) in signoff/integrator.toml, the upper window tap
-one unit high (row window) and the back-off one reading long (row
-logic_bench) in signoff/cruvet.toml. signoff/integrator.toml's own rows
-are given in section 4.
+each of the nine blocks' configurations. The only failures are the
+project's two rows on the absolute error of V_zero - V_signal, missed at tt
+and ff_hot after three recorded attempts (doc/notes/absolute-error.md),
+which stand in signoff/pending with this run's figures. The stretch row on
+noise is missed: the integrator's own noise over the reading's four
+instants and the reset noise exceed 150 uV, while the reference path adds
+10.1 uV at tt (row noise_ref). The stretch row on resolution is met by the
+model (section 5). All six planted faults are caught: S1's well strapped
+to avdd (LVS), S3 returned to out (row leak) and the reference switch left
+closed through the frame (row vref_hold) in signoff/integrator.toml, two
+ladder units exchanged in the drawing (LVS) and the upper window tap one
+unit high in schematic and drawing alike (row taps) in
+signoff/refgen.toml, and the back-off one reading long (row logic_bench)
+in signoff/cruvet.toml. The blocks' own rows are given in section 4.
 
 The step bench settles on range 1 at 250 nA and on range 2 at 45.54 nA at
 every corner and at both signs. The plot below shows the electrode current,
@@ -170,11 +170,13 @@ the integrator output and vheld, and the range of the held value at tt
 
 ![Step bench at tt](doc/step_tt.png)
 
-The whole CI run of revision 2092099, set-up included, took 26.1 minutes of
-wall time on 8 cores (00:04:44 to 00:30:52 by the machine's clock), with the
-model, logic and flow benches and the five planted faults. The step and
-step_neg runs remain the longest (doc/notes/run-time.md). The step plot
-above is drawn by cruvet.plot from that run's tt record.
+The whole CI run of revision e7b9804, set-up included, took 42.7 minutes
+of wall time on 8 cores (04:30:44 to 05:13:23 by the machine's clock),
+against the 30 minutes aimed at. With every block extracted, each step and
+step_neg run took 16 to 17 minutes of wall time with eight runs side by
+side, against about 9 minutes with only the integrator and the
+sample-and-hold drawn (doc/notes/run-time.md). The step plot above is
+drawn by cruvet.plot from that run's tt record.
 
 ## 4 Layout
 
@@ -202,11 +204,28 @@ n-well strapped to avdd in the drawing, which LVS must catch; S3 of the
 reset and range T-switches returned to out instead of vs in the schematics
 and the drawing alike, which the leak row must catch; and the reference
 switch driven from the power-down pair, so that it stays closed through
-every frame, which vref_hold must catch. refgen's configuration holds a
-fourth, two ladder units exchanged in the drawing so that vth_hi comes
-out at 16/18 of avdd, which LVS must catch.
+every frame, which vref_hold must catch. refgen's configuration holds two
+more: two ladder units exchanged in the drawing, so that vth_hi comes out
+at 16/18 of avdd, which LVS must catch, and the upper tap moved one unit
+up in the schematic and the drawing alike, which its row taps must catch.
 
-BLOCK_TABLE
+The drawn cells' sign-off results are given in the following table, from
+`signoff run` of each configuration in the CI run of e7b9804. Each row's
+worst figure is taken over the three corners, or over five mismatch
+samples at tt where the row has them, on the extracted layout.
+
+| Cell | Configuration | Area (um2) | DRC, LVS, extraction | Row | Worst | Limit |
+|---|---|---|---|---|---|---|
+| integrator | signoff/integrator.toml | 115811 | pass | leak (leak_pa) | 0.3916 pA at ff_hot | at most 5 pA |
+| integrator | signoff/integrator.toml | 115811 | pass | vref_hold (vref_move_uv) | 4 uV at ff_hot | at most 10 uV |
+| sample_hold | signoff/sample_hold.toml | 1348.49 | pass | hold (error_mv) | 1.387 mV at ff_hot | at most 2 mV |
+| comp_hi | signoff/comp_hi.toml | 1723.12 | pass | trip (trip_mv) | 14.76 mV at tt sample 5 | at least -18, at most 18 mV |
+| comp_lo | signoff/comp_lo.toml | 1979.74 | pass | trip (trip_mv) | 16.76 mV at tt sample 4 | at least -18, at most 18 mV |
+| refgen | signoff/refgen.toml | 16079.2 | pass | taps (error_mv) | 5.604 mV at ff_hot | at most 7 mV |
+| bias | signoff/bias.toml | 5232.36 | pass | branches (branch_pct) | 3.342 % at ff_hot | at most 5 % |
+| vcm_gen | signoff/vcm_gen.toml | 29554.5 | pass | vcm_level (vcm_err_mv) | 0.1664 mV at ff_hot | at least -1, at most 1 mV |
+| keeper | signoff/keeper.toml | 32777.8 | pass | keep_out (keep_out_mv) | 0.6873 mV at ss_cold | at most 5 mV |
+| drivers | signoff/drivers.toml | 7699.12 | pass | phase_order (phase_order_ns) | 3.894 ns at ff_hot | at least 1 ns |
 
 In the sample-and-hold, each top-plate switch has its half-size dummy beside
 it on held, and the bottom-plate switch sits next to the 2 pF capacitor.

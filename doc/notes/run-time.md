@@ -87,3 +87,27 @@ none of them a change of a row or its limit:
 - With two faults left in signoff/cruvet.toml, the window fault's three
   model runs share the slots in one round: the fault check took 214 s
   instead of 826 s.
+
+## With every block drawn
+
+The CI run of revision e7b9804, with every block extracted, took 42.7
+minutes on 8 cores. Each of the eight step runs took 16 to 17 minutes of
+wall time side by side (9.2 in the run of 2092099), and each step_neg and
+sleep run about 12.5 to 17 (8 before), so the spec check of
+signoff/cruvet.toml took 2469 s. The blocks' own configurations add about
+40 CPU minutes, most of it the comparators' five mismatch samples and the
+integrator's runs, and they run at a lower priority beside the macro.
+
+Single runs at tt, alone or with one other run on the machine, show a
+smaller step: the supply bench took 121 s with the drivers alone
+extracted, 160 s with every block extracted, 137 s with refgen on its
+schematic and 130 s with refgen and bias on their schematics (`signoff
+sim` of copies of signoff/cruvet.toml). Joining refgen's 57 resistor
+segments into 8 (cruvet/simnet.py) left the 160 s as it was, so the cost
+lies in refgen's extracted netlist beyond the segments, and it was not
+found. The rest of the slowdown appears only with eight runs side by side
+and was not analysed. The faults moved out of the macro's configuration
+(refgen_tap_high is caught by refgen's own row) and the comparators'
+shorter ramps took about 8 minutes off the first run with every block
+extracted (43.6 minutes, failed on the noise bench's schematic name). The
+run time stays open in signoff/pending.
