@@ -106,8 +106,10 @@ sim` of copies of signoff/cruvet.toml). Joining refgen's 57 resistor
 segments into 8 (cruvet/simnet.py) left the 160 s as it was, so the cost
 lies in refgen's extracted netlist beyond the segments, and it was not
 found. The rest of the slowdown appears only with eight runs side by side
-and was not analysed. The faults moved out of the macro's configuration
-(refgen_tap_high is caught by refgen's own row) and the comparators'
-shorter ramps took about 8 minutes off the first run with every block
-extracted (43.6 minutes, failed on the noise bench's schematic name). The
-run time stays open in signoff/pending.
+and was not analysed. Against the first run with every block extracted
+(43.6 minutes, which failed on the noise bench's schematic name), moving
+refgen_tap_high to refgen's own row took the macro's fault check from
+354 s to 23 s and the comparators' shorter ramps took their runs from about
+1300 s to a third of that, but the whole run only fell to 42.7 minutes,
+because the macro's own runs are the critical path. The run time stays
+open in signoff/pending.
