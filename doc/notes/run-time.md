@@ -109,7 +109,9 @@ found. The rest of the slowdown appears only with eight runs side by side
 and was not analysed. Against the first run with every block extracted
 (43.6 minutes, which failed on the noise bench's schematic name), moving
 refgen_tap_high to refgen's own row took the macro's fault check from
-354 s to 23 s and the comparators' shorter ramps took their runs from about
-1300 s to a third of that, but the whole run only fell to 42.7 minutes,
-because the macro's own runs are the critical path. The run time stays
+354 s to 23 s, and the comparators' ramps were cut from 320 strobes to
+120, but the whole run only fell to 42.7 minutes, because the macro's own
+runs are the critical path. At the lower priority the comparators' runs
+took longer in wall time (2084 and 2254 s summed over their eight runs,
+against 1273 and 1322 s before), so their CPU time was not compared. The run time stays
 open in signoff/pending.
