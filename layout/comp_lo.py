@@ -3,8 +3,8 @@
 # ============================================================================
 import gdstk
 
-from devices import (PITCH, box, label, wire, stack, tap, riser, mirror_pairs, tie_dummy,
-                     Mos, Halves, write)
+from devices import (PITCH, box, label, wire, tap, riser, mirror_pairs, tie_dummy, Mos, Halves,
+                     write, supplies_and_columns)
 
 
 SPAN = 17.4     # taps run across the cell to the supply columns
@@ -179,22 +179,7 @@ def comp_lo():
     # Taps and risers
     # ------------------------------------------------------------------------
     rows = [logic_p, logic_n, latch_n, latch_p, pair, tail]
-    for kind, heights, x in (("p", ptaps, AVSS), ("n", ntaps, AVDD)):
-        for ytap in heights:
-            tap(cell, kind, -SPAN, ytap - 0.205, SPAN, ytap + 0.205)
-            stack(cell, x, ytap, 3)
-        riser(cell, x, heights)
-
-    ends = {}
-    for x, net in COLUMNS:
-        ys = []
-        for row in rows:
-            try:
-                ys.append(row.riser(net, x))
-            except KeyError:
-                pass
-        riser(cell, x, ys)
-        ends[x] = ys
+    ends = supplies_and_columns(cell, rows, ptaps, ntaps, SPAN, AVSS, AVDD, COLUMNS)
     riser(cell, 0.0, [pair.riser("tail", 0.0), tail.riser("tail", 0.0)])
 
     for row in rows:

@@ -261,6 +261,12 @@ class Row:
             cursor += mos.width + gap + 0.71
         self.x1 = cursor - gap - 0.71
 
+        self.close(x, y, kind, body, top)
+
+    def close(self, x, y, kind, body, top):
+        """Taps and well of a row whose units are placed."""
+        cell = self.cell
+
         # tap beyond the outer tracks, tied to the body's track at the left end
         jumper = x - 0.6
         if kind == "n":
@@ -443,6 +449,28 @@ class Halves:
             wire(self.cell, "m2", [(min(xs), height), (max(xs), height)], 0.3)
 
 
+def supplies_and_columns(cell, rows, ptaps, ntaps, span, avss, avdd, columns):
+    """Tap strips across a cell of mirrored rows, each tied to its supply's
+    met3 column, and a met3 riser at every (x, net) column through each row
+    that carries the net. Returns each column's heights."""
+    for kind, heights, x in (("p", ptaps, avss), ("n", ntaps, avdd)):
+        for ytap in heights:
+            tap(cell, kind, -span, ytap - 0.205, span, ytap + 0.205)
+            stack(cell, x, ytap, 3)
+        riser(cell, x, heights)
+    ends = {}
+    for x, net in columns:
+        ys = []
+        for row in rows:
+            try:
+                ys.append(row.riser(net, x))
+            except KeyError:
+                pass
+        riser(cell, x, ys)
+        ends[x] = ys
+    return ends
+
+
 # ============================================================================
 # Output
 # ============================================================================
@@ -578,30 +606,7 @@ class StackRow(Row):
             cursor += stack.width + gap + 0.71
         self.x1 = cursor - gap - 0.71
 
-        # taps and well as in Row
-        jumper = x - 0.6
-        if kind == "n":
-            ytap = min(self.low.values()) - 1.0
-        else:
-            ytap = max(self.high.values()) + 1.0
-        tap(cell, "p" if kind == "n" else "n", x - 0.9, ytap - 0.205, self.x1 + 0.2, ytap + 0.205)
-        ybody = self.track(body)
-        wire(cell, "m1", [(jumper, ytap), (jumper, ybody)], 0.26)
-        via1(cell, jumper, ybody)
-        self.points.setdefault(body, []).append(jumper)
-        self.bottom = ytap - 0.4 if kind == "n" else min(list(self.low.values()) + [y - 1.0]) - 0.4
-        self.top = ytap + 0.4 if kind == "p" else max(list(self.high.values()) + [y + top + 1.15]) + 0.4
-        ylow = y - 0.505
-        tap(cell, "n" if kind == "p" else "p", x - 0.9, ylow - 0.205, self.x1 + 0.2, ylow + 0.205,
-            metal=False)
-        square(cell, "mcon", jumper, ylow, 0.085)
-        if ybody > ylow:
-            wire(cell, "m1", [(jumper, ybody), (jumper, ylow - 0.2)], 0.26)
-        if kind == "n":
-            wire(cell, "m1", [(jumper, ybody), (jumper, ylow + 0.2)], 0.26)
-        else:
-            box(cell, "nwell", x - 1.2, y - 1.0, self.x1 + 0.5, ytap + 0.5)
-            self.bottom = min(self.bottom, y - 1.0)
+        self.close(x, y, kind, body, top)
 
     @staticmethod
     def span(units, gap=1.2):
