@@ -328,10 +328,8 @@ start and reset levels and leakage, the sample-and-hold's pedestal and
 droop, the comparators' trip points and seeded noise. It runs with the same
 controller as the transistors (model/cruvet_macro.sv). The bench `model`
 of signoff/cruvet.toml measures its parameters at each corner from short
-block runs of the extracted core, prints each one as a figure, and then
-compares the model with the transistor macro at 100 nA frame by frame. The
-planted fault refgen_tap_high (the upper window tap one unit too high) moves
-the model's upper trip point, and the project row window catches it.
+block runs of the extracted blocks, prints each one as a figure, and then
+compares the model with the transistor macro at 100 nA frame by frame.
 
 The controller has a self-checking testbench around the model
 (tests/rtl/tb_cruvet_logic.sv: directed and seeded random currents, steps,
@@ -363,7 +361,7 @@ make test     # Python tests, controller testbench, signoff run of signoff/*.tom
 
 Both install the Python package and its test, plot and layout extras with
 pip, and build the controller for d_cosim (`make rtl`), the GDS of the
-drawn core (`make layout`) and the integrator's merged netlist
+drawn blocks (`make layout`) and their merged netlists
 (`make simnet`). `make test` runs `signoff run` on every
 configuration in signoff/ side by side, writes each one's output to
 build/signoff-logs/, prints them in turn and fails if any run fails.
@@ -373,9 +371,9 @@ testbench), `make rtl-smoke` (the controller in ngspice with stand-in
 comparators), `make review` (the design-review runs, outside CI),
 `make -j 2 crossings` (each block's shortest bench at the crossings of supply,
 temperature and process, outside CI, written to doc/crossings.md),
-`make layout` (the GDS of the drawn core), `make simnet` (the
-integrator's extracted netlist with its fingers merged, in
-build/extracted/), `make wake-plot` (the wake bench at tt and
+`make layout` (the GDS of every drawn block), `make simnet` (the
+extracted netlists with their fingers merged and resistor segments joined,
+in build/extracted/), `make layout-png` (the layout pictures in doc/), `make wake-plot` (the wake bench at tt and
 doc/wake_tt.png), `make model-params` (the model bench at tt, ss_cold and
 ff_hot, whose parameters it writes to model/params/), `make ramp` and
 `make transfer` (the model's long records, written to doc/ramp.md and
