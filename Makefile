@@ -96,8 +96,9 @@ pytest: $(DEPS)
 
 # The configurations run side by side, because the drawn cells' own runs are
 # short and would otherwise wait for the whole macro. The blocks' own
-# configurations run at a lower priority, so that they fill the cores that
-# the macro's long runs leave idle instead of slowing those runs. Each keeps
+# configurations run at a lower priority, so that the macro's long runs take
+# the cores first; the step runs took as long with it as without it
+# (doc/notes/run-time.md). Each keeps
 # its log, and any run that fails fails the target. The controller's and the
 # model's images are built first, because the model bench runs at every
 # corner at once and only reads them.

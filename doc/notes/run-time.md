@@ -96,7 +96,10 @@ wall time side by side (9.2 in the run of 2092099), and each step_neg and
 sleep run about 12.5 to 17 (8 before), so the spec check of
 signoff/cruvet.toml took 2469 s. The blocks' own configurations add about
 40 CPU minutes, most of it the comparators' five mismatch samples and the
-integrator's runs, and they run at a lower priority beside the macro.
+integrator's runs, and they run at a lower priority beside the macro. In
+the run of e7b9804, with that priority, the step runs still took 16 to 17
+minutes each, as in the run before it without, so the priority did not
+shorten the critical path.
 
 Single runs at tt, alone or with one other run on the machine, show a
 smaller step: the supply bench took 121 s with the drivers alone
